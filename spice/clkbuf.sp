@@ -1,0 +1,52 @@
+* LOISA clkbuf: the clock input buffer, gated by en, and the window latches.
+* clk = clkin AND en feeds the comparators (rising edge decides), the DAC latch and the SAR
+* (falling edge). The logic says in which cycle the window closes (wz, wr) and INT2 resets
+* (r2r); these latches put the edges on the analog clock:
+*   wc   = Qfall(wz) AND Qrise(wr): high from the falling edge of c32 to the rising edge of c1
+*   rst1 = hold2 = wc OR NOT en;  rst2 = Qrise(r2r) OR NOT en (c0 only).
+* Every input passes a gate that forces the safe state (reset, hold) while en = 0.
+.subckt clkbuf clkin en wz wr r2r clk rst1 hold2 rst2 vdd vss
+* --- en input gate
+XIE1 en enb vdd vss ldinv
+XIE2 enb ena vdd vss ldinv
+* --- clock: input inverter pair, en taken by a latch while CLK is low (no runt pulse when en
+* changes during the high phase), NAND gate, then three inverters with a fan-out of ~3
+XCI1 clkin cib vdd vss ldinv                                                                 ; input buffer of the CLK pin
+XCI2 cib ci vdd vss ldinv
+XGL ena ci ene vdd vss ldlatl                                                                ; en, changed only while CLK is low
+XGCK ci ene ckn vdd vss ldnand2                                                              ; clock stops low with en = 0
+XB1P c1 ckn vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.456p ad=0.456p ps=3.16u pd=3.16u        ; 2x unit
+XB1N c1 ckn vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u        ; 2x unit
+XB2P c2 c1 vdd vdd sg13_lv_pmos w=3.6u l=0.13u as=1.368p ad=1.368p ps=7.96u pd=7.96u         ; 6x unit
+XB2N c2 c1 vss vss sg13_lv_nmos w=1.8u l=0.13u as=0.684p ad=0.684p ps=4.36u pd=4.36u         ; 6x unit
+XB3P clk c2 vdd vdd sg13_lv_pmos w=10.8u l=0.13u as=4.104p ad=4.104p ps=23.36u pd=23.36u     ; 18x unit: ~0.3 pF of comparators, latches, wire
+XB3N clk c2 vss vss sg13_lv_nmos w=5.4u l=0.13u as=2.052p ad=2.052p ps=11.56u pd=11.56u      ; 18x unit
+XCPK clk vss cparasitic c=60f                                                                  ; clock route to quant, dac, sar (~300 um)
+* local phases for the window latches (from c2, so both edges follow the same chain)
+XFK1 c2 ckr vdd vss ldinv                                                                      ; rising-edge clock of the latches
+XFK2 ckr ckf vdd vss ldinv                                                                     ; falling-edge clock of the latches
+* --- input gates of the logic's requests: x_g = x OR NOT en
+XIZ1 wz wzb vdd vss ldinv
+XIZ2 wzb ena wzg vdd vss ldnand2
+XIR1 wr wrb vdd vss ldinv
+XIR2 wrb ena wrg vdd vss ldnand2
+XI21 r2r r2rb vdd vss ldinv
+XI22 r2rb ena r2rg vdd vss ldnand2
+* --- window latches, set (reset asserted) while en = 0
+XFF1 wzg ckf enb qf vdd vss lddffs                                                             ; falling-edge half of the window
+XFF2 wrg ckr enb qr vdd vss lddffs                                                             ; rising-edge half
+XFF3 r2rg ckr enb q2 vdd vss lddffs                                                            ; INT2 reset for c0
+* --- outputs
+XW1 qf qr wcb vdd vss ldnand2
+XW2 wcb ena w1 vdd vss ldnand2                                                                 ; w1 = wc OR NOT en
+XW3 w1 w1b vdd vss ldinv
+XW4 w1b rst1 vdd vss ldinv                                                                     ; to int1's reset gate
+XW5 w1b hold2 vdd vss ldinv                                                                    ; to int2's hold gate
+XR1 q2 q2b vdd vss ldinv
+XR2 q2b ena r2 vdd vss ldnand2
+XR3 r2 r2b vdd vss ldinv
+XR4 r2b rst2 vdd vss ldinv                                                                     ; to int2's reset gate
+XCP1 rst1 vss cparasitic c=20f                                                                 ; ~100 um to int1
+XCP2 hold2 vss cparasitic c=20f                                                                ; ~100 um to int2
+XCP3 rst2 vss cparasitic c=20f                                                                 ; ~100 um to int2
+.ends clkbuf
