@@ -67,16 +67,16 @@ def header_at(text, temp=None, vdd=None):
 
 
 def ngspice(deck: Path, log: Path):
-    t0 = time.process_time()
     r0 = os.times()
-    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True, text=True)
+    with open(log, "w") as out:            # written as it runs, so a long run can be watched
+        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT)
     r1 = os.times()
-    log.write_text(proc.stdout + proc.stderr)
     cpu = (r1.children_user - r0.children_user) + (r1.children_system - r0.children_system)
-    bad = re.search(r"(?im)^.*(error|timestep too small|singular matrix|aborted).*$", proc.stdout + proc.stderr)
+    text = log.read_text(errors="replace")
+    bad = re.search(r"(?im)^.*(error|timestep too small|singular matrix|aborted).*$", text)
     if proc.returncode != 0 or bad:
         fail(f"ngspice failed on {deck.name} ({bad[0].strip() if bad else 'exit ' + str(proc.returncode)}); log {log}")
-    return proc.stdout, cpu
+    return text, cpu
 
 
 def values(text):
@@ -93,34 +93,35 @@ def bits(value, n):
 def trim_deck(header, netlist, ctrim, vin):
     """INT1 + INT2 with bias and loads: reset, release, integrate +vin, hold; then the same with -vin."""
     c = bits(ctrim, 3)
-    t_rel1, t_rel2 = 300e-9, 300e-9 + 4.0e-6
+    t_rel1, t_rel2 = 300e-9, 1.2e-6
     w = 4 * T                                    # integrate for 4 periods: x1 <= 0.6, x2 <= 1.2
     return f"""LOISA trim search: integrators' time constants and double-integration gain
 {header}
 .include {netlist}
 .options method=gear reltol=1e-4
-Vdd vdd 0 {{vdd}}
-Vrp vrpx 0 0.6
+* powered up from all-zero (uic) with a 20 ns supply ramp: no operating point to search
+Vdd vdd 0 pwl(0 0 20n {{vdd}})
+Vrp vrpx 0 pwl(0 0 20n 0.6)
 Rrp vrpx vrefp 10
 Vrn vrnx 0 0
 Rrn vrnx vrefn 10
-Vip vipx 0 pwl(0 {0.3 + vin / 2} {t_rel2 - 1e-6} {0.3 + vin / 2} {t_rel2 - 1e-6 + 1e-9} {0.3 - vin / 2})
-Vin vinx 0 pwl(0 {0.3 - vin / 2} {t_rel2 - 1e-6} {0.3 - vin / 2} {t_rel2 - 1e-6 + 1e-9} {0.3 + vin / 2})
+Vip vipx 0 pwl(0 {0.3 + vin / 2} {t_rel2 - 300e-9} {0.3 + vin / 2} {t_rel2 - 300e-9 + 1e-9} {0.3 - vin / 2})
+Vin vinx 0 pwl(0 {0.3 - vin / 2} {t_rel2 - 300e-9} {0.3 - vin / 2} {t_rel2 - 300e-9 + 1e-9} {0.3 + vin / 2})
 Rip vipx vinp 10
 Rin vinx vinn 10
-Ven enx 0 {{vdd}}
+Ven enx 0 pwl(0 0 20n {{vdd}})
 Ren enx en 50
-Vc2 c2x 0 {c[2]}*{{vdd}}
-Vc1 c1x 0 {c[1]}*{{vdd}}
-Vc0 c0x 0 {c[0]}*{{vdd}}
+Vc2 c2x 0 {{{c[2]}*vdd}}
+Vc1 c1x 0 {{{c[1]}*vdd}}
+Vc0 c0x 0 {{{c[0]}*vdd}}
 Rc2 c2x ct2 5k
 Rc1 c1x ct1 5k
 Rc0 c0x ct0 5k
 * reset of INT1 and INT2 released together, INT2 held (and INT1 reset) w later, 0.5 ns edges through 5 kOhm
 Vr rx 0 pwl(0 {{vdd}} {t_rel1} {{vdd}} {t_rel1 + 0.5e-9} 0 {t_rel1 + w} 0 {t_rel1 + w + 0.5e-9} {{vdd}}
 + {t_rel2} {{vdd}} {t_rel2 + 0.5e-9} 0 {t_rel2 + w} 0 {t_rel2 + w + 0.5e-9} {{vdd}})
-Vr2 r2x 0 pwl(0 {{vdd}} {t_rel1} {{vdd}} {t_rel1 + 0.5e-9} 0 {t_rel1 + 2e-6} 0 {t_rel1 + 2e-6 + 0.5e-9} {{vdd}}
-+ {t_rel2} {{vdd}} {t_rel2 + 0.5e-9} 0 {t_rel2 + 2e-6} 0 {t_rel2 + 2e-6 + 0.5e-9} {{vdd}})
+Vr2 r2x 0 pwl(0 {{vdd}} {t_rel1} {{vdd}} {t_rel1 + 0.5e-9} 0 {t_rel1 + w + 200e-9} 0 {t_rel1 + w + 200e-9 + 0.5e-9} {{vdd}}
++ {t_rel2} {{vdd}} {t_rel2 + 0.5e-9} 0 {t_rel2 + w + 200e-9} 0 {t_rel2 + w + 200e-9 + 0.5e-9} {{vdd}})
 Rr rx rst1 5k
 Rh rx hold2 5k
 Rr2 r2x rst2 5k
@@ -131,7 +132,8 @@ Xi2 w1p w1n vg2p vg2n w2p w2n w2p w2n rst2 hold2 ct2 ct1 ct0 en ib2 vdd 0 int2
 Xq vinp vinn w1p w1n w2p w2n dsp dsn 0 qh ql en vrefp vrefn vdd 0 quant
 Xd 0 0 vdd 0 vrefp vrefn vg1p vg1n dsp dsn up dn en vdd 0 dac
 Xs w2p w2n 0 0 0 0 0 0 0 0 sarq vrefp vrefn en vdd 0 sar
-.tran 0.5n {t_rel2 + 2.2e-6}
+.options reltol=1e-3
+.tran 2n {t_rel2 + w + 250e-9} 0 2n uic
 .control
 run
 let w1 = v(w1p) - v(w1n)
@@ -165,13 +167,15 @@ def trim(hdr, netlist, work):
     tau3 = vin / found[3]["slope"]              # R_in*C1 at code 3 (w1 = vin t / (R_in C1))
     # the code whose C1 brings R_in*C1 nearest its nominal
     ctrim = min(range(8), key=lambda k: abs(tau3 * TRIM_LAW[k] / TRIM_LAW[3] - RC1_NOM))
-    deck = work / "trim_final.sp"
-    deck.write_text(trim_deck(hdr, netlist, ctrim, vin))
-    out, _ = ngspice(deck, work / "trim_final.log")
-    v = values(out)
-    for key in ("slope", "w2pos", "w2neg"):
-        if key not in v:
-            fail(f"final trim deck printed no {key}")
+    v = found[3]
+    if ctrim != 3:
+        deck = work / "trim_final.sp"
+        deck.write_text(trim_deck(hdr, netlist, ctrim, vin))
+        out, _ = ngspice(deck, work / "trim_final.log")
+        v = values(out)
+        for key in ("slope", "w2pos", "w2neg"):
+            if key not in v:
+                fail(f"final trim deck printed no {key}")
     x2_true = (vin / LEVEL) * 4 ** 2 / 2         # level*T^2 after 4 T
     g2 = (v["w2pos"] - v["w2neg"]) / (2 * x2_true)
     gain = int(round(256 * G2_NOM / g2))
@@ -189,14 +193,15 @@ def adc_deck(hdr, netlist, ctrim, gain, wake, t_end):
     hi = "{vdd}"
     pins = " ".join(f"d{k}" for k in range(13, -1, -1))
     loisa = (ROOT / "spice" / "loisa.sp").read_text().replace("$ROOT", str(ROOT))
-    gsrc = "\n".join(f"Vg{k} g{k} 0 {g[k]}*{hi}" for k in range(10))
+    gsrc = "\n".join(f"Vg{k} g{k} 0 {{{g[k]}*vdd}}" for k in range(10))
     return f"""LOISA adc: EN, {wake} us, three conversions of {VIN} V differential
 {hdr}
 .include {netlist}
 {loisa}
 .options method=gear reltol=1e-4
-Vdd vdd 0 {hi}
-Vrp vrpx 0 0.6
+* powered up from all-zero (uic) with a 20 ns supply ramp; EN rises at 100 ns
+Vdd vdd 0 pwl(0 0 20n {hi})
+Vrp vrpx 0 pwl(0 0 20n 0.6)
 Rrp vrpx vrefp 10
 Vrn vrnx 0 0
 Rrn vrnx vrefn 10
@@ -210,17 +215,20 @@ Ven enx 0 pwl(0 0 {t_en} 0 {t_en + 0.5e-9} {hi})
 Ren enx en 50
 Vst stx 0 pwl(0 0 {t_start} 0 {t_start + 0.5e-9} {hi} {t_stop} {hi} {t_stop + 0.5e-9} 0)
 Rst stx start 50
-Vc2 ct2 0 {c[2]}*{hi}
-Vc1 ct1 0 {c[1]}*{hi}
-Vc0 ct0 0 {c[0]}*{hi}
+Vc2 ct2 0 {{{c[2]}*vdd}}
+Vc1 ct1 0 {{{c[1]}*vdd}}
+Vc0 ct0 0 {{{c[0]}*vdd}}
 {gsrc}
 Xadc vinp vinn vrefp vrefn clkin en start ct2 ct1 ct0 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0
 + {pins} drdy busy ovr vdd 0 loisa
-.save v(drdy) v(ovr) {' '.join(f'v(d{k})' for k in range(14))} i(vdd) v(start)
-.tran 1n {t_end}
+.save v(drdy) v(ovr) {' '.join(f'v(d{k})' for k in range(14))} i(vdd) v(en) v(xadc.clk) v(xadc.lrstn)
+* speed: reltol 1e-3 and a 5 ns largest step (the converter's transient at 1e-4 and 1 ns ran at
+* about a third of this speed; README gives both and the codes they made)
+.options reltol=1e-3
+.tran 5n {t_end} 0 5n uic
 .control
 run
-wrdata codes.txt v(drdy) v(ovr) {' '.join(f'v(d{k})' for k in range(14))} i(vdd)
+wrdata codes.txt v(drdy) v(ovr) {' '.join(f'v(d{k})' for k in range(14))} i(vdd) v(en) v(xadc.clk) v(xadc.lrstn)
 echo "t_start = {t_start}"
 .endc
 .end
@@ -240,7 +248,23 @@ def read_codes(path, vdd):
         word = sum(int(dbits[k, b] > thr) << b for b in range(14))
         codes.append(word - (1 << 14) if word >= 1 << 13 else word)
         times.append(t[r])
-    return codes, times, t, ivdd
+    return codes, times, t, ivdd, cols[:, 17:20]
+
+
+def rising(t, v, thr):
+    """Times at which v crosses thr upwards."""
+    k = np.nonzero((v[1:] > thr) & (v[:-1] <= thr))[0]
+    return t[k + 1]
+
+
+def reset_edges(t, wake, vdd):
+    """Clock edges between EN's rise and the release of the logic's reset (wake block)."""
+    en, clk, rstn = wake[:, 0], wake[:, 1], wake[:, 2]
+    t_en, t_rst = rising(t, en, vdd / 2), rising(t, rstn, vdd / 2)
+    if len(t_en) == 0 or len(t_rst) == 0:
+        fail("EN or the logic's reset never rose")
+    edges = rising(t, clk, vdd / 2)
+    return int(np.sum((edges > t_en[0]) & (edges < t_rst[0] + 1e-9)))
 
 
 def main():
@@ -265,7 +289,8 @@ def main():
     deck = work / "adc_run.sp"
     deck.write_text(adc_deck(hdr, netlist, ctrim, gain, args.wake, t_end))
     out, cpu = ngspice(deck, work / "adc_run.log")
-    codes, times, t, ivdd = read_codes(work / "codes.txt", vdd)
+    codes, times, t, ivdd, wake = read_codes(work / "codes.txt", vdd)
+    print(f"wake_reset_edges = {reset_edges(t, wake, vdd)}")
     if len(codes) < 3:
         fail(f"only {len(codes)} conversions finished (drdy pulses) by {t_end * 1e6:.2f} us")
     c1, c2, c3 = codes[:3]

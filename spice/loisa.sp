@@ -46,11 +46,11 @@ Aib [g9 g8 g7 g6 g5 g4 g3 g2 g1 g0 sarq dn up start en lrstn clk]
 .model lin_bridge adc_bridge (in_low=0.6 in_high=0.6 rise_delay=50p fall_delay=50p)
 Alog [dg9 dg8 dg7 dg6 dg5 dg4 dg3 dg2 dg1 dg0 dsarq ddn dup dstart den drstn dclk]
 + [qsb5 qsb4 qsb3 qsb2 qsb1 qsb0 qsmp qr2r qwr qwz qovr qbusy qdrdy q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] lcosim
-.model lcosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/loisa_cosim.vvp"]
+.model lcosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/loisa_cosim.vvp"] delay=100p
 * outputs: the logic's drivers (0.2 ns edges), then ~5 kOhm of wire and driver into each block's gate
 Aob [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 qdrdy qbusy qovr qwz qwz qwr qr2r qsmp qsb0 qsb1 qsb2 qsb3 qsb4 qsb5]
 + [l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 ldrdy lbusy lovr wz1 wz2 wr1 r2r1 smp1 sb01 sb11 sb21 sb31 sb41 sb51] lout_bridge
-.model lout_bridge dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
+.model lout_bridge dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=200p t_fall=200p)
 XRZ1 wz1 wzr vss rppd w=0.5u l=9.6u b=0      ; 5 kOhm: logic output to clkbuf's gate (falling-edge window latch)
 XRZ2 wz2 dzr vss rppd w=0.5u l=9.6u b=0      ; 5 kOhm: dac_zero to the DAC latch
 XRW1 wr1 wrr vss rppd w=0.5u l=9.6u b=0      ; 5 kOhm

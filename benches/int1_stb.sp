@@ -1,0 +1,259 @@
+int1_stb: op-amp 1 DC gain with loads, differential and CM loop gain by Tian injection
+* Prints a0_db, ugf_mhz, pm_deg, cm_pm_deg, (cm_ugf_mhz), iop_ua, vocm_v, vgcm_v.
+* a0_db: |v(outp,outn)/v(vgp,vgn)| at 1 Hz, the op-amp's own gain with every real load; the ratio
+*   does not depend on the feedback around it. A DC servo (fixture: an ideal 1e9 H across each C1, open above
+*   ~1e-9 Hz) sets the DC point.
+* ugf_mhz, pm_deg: upper 0 dB crossing of the loop gain T, by Tian's double injection (voltage
+*   source in series, current source into the op-amp side) at the break outp-fbp / outn-fbn,
+*   where the level above joins the op-amp output to C1's plate. Tv = -v(x)/v(y) (x op-amp side,
+*   y C1 side), Ti = i(x)/i(y), T = (Tv*Ti - 1)/(Tv + Ti + 2); differential (dm) and common-mode
+*   (cm) injection. int1's CMFB senses at fbp/fbn, so the CM break opens the CMFB loop too.
+* Loads, the real neighbour cells as the top level (spice/loisa.sp) joins them:
+*   - R_in to a 10 ohm source at 0.3 V CM (the converter's input);
+*   - dac (real cell) held at v = 0: q_hi = q_lo = 0, dac_zero = 1, clk static low, en high; its
+*     R_dac loads vgp/vgn to V0 from its own divider; its latch is held at v = 0 by a fixture resistor and
+*     checked after the operating point (up or dn high: nothing is printed);
+*   - quant (real cell), clk held low (comparators in reset), en high: its resistor sums load w1,
+*     w2, the input, dsp/dsn and the references;
+*   - int2 (real cell, ctrim 3, integrating; a 1 H servo across C2 keeps its virtual ground a
+*     virtual ground at 1 Hz and opens above ~1 kHz), whose R2 loads w1;
+*   - sar (real cell) on w2 with smp = 1 (its sampling array on w2), bits 0, its comparator's
+*     clock held high (reset phase: a defined operating point; the quantizer's clock is a
+*     separate fixture net here);
+*   - the top level's wire loads on w1, w2, dsp, dsn.
+* References: vrefp 0.6 V and vrefn 0 V from the bench through 10 ohm.
+* Bias: the real bias cell.
+* A crossing that is not found prints nothing, so the row fails rather than keep a stale value.
+
+Vdd vdd 0 {vdd}
+Vdd1 vdd1 0 {vdd}
+Vdd2 vdd2 0 {vdd}
+Ven en 0 {vdd}
+Vr1 rst1 0 0
+Vr2 rst2 0 0
+Vh2 hold2 0 0
+* ctrim = 3 (nominal)
+Vt2 ct2 0 0
+Vt1 ct1 0 {vdd}
+Vt0 ct0 0 {vdd}
+* references through 10 ohm
+Vrp vrp0 0 0.6
+Rrp vrp0 vrefp 10
+Vrn vrn0 0 0
+Rrn vrn0 vrefn 10
+* static logic levels (fixture)
+Vlo lo 0 0
+Vhi hi 0 {vdd}
+
+Xb en ib1 ib2 vdd 0 bias
+
+* input: 0.3 V CM through 10 ohm (AC only in the a0 run)
+Vip sp 0 dc 0.3 ac 0
+Vin sn 0 dc 0.3 ac 0
+Rsp sp vinp 10
+Rsn sn vinn 10
+
+X1 vinp vinn vgp vgn op on fp fn rst1 ct2 ct1 ct0 en ib1 vdd1 0 int1
+
+* Tian injection at the break (y = fp/fn, C1 side; x = op/on, op-amp side)
+Vtp fp op dc 0 ac 0
+Vtn fn on dc 0 ac 0
+Itp 0 op dc 0 ac 0
+Itn 0 on dc 0 ac 0
+
+* DAC held at v = 0 (q_hi = q_lo = 0, dac_zero = 1, clk low)
+Xd lo lo hi lo vrefp vrefn vgp vgn dsp dsn up dn en vdd 0 dac
+* quantizer: w1 = op/on, w2 = int2's outputs; clk low
+Xq vinp vinn op on w2p w2n dsp dsn lo qh ql en vrefp vrefn vdd 0 quant
+* int2 as load, integrating
+X2 op on vg2p vg2n w2p w2n w2p w2n rst2 hold2 ct2 ct1 ct0 en ib2 vdd2 0 int2
+* SAR sampling w2 (smp = 1, bits 0, comparator clock high)
+Xs w2p w2n hi lo lo lo lo lo lo hi sq vrefp vrefn en vdd 0 sar
+* the top level's wire loads
+XCW1 op 0 cparasitic c=30f
+XCW2 on 0 cparasitic c=30f
+XCW3 w2p 0 cparasitic c=40f
+XCW4 w2n 0 cparasitic c=40f
+XCW5 dsp 0 cparasitic c=20f
+XCW6 dsn 0 cparasitic c=20f
+
+* DC servos (fixture, ideal; outside the IP):
+* - int1: a differential-only servo. The output difference v(fp,fn), low-passed at 1.6e-10 Hz
+*   (1 ohm, 1e9 F), pulls current out of vgp and into vgn (1 mS), so the DC point has outp = outn
+*   while the virtual grounds' common mode is left where the real DC paths put it (R_in from the
+*   0.3 V input, R_dac from V0: 0.3 V, as in operation). At 1 Hz the servo is 1.6e-10 of its DC
+*   strength, so a0_db and the loop gains are the open op-amp's. (An inductor across each C1, as in
+*   the first cut, also tied the virtual ground's CM to the output CM; at slow/-40 C that DC point
+*   was a latched state with the outputs high and the input pair starved.)
+Gdm 0 dmf fp fn 1
+Rdm dmf 0 1
+Cdm dmf 0 1e9
+Gsvp vgp 0 dmf 0 1m
+Gsvn 0 vgn dmf 0 1m
+* - int2 (load): 1 H across each C2 (6 ohm at 1 Hz: int2 integrating, its virtual ground a virtual
+*   ground, so R2 loads w1 as in band; open above ~1 kHz), each with a DC source that puts int2's
+*   virtual-ground CM 0.0833*vdd below its output CM (0.375*vdd), i.e. at int1's output CM
+*   (0.2917*vdd) as in operation, where R2 carries no DC current.
+Vs2p w2n s2p dc {-0.0833*vdd}
+Ls2p s2p vg2p 1
+Vs2n w2p s2n dc {-0.0833*vdd}
+Ls2n s2n vg2n 1
+
+* operating-point aids: 1e12 ohm from every node to ground (1 pA/V, no effect on the figures) and
+* starting guesses (the cells' own nodes, as in the schematic; the DAC latch at v = 0)
+.option rshunt=1e12
+* the DAC's falling-edge latch is bistable with clk static, and a .nodeset does not survive the
+* operating point's gmin stepping: 10 kOhm from each flip-flop's master node m1 to vss and from its
+* slave node s1 to vdd hold q = 0 (v = 0); in that state they carry no current (fixture). (100 kOhm
+* on s1 alone lost to the latch at fast/-40 C.)
+Rfxu xd.xfu.s1 hi 10k
+Rfxd xd.xfd.s1 hi 10k
+Rfmu xd.xfu.m1 lo 10k
+Rfmd xd.xfd.m1 lo 10k
+.nodeset v(op)=0.35 v(on)=0.35 v(vgp)=0.3 v(vgn)=0.3 v(w2p)=0.45 v(w2n)=0.45 v(vg2p)=0.35 v(vg2n)=0.35
+.nodeset v(x1.xoa.xp)=0.3 v(x1.xoa.xn)=0.3 v(x1.xoa.vcmfb)=0.4 v(x1.xoa.vcn)=0.53 v(x1.xoa.tail)=0.9
+.nodeset v(x2.xoa.xp)=0.3 v(x2.xoa.xn)=0.3 v(x2.xoa.vcmfb)=0.4 v(x2.xoa.vcn)=0.53 v(x2.xoa.tail)=1.0
+
+.control
+set num_threads=1
+op
+let iop = -i(vdd1)*1e6
+let vocm = (v(op)+v(on))/2
+let vgcm = (v(vgp)+v(vgn))/2
+echo "iop_ua = $&iop"
+echo "vocm_v = $&vocm"
+echo "vgcm_v = $&vgcm"
+
+* run 1 (ac1): a0
+alter vip acmag = 0.5
+alter vin acmag = 0.5
+alter vin acphase = 180
+ac dec 40 1 10g
+alter vip acmag = 0
+alter vin acmag = 0
+* run 2 (ac2): dm voltage injection
+alter vtp acmag = 0.5
+alter vtn acmag = 0.5
+alter vtn acphase = 180
+ac dec 40 1 10g
+alter vtp acmag = 0
+alter vtn acmag = 0
+* run 3 (ac3): dm current injection
+alter itp acmag = 0.5
+alter itn acmag = 0.5
+alter itn acphase = 180
+ac dec 40 1 10g
+alter itp acmag = 0
+alter itn acmag = 0
+* run 4 (ac4): cm voltage injection
+alter vtp acmag = 0.5
+alter vtn acmag = 0.5
+alter vtn acphase = 0
+ac dec 40 1 10g
+alter vtp acmag = 0
+alter vtn acmag = 0
+* run 5 (ac5): cm current injection
+alter itp acmag = 0.5
+alter itn acmag = 0.5
+alter itn acphase = 0
+ac dec 40 1 10g
+
+let fr = real(ac5.frequency)
+let a0v = db((ac1.v(op)-ac1.v(on))/(ac1.v(vgp)-ac1.v(vgn)))
+let a0 = a0v[0]
+* differential
+let tv = -(ac2.v(op)-ac2.v(on))/(ac2.v(fp)-ac2.v(fn))
+let iy = -(ac3.i(vtp)-ac3.i(vtn))
+let ti = (1 - iy)/iy
+let tdm = (tv*ti - 1)/(tv + ti + 2)
+* common mode
+let tvc = -(ac4.v(op)+ac4.v(on))/(ac4.v(fp)+ac4.v(fn))
+let iyc = -(ac5.i(vtp)+ac5.i(vtn))
+let tic = (1 - iyc)/iyc
+let tcm = (tvc*tic - 1)/(tvc + tic + 2)
+
+* upper 0 dB crossing: the highest-frequency fall of |T| through 0 dB
+let n = length(fr)
+let tmag = db(tdm)
+let tph = cph(tdm)*180/pi
+let ugf = -1
+let pm = -999
+let k = n - 1
+while k gt 0
+  if tmag[k-1] ge 0
+    if tmag[k] lt 0
+      let fc = tmag[k-1]/(tmag[k-1]-tmag[k])
+      let ugf = fr[k-1]*(fr[k]/fr[k-1])^fc
+      let pm = 180 + tph[k-1] + fc*(tph[k]-tph[k-1])
+      break
+    end
+  end
+  let k = k - 1
+end
+let cmag = db(tcm)
+let cph1 = cph(tcm)*180/pi
+let cugf = -1
+let cpm = -999
+let k = n - 1
+while k gt 0
+  if cmag[k-1] ge 0
+    if cmag[k] lt 0
+      let fc = cmag[k-1]/(cmag[k-1]-cmag[k])
+      let cugf = fr[k-1]*(fr[k]/fr[k-1])^fc
+      let cpm = 180 + cph1[k-1] + fc*(cph1[k]-cph1[k-1])
+      break
+    end
+  end
+  let k = k - 1
+end
+* phase margin into (-180, 180]
+while pm gt 180
+  let pm = pm - 360
+end
+while pm le -180
+  let pm = pm + 360
+end
+while cpm gt 180
+  let cpm = cpm - 360
+end
+while cpm le -180
+  let cpm = cpm + 360
+end
+
+* the DAC must have been at v = 0 in the operating point (plot op1) (up = dn = 0, dsp = dsn); otherwise no figure is printed
+let dacok = 1
+let upv = op1.v(up)
+let dnv = op1.v(dn)
+let dsd = abs(op1.v(dsp)-op1.v(dsn))
+if upv gt 0.3
+  let dacok = 0
+end
+if dnv gt 0.3
+  let dacok = 0
+end
+if dsd gt 0.01
+  let dacok = 0
+end
+let v0d = op1.v(dsp)
+echo "dac_v0_v = $&v0d"
+if dacok lt 0.5
+  echo "dac not at v = 0: no figures"
+  let a0 = -1000
+  let ugf = -1
+  let cugf = -1
+end
+if a0 gt -100
+  echo "a0_db = $&a0"
+end
+if ugf gt 0
+  let ugfm = ugf/1e6
+  echo "ugf_mhz = $&ugfm"
+  echo "pm_deg = $&pm"
+end
+if cugf gt 0
+  let cugfm = cugf/1e6
+  echo "cm_ugf_mhz = $&cugfm"
+  echo "cm_pm_deg = $&cpm"
+end
+.endc
+.end

@@ -1,0 +1,244 @@
+int2_stb: op-amp 2 DC gain with loads, differential and CM loop gain by Tian injection
+* Prints a0_db, ugf_mhz, pm_deg, cm_pm_deg, (cm_ugf_mhz), iop_ua, vocm_v, vgcm_v.
+* As benches/int1_stb.sp, for int2: a0_db = |v(outp,outn)/v(vgp,vgn)| at 1 Hz with every real load
+* (a ratio that the feedback around it does not change); ugf_mhz, pm_deg, cm_pm_deg at the upper
+* 0 dB crossing of the loop gain by Tian's injection at the break outp-fbp / outn-fbn (x = op-amp
+* side, y = C2 side); int2's CMFB senses at fbp/fbn, so the CM break opens the CMFB loop too.
+* Drive: int1's output stand-in through 100 ohm into R2 (hold = 0, rst = 0, ctrim 3), at int1's output
+*   CM law 0.2917*vdd (int1's CMFB reference; int1_stb shows 0.31-0.38 V over the corners). With a
+*   fixed 0.35 V (first cut) it was 35-40 mV high at slow, and int2's CM PM at slow/105 C fell to 25-31
+*   deg: its tail is then near triode and the pair's CM gain feeds back through C2.
+* Loads, the real neighbour cells as the top level (spice/loisa.sp) joins them:
+*   - sar (real cell) with smp = 1: its sampling array on w2 (bits 0, comparator clock high:
+*     reset phase, a defined operating point);
+*   - quant (real cell), clk held low, en high: its resistor sums load w2 (and the w1 stand-in,
+*     the input at 0.3 V through 10 ohm, dsp/dsn and the references);
+*   - dac (real cell) held at v = 0 (q_hi = q_lo = 0, dac_zero = 1, clk low) drives dsp/dsn at V0;
+*     its R_dac runs to a 0.3 V stand-in of int1's virtual grounds (10 ohm); its latch is held at
+*     v = 0 by a fixture resistor and checked after the operating point (otherwise nothing is printed);
+*   - the top level's wire loads on w2, dsp, dsn.
+* References: vrefp 0.6 V and vrefn 0 V from the bench through 10 ohm.
+* DC servo (fixture, ideal): differential only (see below); the virtual grounds' CM is R2's (int1's output CM).
+* Bias: the real bias cell (ib1 into a 30 kOhm stand-in of int1's diode). A crossing that is not
+* found prints nothing.
+
+Vdd vdd 0 {vdd}
+Vdd2 vdd2 0 {vdd}
+Ven en 0 {vdd}
+Vr2 rst2 0 0
+Vh2 hold2 0 0
+Vt2 ct2 0 0
+Vt1 ct1 0 {vdd}
+Vt0 ct0 0 {vdd}
+Vrp vrp0 0 0.6
+Rrp vrp0 vrefp 10
+Vrn vrn0 0 0
+Rrn vrn0 vrefn 10
+Vlo lo 0 0
+Vhi hi 0 {vdd}
+
+Xb en ib1 ib2 vdd 0 bias
+Rib1 ib1 0 30k
+
+* int1's output stand-in (w1), int1's output CM (0.2917*vdd) through 100 ohm
+Vip sp 0 dc {0.2917*vdd} ac 0
+Vin sn 0 dc {0.2917*vdd} ac 0
+Rsp sp vinp 100
+Rsn sn vinn 100
+* the converter's input, 0.3 V through 10 ohm (quantizer's sum only)
+Vup up0 0 0.3
+Rup up0 uinp 10
+Run up0 uinn 10
+* int1's virtual grounds stand-in (R_dac's far end), 0.3 V through 10 ohm
+Vvg vg10 0 0.3
+Rvg1 vg10 vg1p 10
+Rvg2 vg10 vg1n 10
+
+X2 vinp vinn vgp vgn op on fp fn rst2 hold2 ct2 ct1 ct0 en ib2 vdd2 0 int2
+
+Vtp fp op dc 0 ac 0
+Vtn fn on dc 0 ac 0
+Itp 0 op dc 0 ac 0
+Itn 0 on dc 0 ac 0
+
+* SAR sampling w2 (smp = 1, bits 0, comparator clock high)
+Xs op on hi lo lo lo lo lo lo hi sq vrefp vrefn en vdd 0 sar
+* quantizer: w1 = the stand-in, w2 = op/on; clk low
+Xq uinp uinn vinp vinn op on dsp dsn lo qh ql en vrefp vrefn vdd 0 quant
+* DAC held at v = 0
+Xd lo lo hi lo vrefp vrefn vg1p vg1n dsp dsn up dn en vdd 0 dac
+* the top level's wire loads
+XCW3 op 0 cparasitic c=40f
+XCW4 on 0 cparasitic c=40f
+XCW5 dsp 0 cparasitic c=20f
+XCW6 dsn 0 cparasitic c=20f
+
+* DC servo (fixture, ideal; outside the IP), differential only: the output difference v(fp,fn),
+* low-passed at 1.6e-10 Hz (1 ohm, 1e9 F), pulls current out of vgp and into vgn (1 mS), so the DC
+* point has outp = outn while the virtual grounds' CM stays where R2 puts it (the stand-in of int1's
+* output CM, as in operation). At 1 Hz the servo is 1.6e-10 of its DC strength. (An
+* inductor across each C2, as in the first cut, tied the virtual ground to the output CM, 0.45 V,
+* the reset state's level, which starved the PMOS input pair at slow.)
+Gdm 0 dmf fp fn 1
+Rdm dmf 0 1
+Cdm dmf 0 1e9
+Gsvp vgp 0 dmf 0 1m
+Gsvn 0 vgn dmf 0 1m
+
+* operating-point aids: 1e12 ohm from every node to ground (1 pA/V, no effect on the figures) and
+* starting guesses (the cell's own nodes, as in the schematic; the DAC latch at v = 0)
+.option rshunt=1e12
+* the DAC's falling-edge latch is bistable with clk static, and a .nodeset does not survive the
+* operating point's gmin stepping: 10 kOhm from each flip-flop's master node m1 to vss and from its
+* slave node s1 to vdd hold q = 0 (v = 0); in that state they carry no current (fixture). (100 kOhm
+* on s1 alone lost to the latch at fast/-40 C.)
+Rfxu xd.xfu.s1 hi 10k
+Rfxd xd.xfd.s1 hi 10k
+Rfmu xd.xfu.m1 lo 10k
+Rfmd xd.xfd.m1 lo 10k
+.nodeset v(op)=0.45 v(on)=0.45 v(vgp)=0.33 v(vgn)=0.33
+.nodeset v(x2.xoa.xp)=0.3 v(x2.xoa.xn)=0.3 v(x2.xoa.vcmfb)=0.4 v(x2.xoa.vcn)=0.53 v(x2.xoa.tail)=1.0
+
+.control
+set num_threads=1
+op
+let iop = -i(vdd2)*1e6
+let vocm = (v(op)+v(on))/2
+let vgcm = (v(vgp)+v(vgn))/2
+echo "iop_ua = $&iop"
+echo "vocm_v = $&vocm"
+echo "vgcm_v = $&vgcm"
+
+* run 1 (ac1): a0
+alter vip acmag = 0.5
+alter vin acmag = 0.5
+alter vin acphase = 180
+ac dec 40 1 10g
+alter vip acmag = 0
+alter vin acmag = 0
+* run 2 (ac2): dm voltage injection
+alter vtp acmag = 0.5
+alter vtn acmag = 0.5
+alter vtn acphase = 180
+ac dec 40 1 10g
+alter vtp acmag = 0
+alter vtn acmag = 0
+* run 3 (ac3): dm current injection
+alter itp acmag = 0.5
+alter itn acmag = 0.5
+alter itn acphase = 180
+ac dec 40 1 10g
+alter itp acmag = 0
+alter itn acmag = 0
+* run 4 (ac4): cm voltage injection
+alter vtp acmag = 0.5
+alter vtn acmag = 0.5
+alter vtn acphase = 0
+ac dec 40 1 10g
+alter vtp acmag = 0
+alter vtn acmag = 0
+* run 5 (ac5): cm current injection
+alter itp acmag = 0.5
+alter itn acmag = 0.5
+alter itn acphase = 0
+ac dec 40 1 10g
+
+let fr = real(ac5.frequency)
+let a0v = db((ac1.v(op)-ac1.v(on))/(ac1.v(vgp)-ac1.v(vgn)))
+let a0 = a0v[0]
+* differential
+let tv = -(ac2.v(op)-ac2.v(on))/(ac2.v(fp)-ac2.v(fn))
+let iy = -(ac3.i(vtp)-ac3.i(vtn))
+let ti = (1 - iy)/iy
+let tdm = (tv*ti - 1)/(tv + ti + 2)
+* common mode
+let tvc = -(ac4.v(op)+ac4.v(on))/(ac4.v(fp)+ac4.v(fn))
+let iyc = -(ac5.i(vtp)+ac5.i(vtn))
+let tic = (1 - iyc)/iyc
+let tcm = (tvc*tic - 1)/(tvc + tic + 2)
+
+* upper 0 dB crossing: the highest-frequency fall of |T| through 0 dB
+let n = length(fr)
+let tmag = db(tdm)
+let tph = cph(tdm)*180/pi
+let ugf = -1
+let pm = -999
+let k = n - 1
+while k gt 0
+  if tmag[k-1] ge 0
+    if tmag[k] lt 0
+      let fc = tmag[k-1]/(tmag[k-1]-tmag[k])
+      let ugf = fr[k-1]*(fr[k]/fr[k-1])^fc
+      let pm = 180 + tph[k-1] + fc*(tph[k]-tph[k-1])
+      break
+    end
+  end
+  let k = k - 1
+end
+let cmag = db(tcm)
+let cph1 = cph(tcm)*180/pi
+let cugf = -1
+let cpm = -999
+let k = n - 1
+while k gt 0
+  if cmag[k-1] ge 0
+    if cmag[k] lt 0
+      let fc = cmag[k-1]/(cmag[k-1]-cmag[k])
+      let cugf = fr[k-1]*(fr[k]/fr[k-1])^fc
+      let cpm = 180 + cph1[k-1] + fc*(cph1[k]-cph1[k-1])
+      break
+    end
+  end
+  let k = k - 1
+end
+* phase margin into (-180, 180]
+while pm gt 180
+  let pm = pm - 360
+end
+while pm le -180
+  let pm = pm + 360
+end
+while cpm gt 180
+  let cpm = cpm - 360
+end
+while cpm le -180
+  let cpm = cpm + 360
+end
+
+* the DAC must have been at v = 0 in the operating point (plot op1) (up = dn = 0, dsp = dsn); otherwise no figure is printed
+let dacok = 1
+let upv = op1.v(up)
+let dnv = op1.v(dn)
+let dsd = abs(op1.v(dsp)-op1.v(dsn))
+if upv gt 0.3
+  let dacok = 0
+end
+if dnv gt 0.3
+  let dacok = 0
+end
+if dsd gt 0.01
+  let dacok = 0
+end
+let v0d = op1.v(dsp)
+echo "dac_v0_v = $&v0d"
+if dacok lt 0.5
+  echo "dac not at v = 0: no figures"
+  let a0 = -1000
+  let ugf = -1
+  let cugf = -1
+end
+if a0 gt -100
+  echo "a0_db = $&a0"
+end
+if ugf gt 0
+  let ugfm = ugf/1e6
+  echo "ugf_mhz = $&ugfm"
+  echo "pm_deg = $&pm"
+end
+if cugf gt 0
+  let cugfm = cugf/1e6
+  echo "cm_ugf_mhz = $&cugfm"
+  echo "cm_pm_deg = $&cpm"
+end
+.endc
+.end

@@ -1,0 +1,152 @@
+* LOISA int2: second integrator. R2, hold switch, C2 with a 3-bit cmim trim bank, reset switches, op-amp 2.
+* Ports (docs/interfaces.md): vinp vinn vgp vgn outp outn fbp fbn rst hold ctrim2 ctrim1 ctrim0 en ibias vdd vss
+*   R2 from vinp to vgp and vinn to vgn: 12 rppd units (the R_in unit, w=1u l=32.16u) = 100.0 kOhm,
+*   through a hold switch at the virtual-ground end (hold = 1 opens R2's path).
+*   C2 from vgp to fbn and vgn to fbp: C2 = C2nom*(0.8 + 0.065*ctrim), C2nom = 1.071 pF,
+*   R2*C2nom = 107.1 ns at typical. rst = 1 shorts C2.
+*   Op-amp: outp - outn = +A (vgp - vgn); input CM 0.35 V (int1's output CM), output CM 0.45 V
+*   (0.375*vdd), CMFB sensing at fbp/fbn as in int1 (a break at outp-fbp opens both loops).
+*   ibias: 10 uA sourced by the bias block into an NMOS diode here.
+* en = 0: header off, bias gates clamped, outputs to vss, rst and hold forced on, trim switches on.
+.subckt int2 vinp vinn vgp vgn outp outn fbp fbn rst hold ctrim2 ctrim1 ctrim0 en ibias vdd vss
+
+* ---------------- input gates (vdd, always on)
+XGE1 en enb vdd vss int2_inv                     ; enb = NOT en
+XGE2 enb ena vdd vss int2_inv                    ; ena = en
+XGR1 rst enb rstb vdd vss int2_nor2              ; rstb = NOT rst AND en
+XGR2 rstb rstg vdd vss int2_inv                  ; rstg = rst OR NOT en
+XGH1 hold enb hb1 vdd vss int2_nor2              ; hb1 = NOT hold AND en
+XGH2 hb1 hb2 vdd vss int2_inv
+XGH3 hb2 r2on vdd vss int2_inv                   ; r2on = NOT hold AND en: R2 connected
+XGT0 ctrim0 enb ct0b vdd vss int2_nor2
+XGT0B ct0b ct0 vdd vss int2_inv                  ; ct0 = ctrim0 OR NOT en
+XGT1 ctrim1 enb ct1b vdd vss int2_nor2
+XGT1B ct1b ct1 vdd vss int2_inv
+XGT2 ctrim2 enb ct2b vdd vss int2_nor2
+XGT2B ct2b ct2 vdd vss int2_inv
+
+* ---------------- R2: 12 units a side (8.333 kOhm each at tt), 100.0 kOhm: loads int1 lightly
+XR1P vinp r1p vss rppd w=1u l=32.16u b=0
+XR2P r1p r2p vss rppd w=1u l=32.16u b=0
+XR3P r2p r3p vss rppd w=1u l=32.16u b=0
+XR4P r3p r4p vss rppd w=1u l=32.16u b=0
+XR5P r4p r5p vss rppd w=1u l=32.16u b=0
+XR6P r5p r6p vss rppd w=1u l=32.16u b=0
+XR7P r6p r7p vss rppd w=1u l=32.16u b=0
+XR8P r7p r8p vss rppd w=1u l=32.16u b=0
+XR9P r8p r9p vss rppd w=1u l=32.16u b=0
+XR10P r9p r10p vss rppd w=1u l=32.16u b=0
+XR11P r10p r11p vss rppd w=1u l=32.16u b=0
+XR12P r11p hp vss rppd w=1u l=32.16u b=0
+XR1N vinn r1n vss rppd w=1u l=32.16u b=0
+XR2N r1n r2n vss rppd w=1u l=32.16u b=0
+XR3N r2n r3n vss rppd w=1u l=32.16u b=0
+XR4N r3n r4n vss rppd w=1u l=32.16u b=0
+XR5N r4n r5n vss rppd w=1u l=32.16u b=0
+XR6N r5n r6n vss rppd w=1u l=32.16u b=0
+XR7N r6n r7n vss rppd w=1u l=32.16u b=0
+XR8N r7n r8n vss rppd w=1u l=32.16u b=0
+XR9N r8n r9n vss rppd w=1u l=32.16u b=0
+XR10N r9n r10n vss rppd w=1u l=32.16u b=0
+XR11N r10n r11n vss rppd w=1u l=32.16u b=0
+XR12N r11n hn vss rppd w=1u l=32.16u b=0
+* hold switches at the virtual-ground end (~0.35 V): ~150 ohm, 0.15 % of R2
+XHP hp r2on vgp vss sg13_lv_nmos w=8u l=0.13u as=3.04p ad=3.04p ps=16.76u pd=16.76u
+XHN hn r2on vgn vss sg13_lv_nmos w=8u l=0.13u as=3.04p ad=3.04p ps=16.76u pd=16.76u
+
+* ---------------- C2 (top plate on the virtual ground)
+XC2P vgp fbn cap_cmim w=23.85u l=23.85u         ; fixed 0.8*C2nom = 0.857 pF
+XC2N vgn fbp cap_cmim w=23.85u l=23.85u
+XB0P b0p fbn cap_cmim w=6.76u l=6.76u           ; 0.0696 pF
+XB1P b1p fbn cap_cmim w=9.58u l=9.58u           ; 0.1392 pF
+XB2P b2p fbn cap_cmim w=13.57u l=13.57u         ; 0.2785 pF
+XB0N b0n fbp cap_cmim w=6.76u l=6.76u
+XB1N b1n fbp cap_cmim w=9.58u l=9.58u
+XB2N b2n fbp cap_cmim w=13.57u l=13.57u
+XS0P vgp ct0 b0p vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u      ; ~700 ohm: R*C 65 ps
+XS1P vgp ct1 b1p vss sg13_lv_nmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XS2P vgp ct2 b2p vss sg13_lv_nmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u
+XS0N vgn ct0 b0n vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XS1N vgn ct1 b1n vss sg13_lv_nmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XS2N vgn ct2 b2n vss sg13_lv_nmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u
+
+* ---------------- reset switches across C2: ~300 ohm, R_on*C2 ~0.5 ns
+XRSP vgp rstg fbn vss sg13_lv_nmos w=6u l=0.13u as=2.28p ad=2.28p ps=12.76u pd=12.76u
+XRSN vgn rstg fbp vss sg13_lv_nmos w=6u l=0.13u as=2.28p ad=2.28p ps=12.76u pd=12.76u
+
+XCPVP vgp vss cparasitic c=10f
+XCPVN vgn vss cparasitic c=10f
+
+* ---------------- op-amp 2
+XOA vgp vgn outp outn fbp fbn ibias ena enb vdd vss int2_oa
+.ends int2
+
+* ============================================================================================
+* op-amp 2: as op-amp 1's first cut (two-stage Miller, PMOS input, NMOS second stage, CT CMFB, no PMOS
+* cascodes: op-amp 2 has no gain row), output CM 0.45 V. PMOS mirror units 4u/1u at 2.5 uA (low Vsd_sat at
+* slow); the CMFB senses 2/3 of the output CM (0.30 V) so its PMOS pair keeps headroom at 1.08 V.
+* Currents: tail 40, stage 2 2 x 90, CMFB 10, bias 10, reference 5 -> ~250-290 uA.
+.subckt int2_oa vgp vgn outp outn fbp fbn ibias ena enb vdd vss
+XMH vdda enb vdd vdd sg13_lv_pmos w=90u l=0.13u as=34.2p ad=34.2p ps=180.76u pd=180.76u    ; ~270 uA at ~15 mV drop at slow/-40 C (the tails cannot spare more)
+XMSB ibias ena vbn vss sg13_lv_nmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u         ; cuts the diode path with en low
+XMB0 vbn vbn vss vss sg13_lv_nmos w=2u l=1u m=2 as=0.76p ad=0.76p ps=4.76u pd=4.76u           ; 10 uA diode (NMOS unit 2u/1u)
+XMB1 vbp vbn vss vss sg13_lv_nmos w=2u l=1u m=2 as=0.76p ad=0.76p ps=4.76u pd=4.76u           ; 10 uA into the PMOS diode
+XMBP vbp vbp vdda vdda sg13_lv_pmos w=4u l=1u m=4 as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; PMOS unit 4u/1u at 2.5 uA (4 units carry 10 uA): low Vsd_sat for the tails at slow/1.08 V
+XMB2 vcn vbp vdda vdda sg13_lv_pmos w=4u l=1u m=4 as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; 10 uA into the cascode bias diode
+XMBN vcn vcn vss vss sg13_lv_nmos w=2u l=0.5u as=0.76p ad=0.76p ps=4.76u pd=4.76u           ; one cascode unit at 8x the cascodes' current density (10 uA vs 1.25 uA a unit): their sources ~0.1-0.15 V up at every corner (a 1.5u/2u diode put them at 0.19 V at slow/105 C: cascode near triode, CM PM 27 deg)
+XMCC vcn enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u        ; clamp off
+XMCN vbn enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
+XMCP vbp ena vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u      ; clamp PMOS bias to vdda (to vdd it forward-biased the n-wells at vdda in power-down)
+XM0 tail vbp vdda vdda sg13_lv_pmos w=4u l=1u m=16 as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; 40 uA tail = 16 units
+XM1P xp vgp tail tail sg13_lv_pmos w=32u l=1u as=12.16p ad=12.16p ps=64.76u pd=64.76u          ; 20 uA, gm ~0.3 mS, L=1u for gain
+XM1N xn vgn tail tail sg13_lv_pmos w=32u l=1u as=12.16p ad=12.16p ps=64.76u pd=64.76u
+XM3P x3p vcmfb vss vss sg13_lv_nmos w=2u l=1u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u          ; stage-1 load = 4 x CMFB diode (Vds ~0.13 V)
+XM5P xp vcn x3p vss sg13_lv_nmos w=2u l=0.5u m=16 as=0.76p ad=0.76p ps=4.76u pd=4.76u          ; cascode, 16 units at 1.25 uA: NMOS gm/gds is only ~20-30 here, so stage 1 needs it for gain
+XM3N x3n vcmfb vss vss sg13_lv_nmos w=2u l=1u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XM5N xn vcn x3n vss sg13_lv_nmos w=2u l=0.5u m=16 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* anti-latch trickle: with the input CM high (reset, start-up) the pair starves and nothing could lift xp/xn;
+* a small fixed PMOS current does, so the outputs come down and the pair recovers (no stuck-high state)
+XMTP xp vbp vdda vdda sg13_lv_pmos w=1u l=4u as=0.38p ad=0.38p ps=2.76u pd=2.76u            ; ~1-2 uA
+XMTN xn vbp vdda vdda sg13_lv_pmos w=1u l=4u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XM2P outp xp vss vss sg13_lv_nmos w=32u l=0.5u as=12.16p ad=12.16p ps=64.76u pd=64.76u        ; 90 uA, gm ~1.5 mS, low Vdsat for the 0.17 V low swing, L=0.5u for gain
+XM2N outn xn vss vss sg13_lv_nmos w=32u l=0.5u as=12.16p ad=12.16p ps=64.76u pd=64.76u
+XM4P outp vbp vdda vdda sg13_lv_pmos w=4u l=1u m=34 as=1.52p ad=1.52p ps=8.76u pd=8.76u        ; 85 uA = 34 units (300 uA budget at tt)
+XM4N outn vbp vdda vdda sg13_lv_pmos w=4u l=1u m=34 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+XCCP outp ccp cap_cmim w=23.5u l=23.5u           ; Cc ~0.83 pF
+XRZP ccp xp vss rppd w=1u l=5u b=0                ; Rz ~1.4 kOhm
+XCCN outn ccn cap_cmim w=23.5u l=23.5u
+XRZN ccn xn vss rppd w=1u l=5u b=0
+XRSP fbp vcms vss rhigh w=0.5u l=135u b=0        ; ~400 kOhm CM sense (rhigh: short, light load)
+XRSN fbn vcms vss rhigh w=0.5u l=135u b=0
+XCSP fbp vcms cap_cmim w=10u l=10u                ; ~150 fF across the sense resistor: its zero leads the CM loop at its crossing (56 fF: CM PM 27 deg at slow/105 C)
+XCSN fbn vcms cap_cmim w=10u l=10u
+* sense divider: vcms = (2/3) of the output CM (0.30 V at 0.45 V). The PMOS error pair's gates at 0.45 V
+* left its tail no headroom at slow/-40 C (CM loop open, output CM 0.53 V); at 0.30 V it has ~0.15 V.
+* The cap keeps the ratio flat with frequency (2/3 = 2Cs/(2Cs+Cb) with Cb = Cs); it also lowers the CM loop gain by 3.5 dB.
+XRSB vcms vss vss rhigh w=0.5u l=135u b=0        ; ~400 kOhm: 0.75 uA from the outputs
+XCSB vcms vss cap_cmim w=10u l=10u
+XRR1 vdda vref vss rhigh w=0.5u l=60.85u b=0      ; reference 0.25*vdda = (2/3)*0.375*vdda (output CM 0.45 V at 1.2 V), ~180 kOhm (rhigh)
+XRR2 vref vss vss rhigh w=0.5u l=20.25u b=0       ; ~60 kOhm: 5 uA
+XCR vref vss cap_cmim w=10u l=10u
+XMC0 ctail vbp vdda vdda sg13_lv_pmos w=4u l=1u m=4 as=1.52p ad=1.52p ps=8.76u pd=8.76u       ; 10 uA = 4 units
+XMC1 vcmfb vcms ctail ctail sg13_lv_pmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u; sense side; small W/L: lower CM loop gain (CM PM)
+XMC2 dc2 vref ctail ctail sg13_lv_pmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMC3 c3s vcmfb vss vss sg13_lv_nmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u             ; 5 uA cascoded diode: same Vds as the stage-1 loads
+XMC5 vcmfb vcn c3s vss sg13_lv_nmos w=2u l=0.5u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMC4 c4s dc2 vss vss sg13_lv_nmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMC6 dc2 vcn c4s vss sg13_lv_nmos w=2u l=0.5u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMCF vcmfb enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
+XMOP outp enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMON outn enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u
+.ends int2_oa
+
+.subckt int2_inv a y vdd vss
+XMP y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u
+XMN y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
+.ends int2_inv
+.subckt int2_nor2 a b y vdd vss
+XMPA n1 a vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.456p ad=0.456p ps=3.16u pd=3.16u
+XMPB y b n1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.456p ad=0.456p ps=3.16u pd=3.16u    ; b = enb cuts the stack
+XMNA y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
+XMNB y b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
+.ends int2_nor2

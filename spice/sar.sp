@@ -1,0 +1,147 @@
+* LOISA sar: 6-bit binary capacitor DAC with top-plate sampling and its own StrongARM.
+* Ports: w2p w2n smp b5 b4 b3 b2 b1 b0 clk sar_q vrefp vrefn en vdd vss
+* smp = 1: the top plates tp/tn take w2p/w2n while every bottom plate is in the state of the
+* trial D = 32 (MSB plate P side at vrefn, N side at vrefp; the rest P at vrefp, N at vrefn).
+* During the search, bit k = 1 puts its P plate at vrefn and its N plate at vrefp, so
+*   v(tp) - v(tn) = w2 - (D - 32) * (vrefp - vrefn) * 2 / 64 = w2 - (D - 32) * 18.75 mV
+* (C_k = 2^k Cu, 64 Cu a side with the dummy). The common mode of the top plates does not move.
+* The StrongARM evaluates while clk is low (decision at clk's falling edge); an SR latch holds
+* sar_q = (w2 > (D - 32) * 18.75 mV) through the reset phase until the next decision.
+* en = 0: every input gated low (sampling off, bits 0), comparator held in reset, sar_q low.
+* The caps of a bit are one instance with m = 2^k (ratios exact, one mismatch draw a bit): the
+* residue is divided by 496 in the code, so the SAR's own DNL matters little (first cut).
+.subckt sar w2p w2n smp b5 b4 b3 b2 b1 b0 clk sar_q vrefp vrefn en vdd vss
+* ---- input gates (en AND x); enb, ena
+XIE1 en enb vdd vss sar_inv
+XIE2 enb ena vdd vss sar_inv
+XGS smp ena smpb vdd vss sar_nand2
+XGS2 smpb smpg vdd vss sar_inv                  ; smpg = smp AND en
+XGS3 smpg smpgb vdd vss sar_inv
+XG5 b5 ena b5b vdd vss sar_nand2                ; b5b = NOT (b5 AND en)
+XG5S b5b smpb e5 vdd vss sar_nand2              ; e5 = b5 OR smp (MSB in its D = 32 state while sampling)
+XG4 b4 ena e4b vdd vss sar_nand2
+XG4I e4b e4 vdd vss sar_inv
+XG3 b3 ena e3b vdd vss sar_nand2
+XG3I e3b e3 vdd vss sar_inv
+XG2 b2 ena e2b vdd vss sar_nand2
+XG2I e2b e2 vdd vss sar_inv
+XG1 b1 ena e1b vdd vss sar_nand2
+XG1I e1b e1 vdd vss sar_inv
+XG0 b0 ena e0b vdd vss sar_nand2
+XG0I e0b e0 vdd vss sar_inv
+XG5I e5 e5b vdd vss sar_inv
+* complements for the bottom-plate gates
+XG4C e4 e4c vdd vss sar_inv
+XG3C e3 e3c vdd vss sar_inv
+XG2C e2 e2c vdd vss sar_inv
+XG1C e1 e1c vdd vss sar_inv
+XG0C e0 e0c vdd vss sar_inv
+* ---- top-plate sampling switches (transmission gates; w2 CM 0.45 V, +-0.3 V a side)
+XSP1 w2p smpg tp vss sg13_lv_nmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; ~1 kOhm with 0.64 pF: 0.6 ns, settles in T
+XSP2 w2p smpgb tp vdd sg13_lv_pmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u  ; PMOS half for the upper swing
+XSN1 w2n smpg tn vss sg13_lv_nmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XSN2 w2n smpgb tn vdd sg13_lv_pmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u
+* ---- capacitor arrays: unit 2.6u x 2.6u cmim (~10.5 fF); bit k has m = 2^k; one dummy unit a side
+XCP5 tp bp5 cap_cmim w=2.6u l=2.6u m=32          ; MSB, 0.34 pF
+XCP4 tp bp4 cap_cmim w=2.6u l=2.6u m=16
+XCP3 tp bp3 cap_cmim w=2.6u l=2.6u m=8
+XCP2 tp bp2 cap_cmim w=2.6u l=2.6u m=4
+XCP1 tp bp1 cap_cmim w=2.6u l=2.6u m=2
+XCP0 tp bp0 cap_cmim w=2.6u l=2.6u m=1
+XCPD tp vrefn cap_cmim w=2.6u l=2.6u m=1          ; dummy LSB, fixed plate
+XCN5 tn bn5 cap_cmim w=2.6u l=2.6u m=32
+XCN4 tn bn4 cap_cmim w=2.6u l=2.6u m=16
+XCN3 tn bn3 cap_cmim w=2.6u l=2.6u m=8
+XCN2 tn bn2 cap_cmim w=2.6u l=2.6u m=4
+XCN1 tn bn1 cap_cmim w=2.6u l=2.6u m=2
+XCN0 tn bn0 cap_cmim w=2.6u l=2.6u m=1
+XCND tn vrefn cap_cmim w=2.6u l=2.6u m=1
+XCWP tp vss cparasitic c=10f                      ; top-plate routing across the array
+XCWN tn vss cparasitic c=10f
+* ---- bottom-plate drivers: P plate = e ? vrefn : vrefp ; N plate = e ? vrefp : vrefn
+XDP5 e5 e5b bp5 vrefp vrefn vdd vss sar_bsw wn=4u wp=8u     ; MSB, 0.34 pF
+XDN5 e5 e5b bn5 vrefn vrefp vdd vss sar_bsw wn=4u wp=8u
+XDP4 e4 e4c bp4 vrefp vrefn vdd vss sar_bsw wn=2u wp=4u
+XDN4 e4 e4c bn4 vrefn vrefp vdd vss sar_bsw wn=2u wp=4u
+XDP3 e3 e3c bp3 vrefp vrefn vdd vss sar_bsw wn=1u wp=2u
+XDN3 e3 e3c bn3 vrefn vrefp vdd vss sar_bsw wn=1u wp=2u
+XDP2 e2 e2c bp2 vrefp vrefn vdd vss sar_bsw
+XDN2 e2 e2c bn2 vrefn vrefp vdd vss sar_bsw
+XDP1 e1 e1c bp1 vrefp vrefn vdd vss sar_bsw
+XDN1 e1 e1c bn1 vrefn vrefp vdd vss sar_bsw
+XDP0 e0 e0c bp0 vrefp vrefn vdd vss sar_bsw
+XDN0 e0 e0c bn0 vrefn vrefp vdd vss sar_bsw
+* ---- comparator clock: evaluates while clk is low, held in reset with en low
+XCK1 clk ckb1 vdd vss sar_inv                    ; input gate of clk
+XCK2 ckb1 ckrst vdd vss sar_inv                  ; ckrst = clk: high = reset phase
+XEN ena enrst vdd vss sar_inv                    ; enrst = 1 with en low
+XRO ckrst enrst ev vdd vss sar_nor2              ; ev = 1: evaluate (clk low and en high)
+XRI ev rs vdd vss sar_inv                        ; rs = 1: reset phase (tail off, outputs low)
+* ---- StrongARM, PMOS input (top-plate CM 0.45 V)
+XMT t rs vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u       ; tail switch, on while evaluating
+XM1 xa tp t vdd sg13_lv_pmos w=4u l=0.35u as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; input pair: 1.4 um^2, offset sigma ~4 mV
+XM2 xb tn t vdd sg13_lv_pmos w=4u l=0.35u as=1.52p ad=1.52p ps=8.76u pd=8.76u
+XM3 oa ob xa vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u        ; PMOS cross pair
+XM4 ob oa xb vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XM5 oa ob vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u     ; NMOS cross pair
+XM6 ob oa vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XR1 oa rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u  ; reset: outputs low
+XR2 ob rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
+XR3 xa rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u  ; reset: inner nodes low
+XR4 xb rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
+* oa rises when tp < tn; ob rises when tp > tn
+* ---- SR latch behind equal inverters (equal loads on oa and ob, no systematic offset):
+* set by ob, reset by oa; en low forces sar_q low
+XIA oa ia vdd vss sar_inv
+XIB ob ib vdd vss sar_inv
+XLA ib qb q vdd vss sar_nand2                    ; q = 1 once ob has risen
+XLB ia q ena qb vdd vss sar_nand3                ; qb = 1 once oa has risen, or with en low
+XLO q qo vdd vss sar_inv
+XLO2 qo sar_q vdd vss sar_inv                    ; output buffer to the logic's bridge
+.ends sar
+
+* bottom-plate switch: out = e ? a1 : a0, two transmission gates (the references are 0 and 0.6 V,
+* so both halves conduct); sized per bit so that R_on * C_bit stays under ~0.5 ns
+.subckt sar_bsw e eb out a0 a1 vdd vss wn=0.5u wp=1u
+XN0 out eb a0 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.38u} ad={wn*0.38u} ps={2*(wn+0.38u)} pd={2*(wn+0.38u)}
+XP0 out e a0 vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.38u} ad={wp*0.38u} ps={2*(wp+0.38u)} pd={2*(wp+0.38u)}
+XN1 out e a1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.38u} ad={wn*0.38u} ps={2*(wn+0.38u)} pd={2*(wn+0.38u)}
+XP1 out eb a1 vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.38u} ad={wp*0.38u} ps={2*(wp+0.38u)} pd={2*(wp+0.38u)}
+.ends sar_bsw
+
+.subckt sar_inv a y vdd vss
+XMP y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u  ; unit
+XMN y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u  ; unit
+.ends sar_inv
+
+.subckt sar_nand2 a b y vdd vss
+XMPA y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u ; unit
+XMPB y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u
+XMNA y a n1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u  ; series, 2x
+XMNB n1 b vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u
+.ends sar_nand2
+
+.subckt sar_nor2 a b y vdd vss
+XMPA n1 a vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.456p ad=0.456p ps=3.16u pd=3.16u ; series, 2x
+XMPB y b n1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.456p ad=0.456p ps=3.16u pd=3.16u
+XMNA y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u  ; unit
+XMNB y b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
+.ends sar_nor2
+
+.subckt sar_nor3 a b c y vdd vss
+XMPA n1 a vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.684p ad=0.684p ps=4.36u pd=4.36u ; series, 3x
+XMPB n2 b n1 vdd sg13_lv_pmos w=1.8u l=0.13u as=0.684p ad=0.684p ps=4.36u pd=4.36u
+XMPC y c n2 vdd sg13_lv_pmos w=1.8u l=0.13u as=0.684p ad=0.684p ps=4.36u pd=4.36u
+XMNA y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u  ; unit
+XMNB y b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
+XMNC y c vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
+.ends sar_nor3
+
+.subckt sar_nand3 a b c y vdd vss
+XMPA y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u ; unit
+XMPB y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u
+XMPC y c vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u
+XMNA y a n1 vss sg13_lv_nmos w=0.9u l=0.13u as=0.342p ad=0.342p ps=2.56u pd=2.56u  ; series, 3x
+XMNB n1 b n2 vss sg13_lv_nmos w=0.9u l=0.13u as=0.342p ad=0.342p ps=2.56u pd=2.56u
+XMNC n2 c vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.342p ad=0.342p ps=2.56u pd=2.56u
+.ends sar_nand3

@@ -1,0 +1,107 @@
+# LOISA design failures
+
+Each failure met while designing, with its cause and fix. Runs are schematic simulations
+(ngspice 45, IHP SG13G2 models) unless said otherwise.
+
+## Logic and its co-simulation
+
+- **d_cosim clocked the logic twice on some edges** (smoke deck: drdy at 4688 ns instead of
+  5188 ns, 4 extra edges in one frame). Cause: the adc_bridge had a band (in_low 0.4 V,
+  in_high 0.8 V); a time point inside it gives x, and Icarus counts both 0 -> x and x -> 1 as
+  rising edges (a 1 -> x on rst_n would run the clocked branch). Fix: `rtl/loisa_cosim.sv`
+  reads an input bit as 1 only when it is 1, and the decks give the bridges one threshold
+  (in_low = in_high = 0.6 V).
+- **`>` inside a `.control` `let` is an output redirect** in ngspice: `let c = (v(x) > 0.6)`
+  failed and left empty files named `0.6` in the working folder. Fix: use `gt`.
+- **Icarus "sorry: constant selects in always_* processes"** on part-selects inside
+  `always_comb`. Fix: those expressions became continuous assignments.
+- **The first bracket node of a d_cosim vector is its MSB.** The first top level listed
+  clk first, which ngspice maps to din[16]. Fix: the lists in `spice/loisa.sp` run from the
+  MSB down, as the wrapper's header says.
+
+## Clock and wake-up
+
+- **The logic's reset was released after one clock edge, not two.** Cause: the clock gate
+  (NAND of CLK and EN) opened in the middle of CLK's high phase when EN rose there, which
+  made a runt rising edge that the wake flip-flops counted. Fix: EN passes a latch that is
+  transparent only while CLK is low (`ldlatl` in `spice/clkbuf.sp`); the release now comes at
+  the second full edge (313 ns after EN at 100 ns, tt scratch run).
+
+## Integrators (int1, int2)
+
+- **Mirror ratios off by 10x with wide devices.** A 56u/1u PMOS "14 x" a 4u/1u diode gave
+  1.6 x its current: Vth depends on width in sg13_lv (narrow-width effect). Fix: every
+  mirror is built of identical unit devices with m= (NMOS 2u/1u, PMOS 4u/1u).
+- **A0 48 dB instead of 66 dB.** sg13_lv NMOS have an intrinsic gain gm/gds of only ~17-30 at
+  Vds 0.2-0.3 V, nearly independent of L; the stage-1 NMOS loads and the stage-2 NMOS set it.
+  Fix (partial): cascoded stage-1 NMOS loads, input pair L 1u, stage-2 NMOS L 0.5u, CMFB sense
+  resistors of 400 kOhm rhigh, R2 100 kOhm: 62 dB at tt/27 C; still 49 dB at fast/105 C (open,
+  on signoff/pending).
+- **Op-amp latched with its outputs at vdd in a unity-feedback (reset-like) DC point.** A
+  high output CM starved the PMOS pair's tail and nothing lifted the stage-1 nodes. Fix: a
+  ~1-2 uA PMOS trickle into each stage-1 node.
+- **Operating point did not converge** (NaN, singular matrix at rppd internal nodes). Fix in
+  the stability benches: `.option rshunt=1e12` and `.nodeset` on the op-amps' main nodes.
+- **CM loop PM 33 deg at tt** after the stage-1 cascode. Fix: smaller CMFB error pair
+  (2u/1u) and 1u load units: 68 deg at tt; still 5 deg at slow/-40 C (open, on
+  signoff/pending).
+- **Power-down 4.1 uA per op-amp at fast/105 C** (limit 0.35). The PMOS bias clamp pulled a
+  gate to vdd while the header had taken the PMOS wells down: a drain junction was forward
+  biased. Fix: clamp to the switched supply. Now 0.12 uA (int1) and 0.05 uA (int2), scratch
+  transient at fast, en = 0.
+- **Stability benches' DC point was a latched state at slow/-40 C** (int1 output CM 0.59 V,
+  input pair off). Cause: the inductor servo across each C1/C2 tied the virtual ground's CM to
+  the output CM, a positive-feedback DC point. Fix: a differential-only servo (the output
+  difference, low-passed at 1.6e-10 Hz, injected as current into vgp/vgn); the virtual grounds'
+  CM is set by the real DC paths (0.30 V through R_in/R_dac) as in operation. The reset-like
+  case with the virtual ground at the output CM is no longer what the benches measure.
+- **DAC latch came up at up = dn = 1 in the stability benches' operating point**, although a
+  .nodeset asked for 0 (gmin stepping drops nodesets); and a check written `if v(up) > 0.3`
+  never fired, because `>` is not a comparison in a `.control` block. Fix: 10 kOhm fixtures
+  that hold the latch's inner nodes in the v = 0 state (no current in that state), and every
+  comparison in the control blocks written with gt/lt/ge/le.
+- **Both op-amps' tails in triode at slow/-40 C** (int1 tail Vsd 45 mV). Cause: a 23 mV header
+  drop and PMOS mirror units at 10 uA under a pair whose source sits at vg + 0.62 V. Fix: PMOS
+  units at 2.5 uA, header 1.5x wider: tail Vsd ~0.1 V at slow/-40 C.
+- **Op-amp 2's CM loop open at slow/-40 C** (output CM 0.53 V): its error pair's gates at the
+  0.45 V output CM left the CMFB tail no headroom. Fix: a sense divider puts the error pair's
+  gates at 2/3 of the output CM, reference 0.25 vdd: CM PM 57 deg there.
+- **Op-amp 1 A0 49 dB at fast/105 C.** The pair's own ro set stage 1's output resistance, and
+  the stage-1 NMOS cascode was in triode hot (its bias diode tracked the cascodes badly). An
+  I*R gate bias for new PMOS cascodes rose 0.1 V hot and put the pair in triode (dropped). Fix:
+  PMOS cascodes with gates at vss, cascode units 2u/0.5u x 20 from one 2u/0.5u diode: 56 dB at
+  fast/105 C; still under 60 (open, on signoff/pending).
+- **Op-amp 1 CM PM 42 deg at slow/105 C.** Fix: CMFB sense bypass caps 56 -> 150 fF: 53 deg.
+- **Op-amp 2 CM PM 27 deg at slow/105 C** with R2's side at a fixed 0.35 V: the pair's tail near
+  triode gives it CM gain, fed back through C2 against the CMFB. With the bench's stand-in at
+  int1's real output CM law (0.29 vdd) it is 58 deg; the margin is thin (open).
+
+## DAC (dac)
+
+- **Break-before-make:** the V0 switches closed while the vrefp PMOS was still on, shorting
+  vrefp to V0 and V0 to vrefn at each transition to v = 0; V0 jumped 40 mV (slow). Cause: the
+  zero decode came from up/dn directly, ahead of the slower PMOS-gate stage. Fix: V0 switches
+  enabled only when both reference pairs' last gates are off, and the reference pairs only
+  when V0's are off.
+- **vrefp switch:** a PMOS passing 0.6 V has only ~0.13 V of overdrive at slow (3.5 kOhm for
+  20 um). Fix: n-well tied to vrefp (no body effect), 480 um wide; the parallel NMOS was
+  dropped (near threshold, corner- and mismatch-sensitive).
+- **P/N skew ~200 ps at tt:** NMOS gates were driven at stage 2 and PMOS gates at stage 3.
+  Fix (partial): the NMOS gates follow the PMOS gate through one inverter: 70-90 ps at tt,
+  still above the 20 ps budget (open).
+- **dac_lin with int1 in reset: zero error 3 sigma ~300 ppm against 100.** In reset int1's
+  virtual grounds sit at its output CM (0.351 V), not 0.3 V; in the v = 0 state both R_dac
+  draw common-mode current from V0, whose divider (8.3 kOhm Thevenin) then sits near
+  0.325 V, and (V0 - 0.3 V) times the P/N mismatch of R_dac is the error. With ideal virtual
+  grounds at 0.30 V (scratch): ~5 ppm (resistors) and ~22 ppm (MOS) sigma. Not fixed; on
+  signoff/pending.
+
+## Quantizer (quant) and SAR (sar)
+
+- **SR latch hysteresis in the quantizer:** a NOR latch driven directly by the StrongARM
+  outputs biased each decision toward the held state by ~3 mV at the sum, because the latch
+  gates' input capacitance depends on the held state. Fix: an inverter on each StrongARM
+  output, NAND latch behind them: threshold within 0.02 mV (tt, slow).
+- **The SAR's comparator decided the wrong way at -9 mV** (tt, no mismatch). Same cause: its
+  two outputs drove a NOR2 and a NOR3 of the SR latch, unequal loads. Fix: equal inverters
+  on both outputs, NAND latch behind them; +-9 mV now decide right (tt scratch run).
