@@ -1,8 +1,8 @@
 int1_stb: op-amp 1 DC gain with loads, differential and CM loop gain by Tian injection
 * Prints a0_db, ugf_mhz, pm_deg, cm_pm_deg, (cm_ugf_mhz), iop_ua, vocm_v, vgcm_v.
 * a0_db: |v(outp,outn)/v(vgp,vgn)| at 1 Hz, the op-amp's own gain with every real load; the ratio
-*   does not depend on the feedback around it. A DC servo (fixture: an ideal 1e9 H across each C1, open above
-*   ~1e-9 Hz) sets the DC point.
+*   does not depend on the feedback around it. A differential-only DC servo outside the IP (fixture,
+*   see "DC servos" below; open above ~1e-9 Hz) sets the DC point.
 * ugf_mhz, pm_deg: upper 0 dB crossing of the loop gain T, by Tian's double injection (voltage
 *   source in series, current source into the op-amp side) at the break outp-fbp / outn-fbn,
 *   where the level above joins the op-amp output to C1's plate. Tv = -v(x)/v(y) (x op-amp side,

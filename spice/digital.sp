@@ -1,4 +1,4 @@
-* LOISA digital primitives, shared by clkbuf, wake and oclamp (hand-written, sg13_lv).
+* LOISA digital primitives, shared by clkbuf, wake, oclamp and sar (hand-written, sg13_lv).
 * Minimum-length devices: short-channel Vth (~0.5 V) keeps their leakage low in power-down.
 * Unit sizes: NMOS 0.3u, PMOS 0.6u (PMOS ~2x weaker per width), as ad = w*0.38u.
 
@@ -56,3 +56,13 @@ XG2 ab af vdd vss ldinv
 XT2 af a cki ckb vdd vss ldtg     ; keeps while ck = 1
 XG3 ab q vdd vss ldinv
 .ends ldlatl
+
+* three-input NAND
+.subckt ldnand3 a b c y vdd vss
+XMPA y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u ; unit
+XMPB y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u
+XMPC y c vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u
+XMNA y a n1 vss sg13_lv_nmos w=0.9u l=0.13u as=0.342p ad=0.342p ps=2.56u pd=2.56u  ; series, 3x
+XMNB n1 b n2 vss sg13_lv_nmos w=0.9u l=0.13u as=0.342p ad=0.342p ps=2.56u pd=2.56u
+XMNC n2 c vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.342p ad=0.342p ps=2.56u pd=2.56u
+.ends ldnand3

@@ -12,30 +12,30 @@
 * residue is divided by 496 in the code, so the SAR's own DNL matters little (first cut).
 .subckt sar w2p w2n smp b5 b4 b3 b2 b1 b0 clk sar_q vrefp vrefn en vdd vss
 * ---- input gates (en AND x); enb, ena
-XIE1 en enb vdd vss sar_inv
-XIE2 enb ena vdd vss sar_inv
-XGS smp ena smpb vdd vss sar_nand2
-XGS2 smpb smpg vdd vss sar_inv                  ; smpg = smp AND en
-XGS3 smpg smpgb vdd vss sar_inv
-XG5 b5 ena b5b vdd vss sar_nand2                ; b5b = NOT (b5 AND en)
-XG5S b5b smpb e5 vdd vss sar_nand2              ; e5 = b5 OR smp (MSB in its D = 32 state while sampling)
-XG4 b4 ena e4b vdd vss sar_nand2
-XG4I e4b e4 vdd vss sar_inv
-XG3 b3 ena e3b vdd vss sar_nand2
-XG3I e3b e3 vdd vss sar_inv
-XG2 b2 ena e2b vdd vss sar_nand2
-XG2I e2b e2 vdd vss sar_inv
-XG1 b1 ena e1b vdd vss sar_nand2
-XG1I e1b e1 vdd vss sar_inv
-XG0 b0 ena e0b vdd vss sar_nand2
-XG0I e0b e0 vdd vss sar_inv
-XG5I e5 e5b vdd vss sar_inv
+XIE1 en enb vdd vss ldinv
+XIE2 enb ena vdd vss ldinv
+XGS smp ena smpb vdd vss ldnand2
+XGS2 smpb smpg vdd vss ldinv                  ; smpg = smp AND en
+XGS3 smpg smpgb vdd vss ldinv
+XG5 b5 ena b5b vdd vss ldnand2                ; b5b = NOT (b5 AND en)
+XG5S b5b smpb e5 vdd vss ldnand2              ; e5 = b5 OR smp (MSB in its D = 32 state while sampling)
+XG4 b4 ena e4b vdd vss ldnand2
+XG4I e4b e4 vdd vss ldinv
+XG3 b3 ena e3b vdd vss ldnand2
+XG3I e3b e3 vdd vss ldinv
+XG2 b2 ena e2b vdd vss ldnand2
+XG2I e2b e2 vdd vss ldinv
+XG1 b1 ena e1b vdd vss ldnand2
+XG1I e1b e1 vdd vss ldinv
+XG0 b0 ena e0b vdd vss ldnand2
+XG0I e0b e0 vdd vss ldinv
+XG5I e5 e5b vdd vss ldinv
 * complements for the bottom-plate gates
-XG4C e4 e4c vdd vss sar_inv
-XG3C e3 e3c vdd vss sar_inv
-XG2C e2 e2c vdd vss sar_inv
-XG1C e1 e1c vdd vss sar_inv
-XG0C e0 e0c vdd vss sar_inv
+XG4C e4 e4c vdd vss ldinv
+XG3C e3 e3c vdd vss ldinv
+XG2C e2 e2c vdd vss ldinv
+XG1C e1 e1c vdd vss ldinv
+XG0C e0 e0c vdd vss ldinv
 * ---- top-plate sampling switches (transmission gates; w2 CM 0.45 V, +-0.3 V a side)
 XSP1 w2p smpg tp vss sg13_lv_nmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; ~1 kOhm with 0.64 pF: 0.6 ns, settles in T
 XSP2 w2p smpgb tp vdd sg13_lv_pmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u  ; PMOS half for the upper swing
@@ -72,11 +72,11 @@ XDN1 e1 e1c bn1 vrefn vrefp vdd vss sar_bsw
 XDP0 e0 e0c bp0 vrefp vrefn vdd vss sar_bsw
 XDN0 e0 e0c bn0 vrefn vrefp vdd vss sar_bsw
 * ---- comparator clock: evaluates while clk is low, held in reset with en low
-XCK1 clk ckb1 vdd vss sar_inv                    ; input gate of clk
-XCK2 ckb1 ckrst vdd vss sar_inv                  ; ckrst = clk: high = reset phase
-XEN ena enrst vdd vss sar_inv                    ; enrst = 1 with en low
-XRO ckrst enrst ev vdd vss sar_nor2              ; ev = 1: evaluate (clk low and en high)
-XRI ev rs vdd vss sar_inv                        ; rs = 1: reset phase (tail off, outputs low)
+XCK1 clk ckb1 vdd vss ldinv                    ; input gate of clk
+XCK2 ckb1 ckrst vdd vss ldinv                  ; ckrst = clk: high = reset phase
+XEN ena enrst vdd vss ldinv                    ; enrst = 1 with en low
+XRO ckrst enrst ev vdd vss ldnor2              ; ev = 1: evaluate (clk low and en high)
+XRI ev rs vdd vss ldinv                        ; rs = 1: reset phase (tail off, outputs low)
 * ---- StrongARM, PMOS input (top-plate CM 0.45 V)
 XMT t rs vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u       ; tail switch, on while evaluating
 XM1 xa tp t vdd sg13_lv_pmos w=4u l=0.35u as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; input pair: 1.4 um^2, offset sigma ~4 mV
@@ -92,56 +92,19 @@ XR4 xb rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.
 * oa rises when tp < tn; ob rises when tp > tn
 * ---- SR latch behind equal inverters (equal loads on oa and ob, no systematic offset):
 * set by ob, reset by oa; en low forces sar_q low
-XIA oa ia vdd vss sar_inv
-XIB ob ib vdd vss sar_inv
-XLA ib qb q vdd vss sar_nand2                    ; q = 1 once ob has risen
-XLB ia q ena qb vdd vss sar_nand3                ; qb = 1 once oa has risen, or with en low
-XLO q qo vdd vss sar_inv
-XLO2 qo sar_q vdd vss sar_inv                    ; output buffer to the logic's bridge
+XIA oa ia vdd vss ldinv
+XIB ob ib vdd vss ldinv
+XLA ib qb q vdd vss ldnand2                    ; q = 1 once ob has risen
+XLB ia q ena qb vdd vss ldnand3                ; qb = 1 once oa has risen, or with en low
+XLO q qo vdd vss ldinv
+XLO2 qo sar_q vdd vss ldinv                    ; output buffer to the logic's bridge
 .ends sar
 
 * bottom-plate switch: out = e ? a1 : a0, two transmission gates (the references are 0 and 0.6 V,
 * so both halves conduct); sized per bit so that R_on * C_bit stays under ~0.5 ns
 .subckt sar_bsw e eb out a0 a1 vdd vss wn=0.5u wp=1u
-XN0 out eb a0 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.38u} ad={wn*0.38u} ps={2*(wn+0.38u)} pd={2*(wn+0.38u)}
-XP0 out e a0 vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.38u} ad={wp*0.38u} ps={2*(wp+0.38u)} pd={2*(wp+0.38u)}
+XN0 out eb a0 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.38u} ad={wn*0.38u} ps={2*(wn+0.38u)} pd={2*(wn+0.38u)}   ; wn per bit: R_on*C_bit < 0.5 ns
+XP0 out e a0 vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.38u} ad={wp*0.38u} ps={2*(wp+0.38u)} pd={2*(wp+0.38u)}   ; wp = 2 wn: equal halves at 0.3 V
 XN1 out e a1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.38u} ad={wn*0.38u} ps={2*(wn+0.38u)} pd={2*(wn+0.38u)}
 XP1 out eb a1 vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.38u} ad={wp*0.38u} ps={2*(wp+0.38u)} pd={2*(wp+0.38u)}
 .ends sar_bsw
-
-.subckt sar_inv a y vdd vss
-XMP y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u  ; unit
-XMN y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u  ; unit
-.ends sar_inv
-
-.subckt sar_nand2 a b y vdd vss
-XMPA y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u ; unit
-XMPB y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u
-XMNA y a n1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u  ; series, 2x
-XMNB n1 b vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u
-.ends sar_nand2
-
-.subckt sar_nor2 a b y vdd vss
-XMPA n1 a vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.456p ad=0.456p ps=3.16u pd=3.16u ; series, 2x
-XMPB y b n1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.456p ad=0.456p ps=3.16u pd=3.16u
-XMNA y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u  ; unit
-XMNB y b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
-.ends sar_nor2
-
-.subckt sar_nor3 a b c y vdd vss
-XMPA n1 a vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.684p ad=0.684p ps=4.36u pd=4.36u ; series, 3x
-XMPB n2 b n1 vdd sg13_lv_pmos w=1.8u l=0.13u as=0.684p ad=0.684p ps=4.36u pd=4.36u
-XMPC y c n2 vdd sg13_lv_pmos w=1.8u l=0.13u as=0.684p ad=0.684p ps=4.36u pd=4.36u
-XMNA y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u  ; unit
-XMNB y b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
-XMNC y c vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
-.ends sar_nor3
-
-.subckt sar_nand3 a b c y vdd vss
-XMPA y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u ; unit
-XMPB y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u
-XMPC y c vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u
-XMNA y a n1 vss sg13_lv_nmos w=0.9u l=0.13u as=0.342p ad=0.342p ps=2.56u pd=2.56u  ; series, 3x
-XMNB n1 b n2 vss sg13_lv_nmos w=0.9u l=0.13u as=0.342p ad=0.342p ps=2.56u pd=2.56u
-XMNC n2 c vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.342p ad=0.342p ps=2.56u pd=2.56u
-.ends sar_nand3
