@@ -18,6 +18,6 @@ not built yet (it stands in `signoff/pending`).
 | F9 | a 50 kHz tone at fs/4 hides clipping | coherent 257 cycles in 1024 conversions | `model` bench: not built | pending |
 | F10 | logic leakage outside the power-down split | logic behind an EN footer (`spice/loisa.sp`); every block's digital inputs gated by en | `pd` at fast/105 C with the footer; the synthesized logic on the kit's cells not built | shown for the analog blocks and footer; logic netlist pending |
 | F11 | CI time | `dac_lin` as operating points; `agree` as one transient; faults on short benches | CI run time in the closing note | see the landing's CI |
-| R1 | the logic's reset is released as its supply returns, so it wakes in a random state | reset made outside the footer: `spice/wake.sp`, two always-on flip-flops set while EN is low, released at the second full clock edge after EN; the clock gate takes EN only while CLK is low (no runt edge) | scratch run at tt: EN at 100 ns, reset released at 313 ns (two edges); a wake-up run of the synthesized logic with its footer not built | built; the gate-level run pending |
-| R2 | the gated logic's outputs float high in sleep: false drdy | `spice/oclamp.sp`: every output through an always-on gate held low until EN is high and the logic's reset is over; dout must be read before EN falls | `pd` prints `drdy_max_v` (drdy during sleep) | shown in pd |
+| R1 | the logic's reset is released as its supply returns, so it wakes in a random state | reset made outside the footer: `spice/wake.sp`, two always-on flip-flops set while EN is low, released at the second full clock edge after EN; the clock gate takes EN only while CLK is low (no runt edge) | row `wake_reset_edges` (figure `adc.wake_reset_edges`, the converter bench at every corner): 2 edges; a wake-up run of the synthesized logic with its footer not built | shown (schematic); the gate-level run pending |
+| R2 | the gated logic's outputs float high in sleep: false drdy | `spice/oclamp.sp`: every output through an always-on gate held low until EN is high and the logic's reset is over; dout must be read before EN falls | row `sleep_outputs_low` (`benches/sleep.sp`: every gated logic output forced high, EN low then rising): pins at most 0.35 mV until the reset is over, at every corner | shown (schematic) |
 | R3 | benches re-trim at each corner's temperature and supply | `benches/adc.py` searches ctrim and gain at 27 C and 1.2 V with the corner's process, resistor and capacitor models, freezes them, then converts at the corner's supply and temperature | `adc` at slow (-40 C, 1.08 V) and fast (105 C, 1.32 V); the model at both temperature ends not built | built in adc; model pending |
