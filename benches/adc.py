@@ -223,7 +223,7 @@ Xadc vinp vinn vrefp vrefn clkin en start ct2 ct1 ct0 g9 g8 g7 g6 g5 g4 g3 g2 g1
 + {pins} drdy busy ovr vdd 0 loisa
 .save v(drdy) v(ovr) {' '.join(f'v(d{k})' for k in range(14))} i(vdd) v(en) v(xadc.clk) v(xadc.lrstn)
 * speed: reltol 1e-3 and a 5 ns largest step (the converter's transient at 1e-4 and 1 ns ran at
-* about a third of this speed; README gives both and the codes they made)
+* about half this speed and gave the same codes at tt; README gives both)
 .options reltol=1e-3
 .tran 5n {t_end} 0 5n uic
 .control
