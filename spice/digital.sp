@@ -60,9 +60,9 @@ XG3 ab q vdd vss ldinv
 * three-input NAND
 .subckt ldnand3 a b c y vdd vss
 XMPA y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u ; unit
-XMPB y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u
-XMPC y c vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u
+XMPB y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u ; as XMPA
+XMPC y c vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u ; as XMPA
 XMNA y a n1 vss sg13_lv_nmos w=0.9u l=0.13u as=0.342p ad=0.342p ps=2.56u pd=2.56u  ; series, 3x
-XMNB n1 b n2 vss sg13_lv_nmos w=0.9u l=0.13u as=0.342p ad=0.342p ps=2.56u pd=2.56u
-XMNC n2 c vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.342p ad=0.342p ps=2.56u pd=2.56u
+XMNB n1 b n2 vss sg13_lv_nmos w=0.9u l=0.13u as=0.342p ad=0.342p ps=2.56u pd=2.56u ; as XMNA
+XMNC n2 c vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.342p ad=0.342p ps=2.56u pd=2.56u ; as XMNA
 .ends ldnand3

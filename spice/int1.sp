@@ -29,32 +29,32 @@ XGT2B ct2b ct2 vdd vss int1_inv
 XRI1P vinp ri1p vss rppd w=1u l=32.16u b=0      ; unit 1 of 3, unit shared with R_dac
 XRI2P ri1p ri2p vss rppd w=1u l=32.16u b=0      ; unit 2
 XRI3P ri2p vgp vss rppd w=1u l=32.16u b=0       ; unit 3: R_in = 25.0 kOhm
-XRI1N vinn ri1n vss rppd w=1u l=32.16u b=0
-XRI2N ri1n ri2n vss rppd w=1u l=32.16u b=0
-XRI3N ri2n vgn vss rppd w=1u l=32.16u b=0
+XRI1N vinn ri1n vss rppd w=1u l=32.16u b=0 ; as XRI1P
+XRI2N ri1n ri2n vss rppd w=1u l=32.16u b=0 ; as XRI2P
+XRI3N ri2n vgn vss rppd w=1u l=32.16u b=0 ; as XRI3P
 
 * ---------------- C1 (top plate on the virtual ground, bottom plate on the driven output side)
 * fixed 0.8*C1nom = 11.2 pF: 86.36 um square (1.5 fF/um^2 + 40 aF/um perimeter)
 XC1P vgp fbn cap_cmim w=86.36u l=86.36u         ; 11.20 pF
-XC1N vgn fbp cap_cmim w=86.36u l=86.36u
+XC1N vgn fbp cap_cmim w=86.36u l=86.36u ; as XC1P
 * trim bank, binary 0.065*C1nom = 0.91 pF per LSB; each cap's top plate reaches vg through an NMOS
 * at the virtual-ground level (~0.3 V, Vgs ~0.8-0.9 V), so its on-resistance does not move with w1
 XB0P b0p fbn cap_cmim w=24.58u l=24.58u         ; 0.910 pF
 XB1P b1p fbn cap_cmim w=34.78u l=34.78u         ; 1.820 pF
 XB2P b2p fbn cap_cmim w=49.21u l=49.21u         ; 3.640 pF
-XB0N b0n fbp cap_cmim w=24.58u l=24.58u
-XB1N b1n fbp cap_cmim w=34.78u l=34.78u
-XB2N b2n fbp cap_cmim w=49.21u l=49.21u
+XB0N b0n fbp cap_cmim w=24.58u l=24.58u ; as XB0P
+XB1N b1n fbp cap_cmim w=34.78u l=34.78u ; as XB1P
+XB2N b2n fbp cap_cmim w=49.21u l=49.21u ; as XB2P
 XS0P vgp ct0 b0p vss sg13_lv_nmos w=10u l=0.13u as=3.8p ad=3.8p ps=20.76u pd=20.76u   ; ~70 ohm at slow: R*C 64 ps
 XS1P vgp ct1 b1p vss sg13_lv_nmos w=20u l=0.13u as=7.6p ad=7.6p ps=40.76u pd=40.76u   ; ~35 ohm: 64 ps
 XS2P vgp ct2 b2p vss sg13_lv_nmos w=40u l=0.13u as=15.2p ad=15.2p ps=80.76u pd=80.76u ; ~18 ohm: 64 ps (zero > 2 GHz)
-XS0N vgn ct0 b0n vss sg13_lv_nmos w=10u l=0.13u as=3.8p ad=3.8p ps=20.76u pd=20.76u
-XS1N vgn ct1 b1n vss sg13_lv_nmos w=20u l=0.13u as=7.6p ad=7.6p ps=40.76u pd=40.76u
-XS2N vgn ct2 b2n vss sg13_lv_nmos w=40u l=0.13u as=15.2p ad=15.2p ps=80.76u pd=80.76u
+XS0N vgn ct0 b0n vss sg13_lv_nmos w=10u l=0.13u as=3.8p ad=3.8p ps=20.76u pd=20.76u ; as XS0P
+XS1N vgn ct1 b1n vss sg13_lv_nmos w=20u l=0.13u as=7.6p ad=7.6p ps=40.76u pd=40.76u ; as XS1P
+XS2N vgn ct2 b2n vss sg13_lv_nmos w=40u l=0.13u as=15.2p ad=15.2p ps=80.76u pd=80.76u ; as XS2P
 
 * ---------------- reset switches across C1: NMOS at the virtual-ground level (F5: R_on*C1 <= 2 ns)
-XRSP vgp rstg fbn vss sg13_lv_nmos w=36u l=0.13u as=13.68p ad=13.68p ps=72.76u pd=72.76u  ; ~60-90 ohm: R_on*C1 ~1-1.4 ns
-XRSN vgn rstg fbp vss sg13_lv_nmos w=36u l=0.13u as=13.68p ad=13.68p ps=72.76u pd=72.76u
+XRSP vgp rstg fbn vss sg13_lv_nmos w=36u l=0.13u as=13.68p ad=13.68p ps=72.76u pd=72.76u  ; ~60-90 ohm: R_on*C1 ~1-1.6 ns over the trim range (F5: <= 2 ns)
+XRSN vgn rstg fbp vss sg13_lv_nmos w=36u l=0.13u as=13.68p ad=13.68p ps=72.76u pd=72.76u ; as XRSP
 
 * ---------------- wire loads (virtual-ground nets span the C1 array)
 XCPVP vgp vss cparasitic c=20f
@@ -86,36 +86,36 @@ XMCP vbp ena vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u 
 * stage 1: tail 5 units, input pair with bulk on its source (no body effect: headroom at slow)
 XM0 tail vbp vdda vdda sg13_lv_pmos w=4u l=1u m=20 as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; 50 uA tail = 20 units
 XM1P dp vgp tail tail sg13_lv_pmos w=40u l=1u as=15.2p ad=15.2p ps=80.76u pd=80.76u            ; 25 uA, near weak inversion: gm ~0.4 mS; L=1u for gain, large for 1/f
-XM1N dn vgn tail tail sg13_lv_pmos w=40u l=1u as=15.2p ad=15.2p ps=80.76u pd=80.76u
+XM1N dn vgn tail tail sg13_lv_pmos w=40u l=1u as=15.2p ad=15.2p ps=80.76u pd=80.76u ; as XM1P
 * PMOS cascodes on the pair: the pair's own ro (~50x 1/gm) limited stage 1; with both sides cascoded
 * stage 1 gains ~20 dB. Gates at vss: the pair's drains sit one cascode Vsg up (0.55-0.67 V over the corners),
 * leaving the pair Vsd >= 0.3 V and the cascode Vsd >= 0.25 V (an I*R bias rose 0.1 V hot and put the pair in triode)
 XM7P xp vss dp dp sg13_lv_pmos w=40u l=0.5u as=15.2p ad=15.2p ps=80.76u pd=80.76u            ; weak inversion (low Vsd_sat), own n-well (no body effect), pole at dp ~1 GHz
-XM7N xn vss dn dn sg13_lv_pmos w=40u l=0.5u as=15.2p ad=15.2p ps=80.76u pd=80.76u
+XM7N xn vss dn dn sg13_lv_pmos w=40u l=0.5u as=15.2p ad=15.2p ps=80.76u pd=80.76u ; as XM7P
 XM3P x3p vcmfb vss vss sg13_lv_nmos w=2u l=1u m=5 as=0.76p ad=0.76p ps=4.76u pd=4.76u          ; stage-1 load = 5 x CMFB diode (Vds ~0.13 V)
 XM5P xp vcn x3p vss sg13_lv_nmos w=2u l=0.5u m=20 as=0.76p ad=0.76p ps=4.76u pd=4.76u          ; cascode, 20 units at 1.25 uA: NMOS gm/gds is only ~20-30 here, so stage 1 needs it for gain
-XM3N x3n vcmfb vss vss sg13_lv_nmos w=2u l=1u m=5 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XM5N xn vcn x3n vss sg13_lv_nmos w=2u l=0.5u m=20 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XM3N x3n vcmfb vss vss sg13_lv_nmos w=2u l=1u m=5 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; as XM3P
+XM5N xn vcn x3n vss sg13_lv_nmos w=2u l=0.5u m=20 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; as XM5P
 * anti-latch trickle: with the input CM high (reset, start-up) the pair starves and nothing could lift xp/xn;
 * a small fixed PMOS current does, so the outputs come down and the pair recovers (no stuck-high state)
 XMTP xp vbp vdda vdda sg13_lv_pmos w=1u l=4u as=0.38p ad=0.38p ps=2.76u pd=2.76u            ; ~1-2 uA
-XMTN xn vbp vdda vdda sg13_lv_pmos w=1u l=4u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMTN xn vbp vdda vdda sg13_lv_pmos w=1u l=4u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; as XMTP
 * stage 2: NMOS common source, PMOS current source (14 units)
 XM2P outp xp vss vss sg13_lv_nmos w=32u l=0.5u as=12.16p ad=12.16p ps=64.76u pd=64.76u        ; 140 uA, gm ~2.2 mS, Vgs ~0.33 V keeps the stage-1 cascode saturated, Vdsat ~0.1 V for the 0.15 V low swing, L=0.5u for gain
-XM2N outn xn vss vss sg13_lv_nmos w=32u l=0.5u as=12.16p ad=12.16p ps=64.76u pd=64.76u
+XM2N outn xn vss vss sg13_lv_nmos w=32u l=0.5u as=12.16p ad=12.16p ps=64.76u pd=64.76u ; as XM2P
 XM4P outp vbp vdda vdda sg13_lv_pmos w=4u l=1u m=56 as=1.52p ad=1.52p ps=8.76u pd=8.76u        ; 140 uA = 56 units
-XM4N outn vbp vdda vdda sg13_lv_pmos w=4u l=1u m=56 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+XM4N outn vbp vdda vdda sg13_lv_pmos w=4u l=1u m=56 as=1.52p ad=1.52p ps=8.76u pd=8.76u ; as XM4P
 * Miller compensation with a nulling resistor (zero moved to the left half plane)
 XCCP outp ccp cap_cmim w=24.8u l=24.8u           ; Cc ~0.92 pF: GBW = gm1/Cc, tracks C1 (both cmim); loop UGF >= 32 MHz at slow/105 C
 XRZP ccp xp vss rppd w=1u l=4u b=0                ; Rz ~1.1 kOhm ~ 2/gm2
-XCCN outn ccn cap_cmim w=24.8u l=24.8u
-XRZN ccn xn vss rppd w=1u l=4u b=0
+XCCN outn ccn cap_cmim w=24.8u l=24.8u ; as XCCP
+XRZN ccn xn vss rppd w=1u l=4u b=0 ; as XRZP
 * CMFB: resistive sense of the CM at C1's output plates, bypassed for speed
 XRSP fbp vcms vss rhigh w=0.5u l=135u b=0        ; ~400 kOhm (rhigh): light load on w1
-XRSN fbn vcms vss rhigh w=0.5u l=135u b=0
+XRSN fbn vcms vss rhigh w=0.5u l=135u b=0 ; as XRSP
 XCSP fbp vcms cap_cmim w=10u l=10u                ; ~150 fF across the sense resistor: its zero (~2.6 MHz) leads the CM loop at its crossing (56 fF: CM PM 42 deg at slow/105 C)
-XCSN fbn vcms cap_cmim w=10u l=10u
-* CM reference 0.35 V at 1.2 V (0.2917*vdd), rppd divider, cut by the header
+XCSN fbn vcms cap_cmim w=10u l=10u ; as XCSP
+* CM reference 0.35 V at 1.2 V (0.2917*vdd), rhigh divider, cut by the header
 XRR1 vdda vref vss rhigh w=0.5u l=57.5u b=0       ; ~170 kOhm (rhigh)
 XRR2 vref vss vss rhigh w=0.5u l=23.6u b=0        ; ~70 kOhm: 5 uA
 XCR vref vss cap_cmim w=10u l=10u                 ; 150 fF: filters the reference
@@ -124,13 +124,13 @@ XMC0 ctail vbp vdda vdda sg13_lv_pmos w=4u l=1u m=4 as=1.52p ad=1.52p ps=8.76u p
 XMC1 vcmfb vcms ctail ctail sg13_lv_pmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u    ; sense side; small W/L: lower CM loop gain (CM PM)
 XMC2 dc2 vref ctail ctail sg13_lv_pmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u      ; reference side
 XMC3 c3s vcmfb vss vss sg13_lv_nmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u             ; 5 uA cascoded diode: same Vds as the stage-1 loads
-XMC5 vcmfb vcn c3s vss sg13_lv_nmos w=2u l=0.5u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMC4 c4s dc2 vss vss sg13_lv_nmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMC6 dc2 vcn c4s vss sg13_lv_nmos w=2u l=0.5u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMC5 vcmfb vcn c3s vss sg13_lv_nmos w=2u l=0.5u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; cascode of the sense-side diode: 4 units at 1.25 uA a unit, as the stage-1 cascodes
+XMC4 c4s dc2 vss vss sg13_lv_nmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u ; reference-side diode, as XMC3
+XMC6 dc2 vcn c4s vss sg13_lv_nmos w=2u l=0.5u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; reference-side cascode, as XMC5
 XMCF vcmfb enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u      ; clamp stage-1 loads off
 * safe state: outputs to vss with en low
-XMOP outp enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u
-XMON outn enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMOP outp enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u ; safe state: small minimum-length pull-down, holds outp at vss with en low
+XMON outn enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u ; as XMOP
 .ends int1_oa
 
 * ---------------- gates of int1's own (minimum length)
@@ -140,11 +140,11 @@ XMN y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36
 .ends int1_inv
 .subckt int1_invx a y vdd vss
 XMP y a vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u        ; drives the reset switches' gates
-XMN y a vss vss sg13_lv_nmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMN y a vss vss sg13_lv_nmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u ; NMOS half of the wide inverter (1:2 N:P as the unit inverter)
 .ends int1_invx
 .subckt int1_nor2 a b y vdd vss
 XMPA n1 a vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.456p ad=0.456p ps=3.16u pd=3.16u  ; series PMOS
 XMPB y b n1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.456p ad=0.456p ps=3.16u pd=3.16u    ; b = enb: cuts the stack with en low
-XMNA y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
-XMNB y b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
+XMNA y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u ; parallel NMOS, unit
+XMNB y b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u ; as XMNA
 .ends int1_nor2

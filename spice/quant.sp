@@ -16,16 +16,16 @@
 
 .subckt qnt_inv a y vdd vss wn=0.5u wp=1u
 * minimum-length inverter
-XMP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.38u} ad={wp*0.38u} ps={2*(wp+0.38u)} pd={2*(wp+0.38u)}
-XMN y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.38u} ad={wn*0.38u} ps={2*(wn+0.38u)} pd={2*(wn+0.38u)}
+XMP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.38u} ad={wp*0.38u} ps={2*(wp+0.38u)} pd={2*(wp+0.38u)} ; wp per instance (default 1u = 2 wn), minimum length
+XMN y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.38u} ad={wn*0.38u} ps={2*(wn+0.38u)} pd={2*(wn+0.38u)} ; wn per instance (default 0.5u), minimum length
 .ends qnt_inv
 
 .subckt qnt_nand2 a b y vdd vss
 * input gate: clk AND en (inverted)
-XMPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMNA y a m vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMNB m b vss vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; parallel PMOS, as the inverter's wp
+XMPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; as XMPA
+XMNA y a m vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; series NMOS, 2x the inverter's wn
+XMNB m b vss vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; as XMNA
 .ends qnt_nand2
 
 
@@ -34,15 +34,15 @@ XMNB m b vss vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u
 * reset (ckb high): op, on, xm, xp pulled to vss; tail off, so no static current.
 XMT t ckb vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.28p ad=2.28p ps=12.76u pd=12.76u   ; tail switch
 XM1 xm inm t vdd sg13_lv_pmos w=8u l=0.35u as=3.04p ad=3.04p ps=16.76u pd=16.76u    ; input pair: 2.8 um^2 for ~3 mV offset sigma
-XM2 xp inp t vdd sg13_lv_pmos w=8u l=0.35u as=3.04p ad=3.04p ps=16.76u pd=16.76u
+XM2 xp inp t vdd sg13_lv_pmos w=8u l=0.35u as=3.04p ad=3.04p ps=16.76u pd=16.76u ; as XM1
 XM3 op on xm vdd sg13_lv_pmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u     ; PMOS cross pair
-XM4 on op xp vdd sg13_lv_pmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XM4 on op xp vdd sg13_lv_pmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u ; as XM3
 XM5 op on vss vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u     ; NMOS cross pair
-XM6 on op vss vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XM6 on op vss vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; as XM5
 XR1 op ckb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u  ; reset switches
-XR2 on ckb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u
-XR3 xm ckb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u
-XR4 xp ckb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XR2 on ckb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u ; as XR1
+XR3 xm ckb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u ; as XR1
+XR4 xp ckb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u ; as XR1
 .ends qnt_sa
 
 .subckt qnt_srl s r q en vdd vss
@@ -60,12 +60,12 @@ XB2 qx q vdd vss qnt_inv wn=1u wp=2u
 
 .subckt qnt_nand3 a b c y vdd vss
 * three-input NAND (both latch halves alike: equal loads)
-XMPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMPC y c vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMNA y a m1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.57p ad=0.57p ps=3.76u pd=3.76u
-XMNB m1 b m2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.57p ad=0.57p ps=3.76u pd=3.76u
-XMNC m2 c vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.57p ad=0.57p ps=3.76u pd=3.76u
+XMPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; parallel PMOS, as the inverter's wp
+XMPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; as XMPA
+XMPC y c vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; as XMPA
+XMNA y a m1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.57p ad=0.57p ps=3.76u pd=3.76u ; series NMOS, 3x the inverter's wn
+XMNB m1 b m2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.57p ad=0.57p ps=3.76u pd=3.76u ; as XMNA
+XMNC m2 c vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.57p ad=0.57p ps=3.76u pd=3.76u ; as XMNA
 .ends qnt_nand3
 
 .subckt qnt_sum ip in w1p w1n w2p w2n dsp dsn tp tn sp sn vss
@@ -75,11 +75,11 @@ XRW1P w1p sp vss rppd w=0.5u l=196.7u b=0     ; R_w1 = 100.0 k
 XRW2P w2p sp vss rppd w=0.5u l=459.9u b=0     ; R_w2 = 233.7 k
 XRDP dsp sp vss rppd w=0.5u l=735.9u b=0      ; R_d = 373.8 k
 XRTP tp sp vss rppd w=0.5u l=1104.0u b=0      ; R_t = 560.7 k (half a level)
-XRUN in sn vss rppd w=0.5u l=827.9u b=0
-XRW1N w1n sn vss rppd w=0.5u l=196.7u b=0
-XRW2N w2n sn vss rppd w=0.5u l=459.9u b=0
-XRDN dsn sn vss rppd w=0.5u l=735.9u b=0
-XRTN tn sn vss rppd w=0.5u l=1104.0u b=0
+XRUN in sn vss rppd w=0.5u l=827.9u b=0 ; as XRUP
+XRW1N w1n sn vss rppd w=0.5u l=196.7u b=0 ; as XRW1P
+XRW2N w2n sn vss rppd w=0.5u l=459.9u b=0 ; as XRW2P
+XRDN dsn sn vss rppd w=0.5u l=735.9u b=0 ; as XRDP
+XRTN tn sn vss rppd w=0.5u l=1104.0u b=0 ; as XRTP
 .ends qnt_sum
 
 .subckt quant vinp vinn w1p w1n w2p w2n dsp dsn clk q_hi q_lo en vrefp vrefn vdd vss

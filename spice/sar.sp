@@ -39,23 +39,23 @@ XG0C e0 e0c vdd vss ldinv
 * ---- top-plate sampling switches (transmission gates; w2 CM 0.45 V, +-0.3 V a side)
 XSP1 w2p smpg tp vss sg13_lv_nmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; ~1 kOhm with 0.64 pF: 0.6 ns, settles in T
 XSP2 w2p smpgb tp vdd sg13_lv_pmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u  ; PMOS half for the upper swing
-XSN1 w2n smpg tn vss sg13_lv_nmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XSN2 w2n smpgb tn vdd sg13_lv_pmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u
+XSN1 w2n smpg tn vss sg13_lv_nmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u ; as XSP1
+XSN2 w2n smpgb tn vdd sg13_lv_pmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u ; as XSP2
 * ---- capacitor arrays: unit 2.6u x 2.6u cmim (~10.5 fF); bit k has m = 2^k; one dummy unit a side
 XCP5 tp bp5 cap_cmim w=2.6u l=2.6u m=32          ; MSB, 0.34 pF
-XCP4 tp bp4 cap_cmim w=2.6u l=2.6u m=16
-XCP3 tp bp3 cap_cmim w=2.6u l=2.6u m=8
-XCP2 tp bp2 cap_cmim w=2.6u l=2.6u m=4
-XCP1 tp bp1 cap_cmim w=2.6u l=2.6u m=2
-XCP0 tp bp0 cap_cmim w=2.6u l=2.6u m=1
+XCP4 tp bp4 cap_cmim w=2.6u l=2.6u m=16 ; bit 4: 16 units
+XCP3 tp bp3 cap_cmim w=2.6u l=2.6u m=8 ; bit 3: 8 units
+XCP2 tp bp2 cap_cmim w=2.6u l=2.6u m=4 ; bit 2: 4 units
+XCP1 tp bp1 cap_cmim w=2.6u l=2.6u m=2 ; bit 1: 2 units
+XCP0 tp bp0 cap_cmim w=2.6u l=2.6u m=1 ; bit 0 (LSB): 1 unit
 XCPD tp vrefn cap_cmim w=2.6u l=2.6u m=1          ; dummy LSB, fixed plate
-XCN5 tn bn5 cap_cmim w=2.6u l=2.6u m=32
-XCN4 tn bn4 cap_cmim w=2.6u l=2.6u m=16
-XCN3 tn bn3 cap_cmim w=2.6u l=2.6u m=8
-XCN2 tn bn2 cap_cmim w=2.6u l=2.6u m=4
-XCN1 tn bn1 cap_cmim w=2.6u l=2.6u m=2
-XCN0 tn bn0 cap_cmim w=2.6u l=2.6u m=1
-XCND tn vrefn cap_cmim w=2.6u l=2.6u m=1
+XCN5 tn bn5 cap_cmim w=2.6u l=2.6u m=32 ; as XCP5
+XCN4 tn bn4 cap_cmim w=2.6u l=2.6u m=16 ; as XCP4
+XCN3 tn bn3 cap_cmim w=2.6u l=2.6u m=8 ; as XCP3
+XCN2 tn bn2 cap_cmim w=2.6u l=2.6u m=4 ; as XCP2
+XCN1 tn bn1 cap_cmim w=2.6u l=2.6u m=2 ; as XCP1
+XCN0 tn bn0 cap_cmim w=2.6u l=2.6u m=1 ; as XCP0
+XCND tn vrefn cap_cmim w=2.6u l=2.6u m=1 ; as XCPD
 XCWP tp vss cparasitic c=10f                      ; top-plate routing across the array
 XCWN tn vss cparasitic c=10f
 * ---- bottom-plate drivers: P plate = e ? vrefn : vrefp ; N plate = e ? vrefp : vrefn
@@ -80,15 +80,15 @@ XRI ev rs vdd vss ldinv                        ; rs = 1: reset phase (tail off, 
 * ---- StrongARM, PMOS input (top-plate CM 0.45 V)
 XMT t rs vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u       ; tail switch, on while evaluating
 XM1 xa tp t vdd sg13_lv_pmos w=4u l=0.35u as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; input pair: 1.4 um^2, offset sigma ~4 mV
-XM2 xb tn t vdd sg13_lv_pmos w=4u l=0.35u as=1.52p ad=1.52p ps=8.76u pd=8.76u
+XM2 xb tn t vdd sg13_lv_pmos w=4u l=0.35u as=1.52p ad=1.52p ps=8.76u pd=8.76u ; as XM1
 XM3 oa ob xa vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u        ; PMOS cross pair
-XM4 ob oa xb vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XM4 ob oa xb vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; as XM3
 XM5 oa ob vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u     ; NMOS cross pair
-XM6 ob oa vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XM6 ob oa vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u ; as XM5
 XR1 oa rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u  ; reset: outputs low
-XR2 ob rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
+XR2 ob rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u ; as XR1
 XR3 xa rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u  ; reset: inner nodes low
-XR4 xb rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u
+XR4 xb rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u ; as XR3
 * oa rises when tp < tn; ob rises when tp > tn
 * ---- SR latch behind equal inverters (equal loads on oa and ob, no systematic offset):
 * set by ob, reset by oa; en low forces sar_q low
@@ -105,6 +105,6 @@ XLO2 qo sar_q vdd vss ldinv                    ; output buffer to the logic's br
 .subckt sar_bsw e eb out a0 a1 vdd vss wn=0.5u wp=1u
 XN0 out eb a0 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.38u} ad={wn*0.38u} ps={2*(wn+0.38u)} pd={2*(wn+0.38u)}   ; wn per bit: R_on*C_bit < 0.5 ns
 XP0 out e a0 vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.38u} ad={wp*0.38u} ps={2*(wp+0.38u)} pd={2*(wp+0.38u)}   ; wp = 2 wn: equal halves at 0.3 V
-XN1 out e a1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.38u} ad={wn*0.38u} ps={2*(wn+0.38u)} pd={2*(wn+0.38u)}
-XP1 out eb a1 vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.38u} ad={wp*0.38u} ps={2*(wp+0.38u)} pd={2*(wp+0.38u)}
+XN1 out e a1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.38u} ad={wn*0.38u} ps={2*(wn+0.38u)} pd={2*(wn+0.38u)} ; as XN0 (a1 side)
+XP1 out eb a1 vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.38u} ad={wp*0.38u} ps={2*(wp+0.38u)} pd={2*(wp+0.38u)} ; as XP0 (a1 side)
 .ends sar_bsw

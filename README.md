@@ -100,5 +100,8 @@ built yet (see `signoff/pending`).
 - 1.2 V supply in IHP SG13G2 instead of 1.8 V in 180 nm; PMOS-input op-amps and comparators
   for the 0.3-0.45 V common modes.
 
+Using it: read `dout` when `drdy` rises and before EN falls; while EN is low, and for two CLK
+edges after it rises, every output pin is held low by the always-on output clamps.
+
 Offset is reported untrimmed. Noise figures, when given, are estimates from `.noise`
 (ngspice has no periodic noise analysis and its devices are silent in transient).
