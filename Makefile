@@ -28,7 +28,7 @@ tt: tools deps rtl
 
 # The converter and the stability and start-up benches at every corner.
 corners: tools deps rtl
-	@for c in $(CORNERS); do for b in adc adc_wake05 int1_stb int2_stb startup dac_lin; do \
+	@for c in $(CORNERS); do for b in adc adc_wake05 int1_stb int2_stb startup sleep dac_lin; do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c || exit 1; done; done
 	$(SIGNOFF) sim $(CONFIG) pd --corner fast
 
