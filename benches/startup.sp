@@ -22,7 +22,7 @@ meas tran ifin avg i1 from=1.9u to=2u
 let err = abs(i1/ifin - 1)
 meas tran tset when err=0.01 cross=last
 let settle = (tset - 50e-9)*1e9
-if tset > 0
+if tset gt 0
   echo "settle_ns = $&settle"
 end
 let ib1_ua = ifin*1e6

@@ -105,3 +105,26 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
 - **The SAR's comparator decided the wrong way at -9 mV** (tt, no mismatch). Same cause: its
   two outputs drove a NOR2 and a NOR3 of the SR latch, unequal loads. Fix: equal inverters
   on both outputs, NAND latch behind them; +-9 mV now decide right (tt scratch run).
+
+## Whole-converter and block benches
+
+- **The converter's decks found no operating point** (singular matrix at int2's resistor
+  nodes, then "timestep too small" at the transient's start). Cause: a DC solution of every
+  block at once, with latches and comparators undecided. Fix: the trim and conversion decks
+  of `benches/adc.py` power up from all-zero (`uic`) with a 20 ns supply ramp; EN then rises
+  at 100 ns as on a chip.
+- **The first whole-converter run at reltol 1e-4 and a 1 ns largest step timed out** after
+  the bench's 40 minutes (about 0.3 us of simulated time a CPU-minute). Fix: reltol 1e-3 and
+  a 5 ns largest step in the conversion deck (0.56-0.59 us a CPU-minute); a tt run by hand at
+  the old settings gave the same codes (README). Not met: the plan's 2 us a CPU-minute.
+- **"Timestep too small" mid-conversion** (4.31 us and 5.69 us in two runs, timestep
+  6e-21 s, "cause unrecorded"). The d_cosim instance had no delay of its own, so it took
+  XSPICE's default. Fix: `delay=100p` on d_cosim and an explicit input load on the output
+  bridges (`spice/loisa.sp`); every run since has finished. The cause was not isolated
+  further.
+- **The second-review cases as [[goal]]s measured nothing:** a goal sees only the rows'
+  figures, not a bench's other printed values. Fix: they are the project's own [[spec]]
+  rows (`wake_reset_edges`, `sleep_outputs_low`).
+- **`if tset > 0` in the start-up bench's control block** was an output redirect, not a
+  comparison (the same trap as above). Fix: `gt`. The figure was unaffected: a failed
+  measure leaves `tset` undefined, which voids the run either way.
