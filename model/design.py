@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """LOISA loop design: the second-order continuous-time incremental loop, integrated exactly.
 
-Normalised units (docs/interfaces.md): one level is 0.9 V differential at the input, time in
+Normalised units (doc/interfaces.md): one level is 0.9 V differential at the input, time in
 clock periods T. Between clock edges u and the applied DAC state v are constant, so each
 half period is integrated in closed form:
     x1(t + h) = x1 + e h,            e = u - v_applied

@@ -1,5 +1,5 @@
 * LOISA int1: first integrator. R_in, C1 with a 3-bit cmim trim bank, reset switches, op-amp 1.
-* Ports (docs/interfaces.md): vinp vinn vgp vgn outp outn fbp fbn rst ctrim2 ctrim1 ctrim0 en ibias vdd vss
+* Ports (doc/interfaces.md): vinp vinn vgp vgn outp outn fbp fbn rst ctrim2 ctrim1 ctrim0 en ibias vdd vss
 *   R_in from vinp to vgp and from vinn to vgn: 3 rppd units in series a side (unit w=1u l=32.16u,
 *   8.333 kOhm at tt/27 C; the DAC's R_dac is 2 of the same unit), R_in = 25.0 kOhm.
 *   C1 from vgp to fbn and from vgn to fbp: C1 = C1nom*(0.8 + 0.065*ctrim), C1nom = 14.0 pF, so

@@ -1,5 +1,5 @@
 * LOISA int2: second integrator. R2, hold switch, C2 with a 3-bit cmim trim bank, reset switches, op-amp 2.
-* Ports (docs/interfaces.md): vinp vinn vgp vgn outp outn fbp fbn rst hold ctrim2 ctrim1 ctrim0 en ibias vdd vss
+* Ports (doc/interfaces.md): vinp vinn vgp vgn outp outn fbp fbn rst hold ctrim2 ctrim1 ctrim0 en ibias vdd vss
 *   R2 from vinp to vgp and vinn to vgn: 12 rppd units (the R_in unit, w=1u l=32.16u) = 100.0 kOhm,
 *   through a hold switch at the virtual-ground end (hold = 1 opens R2's path).
 *   C2 from vgp to fbn and vgn to fbp: C2 = C2nom*(0.8 + 0.065*ctrim), C2nom = 1.071 pF,

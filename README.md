@@ -88,7 +88,7 @@ built yet (see `signoff/pending`).
 | `model/` | `design.py` (the loop's design script: exact CT integration, coefficients, residue range), `ctrl_ref.py` (reference of the logic) |
 | `signoff/` | `loisa.limits.toml` (copy of the lock), `loisa.toml`, `pending` |
 | `tests/` | pytest tests, Icarus benches, cases |
-| `docs/` | `interfaces.md` (block contract), `review.md` (review table), `failures.md` |
+| `doc/` | `interfaces.md` (block contract), `review.md` (review table), `failures.md` |
 
 ## Changes from the published design
 

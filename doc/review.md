@@ -7,7 +7,7 @@ not built yet (it stands in `signoff/pending`).
 
 | id | finding, in short | fix in the design | shown by | state |
 |---|---|---|---|---|
-| F1 | window one period too long: residue 2.1 level*T^2 at FS, SAR clips | window W = 31.5 T, 31 pulses, weights 30.5 - i, G = 496.125 (`docs/interfaces.md`, `rtl/loisa_ctrl.sv`, clkbuf's window latches) | `tests/test_design.py` (reconstruction exact; residue within +-1.6 over +-FS, also with +-3 % RC); `adc` code rows; `agree` not built | shown (model, adc); agree pending |
+| F1 | window one period too long: residue 2.1 level*T^2 at FS, SAR clips | window W = 31.5 T, 31 pulses, weights 30.5 - i, G = 496.125 (`doc/interfaces.md`, `rtl/loisa_ctrl.sv`, clkbuf's window latches) | `tests/test_design.py` (reconstruction exact; residue within +-1.6 over +-FS, also with +-3 % RC); `adc` code rows; `agree` not built | shown (model, adc); agree pending |
 | F2 | RC corners move the loop: INT1 clips at fast, residue x0.64 at slow | 3-bit `ctrim` on C1 and C2 (C = C_nom (0.8 + 0.065 code)), 10-bit `gain`; trim search in `benches/adc.py` | `adc` at every corner (trim searched at 27 C, 1.2 V on the corner's models, then frozen): ctrim 3, 0, 6 and codes within 2, 5, 0 LSB at tt, slow, fast; `model` and an INT1-swing bench not built | shown (schematic, adc); model pending |
 | F3 | SAR quantization over budget; 80 dB stretch out of reach | SAR span +-1.6 level*T^2 (+-0.6 V of w2), 6 bits, step 18.75 mV | `model` SNDR with its noise terms: not built | pending |
 | F4 | `int1_stb` DC gain and UGF ill-defined with C1 as the only feedback | `a0_db` = \|v(out)/v(vg)\| open loop with a DC servo outside the IP; UGF and PM at the upper crossing by Tian injection at the op-amp output / C1 plate break (pins outp/fbp) | `benches/int1_stb.sp`, `benches/int2_stb.sp`; the planted compensation fault not built | shown; fault pending |
