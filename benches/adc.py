@@ -1,25 +1,4 @@
 #!/usr/bin/env python3
-"""LOISA adc bench: trim search, then EN, a wait, and three conversions of 0.3 V.
-
-A command bench of the sign-off (benches run once per corner): it reads the corner's model
-header ($SIGNOFF_HEADER) and the blocks' netlists ($SIGNOFF_NETLIST), works in $SIGNOFF_DIR,
-and prints `name = value` figures:
-
-1. Trim search (a part is trimmed once, at 27 C and 1.2 V, with the corner's process,
-   resistor and capacitor models): INT1 and INT2 with the bias block and their loads
-   integrate a DC input from reset. ctrim is chosen from INT1's measured time constant;
-   gain from the measured double-integration gain (both input polarities, so the op-amps'
-   offsets cancel). Both words are then frozen.
-2. The conversion run at the corner's own supply and temperature: the whole converter
-   (spice/loisa.sp, logic through d_cosim) from EN, with the input through 10 ohm and the
-   clock through 50 ohm. Conversion starts --wake us after EN; three back-to-back
-   conversions of 0.3 V differential; the codes are read off the clamped output pins at
-   each drdy.
-
-Figures: code1..code3, code_err_lsb = |code3 - 4096|, wake_err_lsb = |code1 - code3|,
-ivdd_ma (mean VDD current over the three conversions), the trim words and the transient's
-speed. Any failed simulation or unread figure exits non-zero.
-"""
 import argparse
 import os
 import re
@@ -183,7 +162,7 @@ def trim(hdr, netlist, work):
     return ctrim, gain, {"tau1_ns": vin / v["slope"] * 1e9, "tau1_code3_ns": tau3 * 1e9, "g2_v": g2}
 
 
-def adc_deck(hdr, netlist, ctrim, gain, wake, t_end):
+def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method="trap", xtrtol=7):
     c = bits(ctrim, 3)
     g = bits(gain, 10)
     t_en = 100e-9
@@ -192,7 +171,9 @@ def adc_deck(hdr, netlist, ctrim, gain, wake, t_end):
     hi = "{vdd}"
     pins = " ".join(f"d{k}" for k in range(13, -1, -1))
     loisa = (ROOT / "spice" / "loisa.sp").read_text().replace("$ROOT", str(ROOT))
+    loisa += (ROOT / "benches" / "logic_standin.sp").read_text()
     gsrc = "\n".join(f"Vg{k} g{k} 0 {{{g[k]}*vdd}}" for k in range(10))
+    xtrtol = f"set xtrtol={xtrtol}" if xtrtol else ""
     return f"""LOISA adc: EN, {wake} us, three conversions of {VIN} V differential
 {hdr}
 .include {netlist}
@@ -221,13 +202,16 @@ Vc0 ct0 0 {{{c[0]}*vdd}}
 Xadc vinp vinn vrefp vrefn clkin en start ct2 ct1 ct0 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0
 + {pins} drdy busy ovr vdd 0 loisa
 .save v(drdy) v(ovr) {' '.join(f'v(d{k})' for k in range(14))} i(vdd) v(en) v(xadc.clk) v(xadc.lrstn)
-* speed: reltol 1e-3 and a 5 ns largest step (the converter's transient at 1e-4 and 1 ns ran at
-* about half this speed and gave the same codes at tt; README gives both)
-.options reltol=1e-3
+.save v(xadc.vg1p) v(xadc.vg1n) v(xadc.rst1)
+* speed: reltol 1e-3, a 5 ns largest step, trapezoidal integration, and trtol kept at 7 with
+* the XSPICE devices present (xtrtol); README gives the speed and codes against gear, trtol 1
+.options reltol=1e-3 method={method}
 .tran 5n {t_end} 0 5n uic
 .control
+{xtrtol}
 run
 wrdata codes.txt v(drdy) v(ovr) {' '.join(f'v(d{k})' for k in range(14))} i(vdd) v(en) v(xadc.clk) v(xadc.lrstn)
+wrdata vg.txt v(xadc.vg1p) v(xadc.vg1n) v(xadc.rst1)
 echo "t_start = {t_start}"
 .endc
 .end
@@ -266,9 +250,31 @@ def reset_edges(t, wake, vdd):
     return int(np.sum((edges > t_en[0]) & (edges < t_rst[0] + 1e-9)))
 
 
+def vg_cm(path, vdd):
+    """int1's virtual-ground CM where the DAC's zero level counts: c32 and the first half of c1."""
+    data = np.loadtxt(path)
+    t, vgp, vgn, rst = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    cm = (vgp + vgn) / 2
+    ends = rising(t, rst, vdd / 2)                       # c32 1/2: the window closes
+    starts = rising(t, -rst, -vdd / 2)                   # c1: the window opens
+    if len(starts) == 0:
+        fail("no integration window found in vg.txt")
+    ends = [e for e in ends if e > starts[0]]            # the window's ends, not the power-up
+    c32 = [cm[(t > e - T) & (t < e - 2e-9)] for e in ends]
+    c1 = [cm[(t > b + 2e-9) & (t < b + T / 2)] for b in starts]
+    c32 = np.concatenate(c32) if c32 else np.array([])
+    c1 = np.concatenate(c1) if c1 else np.array([])
+    if len(c32) == 0 or len(c1) == 0:
+        fail("no integration window found in vg.txt")
+    return {"vgcm_c32_min_v": c32.min(), "vgcm_c32_max_v": c32.max(),
+            "vgcm_c1_min_v": c1.min(), "vgcm_c1_max_v": c1.max()}
+
+
 def main():
     ap = argparse.ArgumentParser(description="LOISA adc bench (run through signoff)")
     ap.add_argument("--wake", type=float, default=1.0, help="us from EN to START")
+    ap.add_argument("--method", default="trap", choices=["trap", "gear"], help="integration method of the conversion run")
+    ap.add_argument("--xtrtol", type=int, default=7, help="trtol kept with XSPICE devices (0: ngspice's own, 1)")
     args = ap.parse_args()
     hdr = Path(env("SIGNOFF_HEADER")).read_text()
     netlist = env("SIGNOFF_NETLIST")
@@ -286,7 +292,7 @@ def main():
 
     t_end = 100e-9 + args.wake * 1e-6 + 3 * 41 * T + 150e-9
     deck = work / "adc_run.sp"
-    deck.write_text(adc_deck(hdr, netlist, ctrim, gain, args.wake, t_end))
+    deck.write_text(adc_deck(hdr, netlist, ctrim, gain, args.wake, t_end, args.method, args.xtrtol))
     out, cpu = ngspice(deck, work / "adc_run.log")
     codes, times, t, ivdd, wake = read_codes(work / "codes.txt", vdd)
     print(f"wake_reset_edges = {reset_edges(t, wake, vdd)}")
@@ -302,6 +308,8 @@ def main():
     integ = getattr(np, "trapezoid", None) or np.trapz
     ivdd_a = -integ(ivdd[sel], t[sel]) / (t[sel][-1] - t[sel][0])
     print(f"ivdd_ma = {ivdd_a * 1e3:.4f}")
+    for k, v in vg_cm(work / "vg.txt", vdd).items():
+        print(f"{k} = {v:.4f}")
     print(f"sim_us_per_cpu_min = {t_end * 1e6 / (cpu / 60):.4g}")
     print(f"sim_cpu_s = {cpu:.1f}")
 

@@ -3,6 +3,7 @@ LOISA pd: supply current with EN low, the whole converter with the logic's foote
 * sit at mid-scale and the references are on. The current is averaged from a transient (a
 * failed operating point would silently leave latches undecided), over the last microsecond.
 .include ../spice/loisa.sp
+.include logic_standin.sp
 Vdd vdd 0 {vdd}
 Vrp vrpx 0 0.6
 Rrp vrpx vrefp 10
@@ -29,6 +30,9 @@ run
 meas tran ivdd avg i(vdd) from=1u to=2u
 let ivdd_ua = -ivdd*1e6
 echo "ivdd_ua = $&ivdd_ua"
+meas tran ilk avg i(v.xadc.xlgc.vlk) from=1u to=2u
+let footer_ua = ilk*1e6
+echo "footer_ua = $&footer_ua"
 meas tran vdrdy max v(drdy) from=1u to=2u
 echo "drdy_max_v = $&vdrdy"
 .endc

@@ -1,4 +1,4 @@
-LOISA sleep: the logic's outputs at the pins while the gated logic is off (second review R2)
+LOISA sleep: the logic's outputs at the pins while the gated logic is off
 * The gated logic's outputs are taken at their worst: every one high (its virtual ground has
 * floated up to vdd while EN is low), driven from vdd through 5 kOhm. The always-on output
 * clamps must hold every pin low while EN is low, and after EN rises until the logic's reset

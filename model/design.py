@@ -18,7 +18,7 @@ import argparse
 import numpy as np
 
 M = 32                      # loop cycles in a frame
-W = M - 0.5                 # integration window in T (F1)
+W = M - 0.5                 # integration window in T: ends where the DAC goes to zero
 G = W * W / 2               # 496.125: the input's double integral over the window
 A1, A2, D, B, TH = 1.5, 0.75, 0.75, 1.0, 0.5   # loop coefficients chosen below
 LEVEL_V = 0.9               # one level at the input, differential (1.5 x VREF of 0.6 V)

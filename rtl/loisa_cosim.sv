@@ -1,17 +1,7 @@
-// loisa_cosim: loisa_ctrl behind one input and one output vector, for ngspice's d_cosim
-// code model running Icarus Verilog (simulation = "ivlng").
-//
-// Build (from the project root; build/ is never committed):
-//   mkdir -p build/rtl
-//   iverilog -g2012 -o build/rtl/loisa_cosim.vvp rtl/loisa_cosim.sv rtl/loisa_ctrl.sv
-//
-// Deck: d_cosim loads libvvp and ngspice's ivlng.vpi (on this machine both are in
-// /usr/local/lib/ngspice, with ivlng.so) and runs the compiled file named in sim_args:
-//   .model logic d_cosim simulation="ivlng" sim_args=["build/rtl/loisa_cosim.vvp"]
-//   alogic [ din16 din15 ... din1 din0 ] [ dq26 dq25 ... dq1 dq0 ] logic
-// The path in sim_args is taken from ngspice's working directory; a bench may substitute
-// an absolute path (tests/cases/cosim_smoke.sp marks the place).
-//
+// loisa_ctrl behind one input and one output vector, for ngspice's d_cosim running Icarus.
+
+`timescale 1ns/1ps   // the ivlng shim steps Icarus in the module's time units
+
 // Bit order: the ivlng shim maps a Verilog vector big-endian, so the first digital node
 // of a bracket list is the vector's MSB: din[16] first and din[0] (clk) last; likewise
 // dq[26] first and dq[0] last. d_cosim takes the ports in module order (din, then dq).
@@ -21,22 +11,18 @@
 //   dq[13:0] = dout   dq[14] = drdy    dq[15] = busy     dq[16] = ovr
 //   dq[17] = wz       dq[18] = wr      dq[19] = r2r      dq[20] = smp   dq[26:21] = sb[5:0]
 //
-// The timescale is needed by the shim (it steps Icarus in time units of the module).
-//
-// Unknown inputs: an adc_bridge gives x (UNKNOWN) at any time point where its input lies
-// between in_low and in_high, and Icarus counts both 0 -> x and x -> 1 as rising edges, so
-// a clock that lands one time point inside the band clocks the logic twice (seen in the
-// smoke test, 4 extra edges in one frame), and a 1 -> x on rst_n runs the flip-flops'
-// clocked branch. The wrapper therefore reads every input bit as 1 only when it is 1
-// (x and z read as 0). Decks should still give the bridges one threshold (in_low = in_high).
-
-`timescale 1ns/1ps
 
 module loisa_cosim (
   input  logic [16:0] din,
   output logic [26:0] dq
 );
 
+  // Unknown inputs: an adc_bridge gives x (UNKNOWN) at any time point where its input lies
+  // between in_low and in_high, and Icarus counts both 0 -> x and x -> 1 as rising edges, so
+  // a clock that lands one time point inside the band clocks the logic twice (seen in the
+  // smoke test, 4 extra edges in one frame), and a 1 -> x on rst_n runs the flip-flops'
+  // clocked branch. The wrapper therefore reads every input bit as 1 only when it is 1
+  // (x and z read as 0). Decks should still give the bridges one threshold (in_low = in_high).
   logic [16:0] di;               // din with x and z read as 0
 
   always_comb

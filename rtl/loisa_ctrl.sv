@@ -1,29 +1,4 @@
-// loisa_ctrl: conversion logic of LOISA, the 14-bit incremental ADC.
-//
-// Frame counter, window and reset controls (wz, wr, r2r), SAR sample and search (smp, sb),
-// weighted accumulation of the loop's applied decisions, and the reconstruction
-//     N    = 5120 * (2S) + (2*D2 + 1) * gain
-//     dout = round(16 N / 6615), saturated to -8192..+8191 with ovr
-// as set out in "LOISA block interfaces", section "Frame". Every output is a flip-flop.
-//
-// Frame: a rising edge that sees start = 1, en = 1 and busy = 0 begins c0; c0..c39 follow,
-// one per edge. "In ck" means right after the edge that begins ck.
-//   wz  = 1 in c32..c39 and c0;  wr = 1 in c31..c39;  r2r = 1 in c39;  smp = 1 in c33;
-//   sb  = SAR register in c34..c39 (trial of b5 in c34 ... b0 in c39), 0 elsewhere.
-//   The edges that begin c2..c32 read v = q_hi - q_lo as v[0..30] and add (61 - 2i) v[i]
-//   to 2S. The edge that ends c39 (the end edge) takes sar_q as b0, loads dout/ovr, pulses
-//   drdy for one cycle and returns to idle, or begins the next c0 if start = 1.
-// Idle (reset, between frames, en = 0): wz = wr = r2r = 1, smp = 0, sb = 0, busy = 0.
-// en = 0 at any edge aborts a frame without drdy; dout/ovr keep the last result.
-// q_hi = q_lo = 1 (never made by the DAC latch) counts as v = 0.
-// gain is read at the end edge only (a static trim word).
-//
-// Arithmetic: 2S is in -961..961 (sum of the odd weights 1..61). The dividend
-//     x = 16 N + 3307 + 16384 * 6615
-// is positive (28.6e6 .. 188.2e6 < 2^28) and floor(x / 6615) - 16384 = floor((16 N + 3307) / 6615)
-// = floor(16 N / 6615 + 1/2) for every sign (3307.5 and 3307 round alike since 16 N is an
-// integer), so the division is unsigned and the rounding needs no sign case. It is done for
-// b0 = 0 and b0 = 1 from registers, and sar_q only selects (see "reconstruction" below).
+// LOISA conversion logic: frame, SAR search, double accumulation and reconstruction.
 
 `timescale 1ns/1ps
 
@@ -111,6 +86,13 @@ module loisa_ctrl (
   end
 
   // ---------------------------------------------------------------- reconstruction
+  // N = 5120 * (2S) + (2*D2 + 1) * gain; dout = round(16 N / 6615), saturated, with ovr.
+  // 2S is in -961..961 (sum of the odd weights 1..61). The dividend
+  //     x = 16 N + 3307 + 16384 * 6615
+  // is positive (28.6e6 .. 188.2e6 < 2^28) and floor(x / 6615) - 16384 = floor((16 N + 3307) / 6615)
+  // = floor(16 N / 6615 + 1/2) for every sign (3307.5 and 3307 round alike since 16 N is an
+  // integer), so the division is unsigned and the rounding needs no sign case. It is done for
+  // b0 = 0 and b0 = 1 from registers, and sar_q only selects.
   // D = {sb[5:1], b0}, b0 = sar_q at the end edge. Both candidates, b0 = 0 and b0 = 1, come
   // from registers (a full period from the edge that begins c39); sar_q, which the SAR
   // latches after c39's falling edge, only selects between them.

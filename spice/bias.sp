@@ -1,8 +1,4 @@
-* LOISA bias: constant-gm (beta-multiplier) reference on rppd, with start-up and power-down.
-* Sources 10 uA into ib1 (op-amp 1) and ib2 (op-amp 2); each load is the op-amp's NMOS diode.
-* gm of the core devices is set by 1/Rs, so the op-amps' GBW tracks 1/(R*C) of the integrators.
-* en = 0: the header cuts the supply of every branch, the gates are clamped to their off rails and
-* the start-up is held off, so no path from vdd to vss is left open.
+* LOISA bias: constant-gm reference on rppd with start-up, 10 uA to each op-amp.
 .subckt bias en ib1 ib2 vdd vss
 * --- input gate: en -> enb -> ena (minimum size, always-on)
 XMI1P enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u   ; input inverter, minimum

@@ -1,19 +1,14 @@
-* LOISA clkbuf: the clock input buffer, gated by en, and the window latches.
-* clk = clkin AND en feeds the comparators (rising edge decides), the DAC latch and the SAR
-* (falling edge). The logic says in which cycle the window closes (wz, wr) and INT2 resets
-* (r2r); these latches put the edges on the analog clock:
-*   wc   = Qfall(wz) AND Qrise(wr): high from the falling edge of c32 to the rising edge of c1
-*   rst1 = hold2 = wc OR NOT en;  rst2 = Qrise(r2r) OR NOT en (c0 only).
-* Every input passes a gate that forces the safe state (reset, hold) while en = 0.
+* LOISA clkbuf: the clock input buffer gated by en, and the window latches.
 .subckt clkbuf clkin en wz wr r2r clk rst1 hold2 rst2 vdd vss
 * --- en input gate
 XIE1 en enb vdd vss ldinv
 XIE2 enb ena vdd vss ldinv
-* --- clock: input inverter pair, en taken by a latch while CLK is low (no runt pulse when en
-* changes during the high phase), NAND gate, then three inverters with a fan-out of ~3
-XCI1 clkin cib vdd vss ldinv                                                                 ; input buffer of the CLK pin
+* --- clock: the pin's first gate takes en, so nothing toggles in power-down; en then passes a
+* latch open only while CLK is low (no runt edge when en rises in the high phase), cleared while
+* en is low; NAND gate, then three inverters with a fan-out of ~3
+XCI1 clkin enb cib vdd vss ldnor2                                                            ; input gate of the CLK pin: ci = 1 (latch holding) with en low
 XCI2 cib ci vdd vss ldinv
-XGL ena ci ene vdd vss ldlatl                                                                ; en, changed only while CLK is low
+XGL ena ci ena ene vdd vss ldlatl                                                            ; en, taken only while CLK is low, cleared with en low
 XGCK ci ene ckn vdd vss ldnand2                                                              ; clock stops low with en = 0
 XB1P c1 ckn vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.456p ad=0.456p ps=3.16u pd=3.16u        ; 2x unit
 XB1N c1 ckn vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u        ; 2x unit

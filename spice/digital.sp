@@ -1,8 +1,7 @@
-* LOISA digital primitives, shared by clkbuf, wake, oclamp and sar (hand-written, sg13_lv).
-* Minimum-length devices: short-channel Vth (~0.5 V) keeps their leakage low in power-down.
-* Unit sizes: NMOS 0.3u, PMOS 0.6u (PMOS ~2x weaker per width), as ad = w*0.38u.
+* LOISA digital primitives shared by clkbuf, wake, oclamp and sar.
 
-* inverter, unit size
+* inverter, unit size: minimum length (short-channel Vth ~0.5 V leaks little in power-down),
+* PMOS twice the NMOS width (about half as strong per width)
 .subckt ldinv a y vdd vss
 XMP y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u  ; unit PMOS, balanced edges
 XMN y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u  ; unit NMOS
@@ -46,12 +45,12 @@ XG4 q bf vdd vss ldinv
 XT4 bf b ckb cki vdd vss ldtg     ; slave keeps while ck = 0
 .ends lddffs
 
-* latch, transparent while ck = 0, holding while ck = 1 (clock-gating latch)
-.subckt ldlatl d ck q vdd vss
+* latch, transparent while ck = 0, holding while ck = 1, cleared (q = 0) while clrb = 0 (clock-gating latch)
+.subckt ldlatl d ck clrb q vdd vss
 XIC ck ckb vdd vss ldinv
 XIC2 ckb cki vdd vss ldinv
 XT1 d a ckb cki vdd vss ldtg      ; open while ck = 0
-XG1 a ab vdd vss ldinv
+XG1 a clrb ab vdd vss ldnand2     ; ab = !a, forced 1 (q = 0) by clrb = 0
 XG2 ab af vdd vss ldinv
 XT2 af a cki ckb vdd vss ldtg     ; keeps while ck = 1
 XG3 ab q vdd vss ldinv

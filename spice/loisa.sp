@@ -1,11 +1,4 @@
-* LOISA top level: the whole converter.
-* Analog blocks (spice/*.sp), the window latches (clkbuf), the logic's reset and output clamps
-* (wake, oclamp, always-on), the logic's footer, and the logic itself (rtl/loisa_ctrl.sv) run by
-* ngspice's d_cosim in Icarus behind rtl/loisa_cosim.sv (one input vector, one output vector).
-* The logic needs $ROOT/build/rtl/loisa_cosim.vvp (make rtl).
-*
-* Pins: vinp vinn (input), vrefp vrefn (reference), clkin (CLK), en (EN), start (START),
-* ctrim2..0 and g9..g0 (static trim words), d13..d0 drdy busy ovr (outputs, clamped), vdd vss.
+* LOISA top level: the whole converter, the logic in d_cosim.
 .subckt loisa vinp vinn vrefp vrefn clkin en start ctrim2 ctrim1 ctrim0
 + g9 g8 g7 g6 g5 g4 g3 g2 g1 g0
 + d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy busy ovr vdd vss
@@ -33,9 +26,9 @@ Xoc rdy l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 ldrdy lbusy lovr
 
 * ---- the logic's footer: minimum length, opened by en; the logic's cells sit between vdd and vssl
 XMFT vssl en vss vss sg13_lv_nmos w=20u l=0.13u ng=10 as=3.8p ad=3.8p ps=27.6u pd=27.6u    ; ~500 cells' switching peak at < 50 mV drop
-* Stand-in for the gated logic's off-state path until the synthesized netlist is simulated here:
-* it pulls the virtual ground to vdd, the worst case for the footer's leakage.
-XRLK vdd vssl vss rppd w=0.5u l=1000u b=0
+* the logic's cells on their supply (vdd to vssl): the flow's netlist on the kit's cells; a bench
+* that includes this file defines loisa_logic_cells (a leakage stand-in until the flow exists)
+Xlgc vdd vssl vss loisa_logic_cells
 
 * ---- the logic (d_cosim), behind bridges that model its ports
 * ngspice maps a bracket list onto a vector MSB first: din[16] ... din[0], dq[26] ... dq[0].

@@ -1,7 +1,4 @@
-* LOISA oclamp: always-on gates that hold every logic output low until the logic is powered
-* and out of reset (rdy = en AND reset released), so drdy, busy, ovr and dout read low during
-* sleep even though the gated logic's outputs float up with its virtual ground.
-* dout must be read before EN falls: it reads 0 while EN is low.
+* LOISA oclamp: always-on clamps that hold the logic outputs low until the logic is up.
 .subckt oclamp rdy d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 drdy busy ovr o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 odrdy obusy oovr vdd vss
 XN0 d0 rdy nb0 vdd vss ldnand2      ; gate with rdy
 XI0 nb0 o0 vdd vss ldinv        ; output = d0 AND rdy

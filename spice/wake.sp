@@ -1,8 +1,4 @@
-* LOISA wake: the logic's reset, made outside the logic's footer (always-on).
-* Two set-type flip-flops clocked by the gated clock: while en = 0 both hold 1 (reset asserted);
-* after en rises, the first two rising clock edges shift in 0, so the logic's reset is released
-* only after two clock edges with its supply (footer) already on. rdy = en AND reset released:
-* it lets the logic's outputs through the output clamps (oclamp).
+* LOISA wake: the logic's reset, two clock edges after en, made outside its footer.
 .subckt wake en clk rst_n rdy vdd vss
 XIE1 en enb vdd vss ldinv                 ; input gate of en
 XIE2 enb ena vdd vss ldinv

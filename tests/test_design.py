@@ -1,4 +1,4 @@
-"""The loop design script: exact reconstruction and the residue inside the SAR's span (F1)."""
+"""The loop design script: exact reconstruction and the residue inside the SAR's span."""
 import sys
 from pathlib import Path
 
@@ -10,14 +10,14 @@ import design  # noqa: E402
 
 @pytest.mark.parametrize("u", [-2 / 3, -0.4, -0.05, 0.0, 0.1234, 1 / 3, 0.6, 2 / 3])
 def test_reconstruction_is_exact(u):
-    """sum (30.5 - i) v[i] + x2(W) = u W^2/2: the window, the weights and G agree (F1, F6)."""
+    """sum (30.5 - i) v[i] + x2(W) = u W^2/2: the window, the weights and G agree."""
     res, vs, _, _ = design.convert(u)
     assert len(vs) == design.M
     assert design.estimate(vs, res) == pytest.approx(u, abs=1e-12)
 
 
 def test_residue_within_sar_span_over_full_scale():
-    """At the F1 window the residue stays inside +-1.6 level*T^2 over +-FS, also with a 3 % RC error."""
+    """With the window of 31.5 T the residue stays inside +-1.6 level*T^2 over +-FS, also with a 3 % RC error."""
     for k in (0.97, 1.0, 1.03):
         _, _, res = design.ranges(k, n=241)
         assert res < design.SAR_SPAN, (k, res)

@@ -29,8 +29,12 @@ TB = ROOT / "tests" / "rtl" / "tb_vectors.sv"
 FIELDS = ("rst_n", "en", "start", "q_hi", "q_lo", "sar_mode", "sar_val", "gain")
 OUTS = ("dout", "drdy", "busy", "ovr", "wz", "wr", "r2r", "smp", "sb")
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                reason="Icarus Verilog (iverilog, vvp) not on PATH")
+
+@pytest.fixture(autouse=True)
+def _tools():
+    """A missing tool fails the test with its name; nothing here is skipped."""
+    missing = [t for t in ("iverilog", "vvp", "yosys", "ngspice") if shutil.which(t) is None]
+    assert not missing, f"missing tool(s) on PATH: {', '.join(missing)}"
 
 
 # ---------------------------------------------------------------- vectors and running
@@ -361,7 +365,7 @@ def test_saturation(tmp_path, gain):
     for x, c in zip(points, stim.convs):
         got[x] = (dout_of(a[c.end]), val(a[c.end], "ovr"))
         assert got[x] == (refs[x].dout, refs[x].ovr), f"{x:+} FS: {got[x]} vs model"
-    # saturated, the right way round (F8: +FS must never read negative)
+    # saturated, the right way round (+FS must never read negative)
     assert got[1.2] == (8191, 1) and got[-1.2] == (-8192, 1)
     assert got[1.001] == (8191, 1) and got[-1.001] == (-8192, 1)
     # at exactly +-FS the loop's code is +-8191 before saturation (the residue's quantisation
@@ -471,7 +475,6 @@ def test_reset_no_unknown_outputs(tmp_path):
 
 
 # ---------------------------------------------------------------- synthesised netlist
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys not on PATH")
 @pytest.mark.parametrize("frontend", ["read_slang", "read_verilog -sv"])
 def test_netlist_matches(tmp_path, frontend):
     """Yosys's generic netlist logs the same as the source (reconstruction edge cases + 40 random)."""
@@ -492,7 +495,6 @@ def test_netlist_matches(tmp_path, frontend):
 
 
 # ---------------------------------------------------------------- ngspice d_cosim smoke
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 def test_cosim_smoke(tmp_path):
     """tests/cases/cosim_smoke.sp runs the wrapper in d_cosim: drdy after 40 cycles, code 39."""
     vvp = tmp_path / "loisa_cosim.vvp"

@@ -56,6 +56,13 @@ comparator decides at that cycle's falling edge; the logic takes `sar_q` at the 
 edge. D = {b5..b0}, D2 = D - 32 (-32..31); the trial threshold is (D - 32) * 18.75 mV of w2,
 so w2 = (D2 + 1/2) * 18.75 mV, i.e. D2 step Delta = 0.05 level*T^2.
 
+Logic's frame rules: a rising edge that sees start = 1, en = 1 and busy = 0 begins c0; the edge
+that ends c39 takes sar_q as b0, loads dout and ovr, pulses drdy for one cycle and returns to
+idle, or begins the next c0 if start = 1. Idle (reset, between frames, en = 0): wz = wr = r2r = 1,
+smp = 0, sb = 0, busy = 0. en = 0 at any edge aborts a frame without drdy; dout and ovr keep
+the last result. q_hi = q_lo = 1 (never made by the DAC latch) counts as v = 0. gain is read
+at the end edge only (a static trim word). Every logic output is a flip-flop.
+
 Reconstruction (logic): S = sum over i = 0..30 of (30.5 - i) v[i];
 r = (D2 + 1/2) * 0.05 * gain / 256; U/VREF = 1.5 (S + r) / 496.125;
 dout = round(8192 U/VREF) saturated to -8192..8191 with `ovr`.
@@ -83,5 +90,18 @@ dout = round(8192 U/VREF) saturated to -8192..8191 with `ovr`.
   divider between vrefp and vrefn, cut when en = 0.
 - sar: samples w2p/w2n while smp = 1; its StrongARM evaluates while clk is low; an SR latch
   holds sar_q through the reset phase.
+- bias: constant-gm (beta-multiplier) core on rppd, so the op-amps' GBW tracks the
+  integrators' 1/(RC); sources 10 uA into ib1 and ib2 (each op-amp's NMOS diode). en = 0 cuts
+  every branch by a header, clamps the gates and holds the start-up off.
+- clkbuf: clk = clkin AND en (en taken by a latch while CLK is low: no runt pulse); window
+  latches wc = Qfall(wz) AND Qrise(wr); rst1 = hold2 = wc OR NOT en; rst2 = Qrise(r2r) OR NOT en.
+- wake (always-on): two set-type flip-flops on the gated clock hold the logic's reset while
+  en = 0 and release it after the second rising clock edge after en; rdy = en AND released.
+- oclamp (always-on): holds every logic output pin low until rdy, so the pins read low in
+  sleep while the gated logic's outputs float up with its virtual ground; dout must be read
+  before EN falls.
+- loisa (top level): the logic's cells sit between vdd and vssl behind a minimum-length
+  footer opened by en (instance `loisa_logic_cells`, which the flow's netlist will define;
+  benches give a leakage stand-in, `benches/logic_standin.sp`, until then).
 - Logic outputs reach blocks through 5 kOhm each into the block's own input gate; every
   digital input of a block passes an input gate that forces the safe state while en = 0.
