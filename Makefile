@@ -1,4 +1,4 @@
-# LOISA: make tt | corners | test | rtl | signoff | model | core | datasheet
+# LOISA: make tt | corners | crossings | test | rtl | signoff | model | core | datasheet
 # Every target installs what it needs (Python packages from PyPI; the EDA tools and the
 # `signoff` command come with the machine, and a missing one stops with its name).
 PY      ?= python3
@@ -7,7 +7,7 @@ CONFIG  := signoff/loisa.toml
 BUILD   := build
 CORNERS := tt slow fast
 
-.PHONY: tt corners test rtl deps tools signoff model core datasheet clean
+.PHONY: tt corners crossings test rtl deps tools signoff model core datasheet clean
 
 tools:
 	@for t in ngspice iverilog vvp $(SIGNOFF); do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
@@ -31,6 +31,11 @@ corners: tools deps rtl
 	@for c in $(CORNERS); do for b in adc adc_wake05 int1_stb int2_stb startup sleep dac_lin; do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c || exit 1; done; done
 	$(SIGNOFF) sim $(CONFIG) pd --corner fast
+
+# The shortest benches at the crossings of process, passives, supply and temperature (outside CI);
+# writes doc/crossings.md.
+crossings: tools deps rtl
+	$(PY) benches/crossings.py -j 4
 
 test: tools deps rtl
 	$(PY) -m pytest -q tests
