@@ -206,9 +206,10 @@ Xadc vinp vinn vrefp vrefn clkin en start ct2 ct1 ct0 g9 g8 g7 g6 g5 g4 g3 g2 g1
 + {pins} drdy busy ovr vdd 0 loisa
 .save v(drdy) v(ovr) {' '.join(f'v(d{k})' for k in range(14))} i(vdd) v(en) v(xadc.clk) v(xadc.lrstn)
 .save v(xadc.vg1p) v(xadc.vg1n) v(xadc.rst1)
-* speed: reltol 1e-3, a 5 ns largest step, trapezoidal integration, and trtol kept at 7 with
-* the XSPICE devices present (xtrtol); README gives the speed and codes against gear, trtol 1
-.options reltol=1e-3 method={method}
+* speed: reltol 1e-3, a 5 ns largest step, trapezoidal integration damped a little (xmu 0.4:
+* undamped, it stopped on "timestep too small" at a clock edge), and trtol kept at 7 with the
+* XSPICE devices present (xtrtol); README gives the speed and codes against gear, trtol 1
+.options reltol=1e-3 method={method}{' xmu=0.4' if method == 'trap' else ''}
 .tran {maxstep} {t_end} 0 {maxstep} uic
 .control
 {xtrtol}

@@ -27,6 +27,16 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   transparent only while CLK is low (`ldlatl` in `spice/clkbuf.sp`); the release now comes at
   the second full edge (313 ns after EN at 100 ns, tt scratch run).
 
+- **Power-down 1.88 uA at fast/105 C against 2 uA, thought to be the logic's footer.** A
+  split of the pd bench by block supply (scratch run, fast) showed the footer's path at only
+  0.08 uA; the largest shares were the DAC (0.48 uA) and clkbuf (0.43 uA). clkbuf's share was
+  mostly switching: CLK keeps running at the pin in power-down and toggled the input inverters
+  and the clock-gating latch (~30 fF at 8 MHz). Fix: the pin's first gate is a NOR with enb, so
+  nothing toggles while EN is low, and the clock-gating latch is cleared while EN is low (else it
+  could hold a stale 1 and make a runt edge when EN rises in CLK's high phase): pd 1.71 uA at
+  fast; the wake-up still counts two full edges with EN rising in the high phase (sleep deck
+  with EN at 1.08 us, slow and fast, scratch; `adc` has EN in the high phase at every corner).
+
 ## Integrators (int1, int2)
 
 - **Mirror ratios off by 10x with wide devices.** A 56u/1u PMOS "14 x" a 4u/1u diode gave
@@ -128,3 +138,21 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
 - **`if tset > 0` in the start-up bench's control block** was an output redirect, not a
   comparison (the same trap as above). Fix: `gt`. The figure was unaffected: a failed
   measure leaves `tset` undefined, which voids the run either way.
+- **The converter transient ran at 0.56-0.59 us of simulated time a CPU-minute** (CI of
+  aff6949, gear, reltol 1e-3, 5 ns largest step), because ngspice cuts trtol from 7 to 1 for
+  the whole circuit when XSPICE devices (bridges, d_cosim) are present. Fix: `set xtrtol=7`
+  and `method=trap` in the conversion deck. Same deck and circuits, one run a corner (schematic,
+  scratch runs of this issue, three conversions of 0.3 V): codes 4094 / 4092 / 4096 at tt /
+  slow / fast against 4094 / 4091 / 4096 before; conversion transient 774 / 843 / 995 CPU-s
+  against 1656-1783 CPU-s before (1.3 / 1.2 / 1.0 us a CPU-minute). A 10 ns largest step on
+  top stopped with "timestep too small" at 7.69 us (tt): kept at 5 ns.
+- **Undamped trapezoidal integration stopped the four-conversion deck at slow** ("timestep too
+  small" at 20.94 us, 1.5 ns after a rising clock edge in the fourth frame's SAR search; the
+  three-conversion decks had finished at every corner). Fix: `xmu=0.4` (a little damping):
+  the same slow deck finished, codes 4092, 4092, 4092 and 678 (ideal 682.7) in 17.2 CPU-minutes
+  for 21.6 us (1.25 us a CPU-minute, scratch run). Trap's robustness is still a risk: every
+  CI run is the test of it.
+- **The logic's leakage stand-in was part of the IP's netlist** (a 500 kOhm rppd in
+  `spice/loisa.sp`). Fix: the top level instantiates `loisa_logic_cells` between vdd and the
+  footer's drain; `benches/logic_standin.sp` defines it for `pd` and `adc` until the flow's
+  netlist does.
