@@ -1,18 +1,4 @@
-* LOISA quant: feedforward resistor sum and 3-level quantizer (first cut, schematic).
-* Ports: vinp vinn w1p w1n w2p w2n dsp dsn clk q_hi q_lo en vrefp vrefn vdd vss
-*  y = u + 1.5*x1 + 0.75*x2 - 0.75*v with u = (vinp-vinn)/0.9, x1 = w1/0.321, x2 = w2/0.375,
-*  dsp-dsn = -0.6 V * v. Conductances G_u : G_w1 : G_w2 : G_d = 1/0.9 : 1.5/0.321 : 0.75/0.375 :
-*  0.75/0.6. Two separate sums (HI and LO), each with its own threshold resistors:
-*    HI: P node to vrefn and N node to vrefp through R_t -> (sp_h - sn_h) ~ y - 1/2
-*    LO: P node to vrefp and N node to vrefn through R_t -> (sp_l - sn_l) ~ y + 1/2
-*  G_t = 0.75 G_u: 0.6 V * G_t = 0.5 * 0.9 V * G_u (half a level, as a ratio of rppd).
-*  Per network and side (rppd w=0.5u, 507.8 ohm/um + 141 ohm heads, tt): R_w1 = 100 k, R_u = 420.6 k,
-*  R_w2 = 233.7 k, R_d = 373.8 k, R_t = 560.7 k. Both networks in parallel: w1 sees 50 k a side,
-*  the input 210 k, w2 117 k, dsp 187 k. Sum node: 47 k, CM ~0.38 V; half a level = 50.7 mV diff.
-*  StrongARMs with PMOS inputs (the sum's CM is 0.38 V: an NMOS pair has no headroom at slow),
-*  evaluating while clk is high; NAND SR latches (behind inverters) hold q_hi = (y > 1/2), q_lo = (y < -1/2).
-*  en = 0: clock gated (comparators held in reset, no static current), outputs forced low.
-*  The resistor sum is passive and not cut (it draws no vdd current).
+* LOISA quant: feedforward resistor sum and two StrongARMs, the three-level quantizer.
 
 .subckt qnt_inv a y vdd vss wn=0.5u wp=1u
 * minimum-length inverter
@@ -48,7 +34,7 @@ XR4 xp ckb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.7
 .subckt qnt_srl s r q en vdd vss
 * SR latch behind an inverter on each StrongARM output. The inverters' outputs are both high at
 * every decision's start, so the StrongARM sees the same load whatever the latch holds (a NOR
-* latch driven directly gave ~3 mV of hysteresis toward the held state, tt and slow, first run).
+* latch driven directly gives hysteresis toward the held state).
 * NAND latch with active-low inputs; en = 0 forces q = 0 (qb high, sb high in reset).
 XIS s sb vdd vss qnt_inv
 XIR r rb vdd vss qnt_inv
@@ -69,7 +55,11 @@ XMNC m2 c vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.57p ad=0.57p ps=3.76u pd=3.76
 .ends qnt_nand3
 
 .subckt qnt_sum ip in w1p w1n w2p w2n dsp dsn tp tn sp sn vss
-* one resistor sum: P side from ip, w1p, w2p, dsp and threshold tp; N side mirrored
+* one resistor sum: P side from ip, w1p, w2p, dsp and threshold tp; N side mirrored.
+* y = u + 1.5 x1 + 0.75 x2 - 0.75 v (u = vin/0.9 V, x1 = w1/0.321 V, x2 = w2/0.375 V, dsp - dsn =
+* -0.6 V v) sets G_u : G_w1 : G_w2 : G_d = 1/0.9 : 1.5/0.321 : 0.75/0.375 : 0.75/0.6; the threshold
+* G_t = 0.75 G_u puts half a level across the sum (0.6 V G_t = 0.5 * 0.9 V G_u), a ratio of rppd.
+* rppd w=0.5u: 507.8 ohm/um + 141 ohm of heads (tt).
 XRUP ip sp vss rppd w=0.5u l=827.9u b=0       ; R_u = 420.6 k
 XRW1P w1p sp vss rppd w=0.5u l=196.7u b=0     ; R_w1 = 100.0 k
 XRW2P w2p sp vss rppd w=0.5u l=459.9u b=0     ; R_w2 = 233.7 k
@@ -83,6 +73,8 @@ XRTN tn sn vss rppd w=0.5u l=1104.0u b=0 ; as XRTP
 .ends qnt_sum
 
 .subckt quant vinp vinn w1p w1n w2p w2n dsp dsn clk q_hi q_lo en vrefp vrefn vdd vss
+* PMOS-input StrongARMs: the sums' CM is ~0.38 V, too low for an NMOS pair at slow. The sums are
+* passive and draw no vdd current; en = 0 stops the clock (no static current) and forces q low.
 * input gates: ckb = NAND(clk, en) (low = evaluate), buffered to the two comparators
 XGC clk en ckn vdd vss qnt_nand2
 XGC2 ckn ckx vdd vss qnt_inv wn=1u wp=2u
@@ -90,9 +82,9 @@ XGC3 ckx ckb vdd vss qnt_inv wn=2u wp=4u
 * sums
 XSH vinp vinn w1p w1n w2p w2n dsp dsn vrefn vrefp sph snh vss qnt_sum
 XSL vinp vinn w1p w1n w2p w2n dsp dsn vrefp vrefn spl snl vss qnt_sum
-* HI: op_h rises when snh < sph, i.e. y > +1/2
+* HI: P node to vrefn, N node to vrefp through R_t; op_h rises when snh < sph, i.e. y > +1/2
 XCH snh sph oph onh ckb vdd vss qnt_sa
-* LO: op_l rises when spl < snl, i.e. y < -1/2
+* LO: P node to vrefp, N node to vrefn through R_t; op_l rises when spl < snl, i.e. y < -1/2
 XCL spl snl opl onl ckb vdd vss qnt_sa
 XLH oph onh q_hi en vdd vss qnt_srl
 XLL opl onl q_lo en vdd vss qnt_srl

@@ -1,15 +1,4 @@
 * LOISA sar: 6-bit binary capacitor DAC with top-plate sampling and its own StrongARM.
-* Ports: w2p w2n smp b5 b4 b3 b2 b1 b0 clk sar_q vrefp vrefn en vdd vss
-* smp = 1: the top plates tp/tn take w2p/w2n while every bottom plate is in the state of the
-* trial D = 32 (MSB plate P side at vrefn, N side at vrefp; the rest P at vrefp, N at vrefn).
-* During the search, bit k = 1 puts its P plate at vrefn and its N plate at vrefp, so
-*   v(tp) - v(tn) = w2 - (D - 32) * (vrefp - vrefn) * 2 / 64 = w2 - (D - 32) * 18.75 mV
-* (C_k = 2^k Cu, 64 Cu a side with the dummy). The common mode of the top plates does not move.
-* The StrongARM evaluates while clk is low (decision at clk's falling edge); an SR latch holds
-* sar_q = (w2 > (D - 32) * 18.75 mV) through the reset phase until the next decision.
-* en = 0: every input gated low (sampling off, bits 0), comparator held in reset, sar_q low.
-* The caps of a bit are one instance with m = 2^k (ratios exact, one mismatch draw a bit): the
-* residue is divided by 496 in the code, so the SAR's own DNL matters little (first cut).
 .subckt sar w2p w2n smp b5 b4 b3 b2 b1 b0 clk sar_q vrefp vrefn en vdd vss
 * ---- input gates (en AND x); enb, ena
 XIE1 en enb vdd vss ldinv
@@ -41,8 +30,9 @@ XSP1 w2p smpg tp vss sg13_lv_nmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.7
 XSP2 w2p smpgb tp vdd sg13_lv_pmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u  ; PMOS half for the upper swing
 XSN1 w2n smpg tn vss sg13_lv_nmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u ; as XSP1
 XSN2 w2n smpgb tn vdd sg13_lv_pmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u ; as XSP2
-* ---- capacitor arrays: unit 2.6u x 2.6u cmim (~10.5 fF); bit k has m = 2^k; one dummy unit a side
-XCP5 tp bp5 cap_cmim w=2.6u l=2.6u m=32          ; MSB, 0.34 pF
+* ---- capacitor arrays: unit 2.6u x 2.6u cmim (~10.5 fF); bit k has m = 2^k; one dummy unit a side.
+* Bit k = 1 puts its P plate at vrefn and its N plate at vrefp: v(tp) - v(tn) = w2 - (D - 32) * 18.75 mV.
+XCP5 tp bp5 cap_cmim w=2.6u l=2.6u m=32          ; MSB, 0.34 pF; m shares one mismatch draw a bit: the code divides the SAR's DNL by 496
 XCP4 tp bp4 cap_cmim w=2.6u l=2.6u m=16 ; bit 4: 16 units
 XCP3 tp bp3 cap_cmim w=2.6u l=2.6u m=8 ; bit 3: 8 units
 XCP2 tp bp2 cap_cmim w=2.6u l=2.6u m=4 ; bit 2: 4 units
@@ -71,24 +61,24 @@ XDP1 e1 e1c bp1 vrefp vrefn vdd vss sar_bsw
 XDN1 e1 e1c bn1 vrefn vrefp vdd vss sar_bsw
 XDP0 e0 e0c bp0 vrefp vrefn vdd vss sar_bsw
 XDN0 e0 e0c bn0 vrefn vrefp vdd vss sar_bsw
-* ---- comparator clock: evaluates while clk is low, held in reset with en low
+* ---- comparator clock: evaluates while clk is low (decision at its falling edge), held in reset with en low
 XCK1 clk ckb1 vdd vss ldinv                    ; input gate of clk
 XCK2 ckb1 ckrst vdd vss ldinv                  ; ckrst = clk: high = reset phase
 XEN ena enrst vdd vss ldinv                    ; enrst = 1 with en low
 XRO ckrst enrst ev vdd vss ldnor2              ; ev = 1: evaluate (clk low and en high)
 XRI ev rs vdd vss ldinv                        ; rs = 1: reset phase (tail off, outputs low)
 * ---- StrongARM, PMOS input (top-plate CM 0.45 V)
-XMT t rs vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u       ; tail switch, on while evaluating
-XM1 xa tp t vdd sg13_lv_pmos w=4u l=0.35u as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; input pair: 1.4 um^2, offset sigma ~4 mV
-XM2 xb tn t vdd sg13_lv_pmos w=4u l=0.35u as=1.52p ad=1.52p ps=8.76u pd=8.76u ; as XM1
-XM3 oa ob xa vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u        ; PMOS cross pair
-XM4 ob oa xb vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; as XM3
-XM5 oa ob vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u     ; NMOS cross pair
-XM6 ob oa vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u ; as XM5
-XR1 oa rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u  ; reset: outputs low
-XR2 ob rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u ; as XR1
-XR3 xa rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u  ; reset: inner nodes low
-XR4 xb rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u ; as XR3
+XMT t rs vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.28p ad=2.28p ps=12.76u pd=12.76u     ; tail switch, on while evaluating: holds the pair in moderate inversion (high gm/I divides the latch's offset)
+XM1 xa tp t vdd sg13_lv_pmos w=20u l=0.5u as=7.6p ad=7.6p ps=40.76u pd=40.76u        ; input pair: 10 um^2, 1 mV offset sigma a pair (about half the comparator's 2 mV)
+XM2 xb tn t vdd sg13_lv_pmos w=20u l=0.5u as=7.6p ad=7.6p ps=40.76u pd=40.76u ; as XM1
+XM3 oa ob xa vdd sg13_lv_pmos w=4u l=0.26u as=1.52p ad=1.52p ps=8.76u pd=8.76u        ; PMOS cross pair: 1 um^2 for its offset share, short for fast regeneration
+XM4 ob oa xb vdd sg13_lv_pmos w=4u l=0.26u as=1.52p ad=1.52p ps=8.76u pd=8.76u ; as XM3
+XM5 oa ob vss vss sg13_lv_nmos w=4u l=0.26u as=1.52p ad=1.52p ps=8.76u pd=8.76u       ; NMOS cross pair: 1 um^2, the latch's largest offset share, short for fast regeneration
+XM6 ob oa vss vss sg13_lv_nmos w=4u l=0.26u as=1.52p ad=1.52p ps=8.76u pd=8.76u ; as XM5
+XR1 oa rs vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u  ; reset: outputs low within the half period
+XR2 ob rs vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u ; as XR1
+XR3 xa rs vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u  ; reset: inner nodes low
+XR4 xb rs vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u ; as XR3
 * oa rises when tp < tn; ob rises when tp > tn
 * ---- SR latch behind equal inverters (equal loads on oa and ob, no systematic offset):
 * set by ob, reset by oa; en low forces sar_q low
