@@ -1,5 +1,8 @@
 int1_stb: op-amp 1 DC gain with loads, differential and CM loop gain by Tian injection
-* Prints a0_db, ugf_mhz, pm_deg, cm_pm_deg, (cm_ugf_mhz), iop_ua, vocm_v, vgcm_v.
+* Prints a0_db, ugf_mhz, pm_deg, cm_pm_deg, (cm_ugf_mhz), iop_ua, vocm_v, vgcm_v, the stage-1
+* operating point (xp_v, x3p_v, yp_v, vdda_v) and A0 at the ends of the full-scale swing
+* (a0_swing_hi_db at w1 = outp - outn = +0.36 V, a0_swing_lo_db at -0.36 V). The loop-gain part is
+* benches/loopgain.inc, shared with int2_stb.
 * a0_db: |v(outp,outn)/v(vgp,vgn)| at 1 Hz, the op-amp's own gain with every real load; the ratio
 *   does not depend on the feedback around it. A differential-only DC servo outside the IP (fixture,
 *   see "DC servos" below; open above ~1e-9 Hz) sets the DC point.
@@ -85,7 +88,9 @@ XCW6 dsn 0 cparasitic c=20f
 *   strength, so a0_db and the loop gains are the open op-amp's. (An inductor across each C1, as in
 *   the first cut, also tied the virtual ground's CM to the output CM; at slow/-40 C that DC point
 *   was a latched state with the outputs high and the input pair starved.)
-Gdm 0 dmf fp fn 1
+*   Vsw offsets the servo's target: outp - outn = v(vsw) at DC (0, then +-0.36 V for the swing ends).
+Gdm 0 dmf fp fsw 1
+Vsw fsw fn dc 0
 Rdm dmf 0 1
 Cdm dmf 0 1e9
 Gsvp vgp 0 dmf 0 1m
@@ -111,7 +116,8 @@ Rfxd xd.xfd.s1 hi 10k
 Rfmu xd.xfu.m1 lo 10k
 Rfmd xd.xfd.m1 lo 10k
 .nodeset v(op)=0.35 v(on)=0.35 v(vgp)=0.3 v(vgn)=0.3 v(w2p)=0.45 v(w2n)=0.45 v(vg2p)=0.35 v(vg2n)=0.35
-.nodeset v(x1.xoa.xp)=0.3 v(x1.xoa.xn)=0.3 v(x1.xoa.vcmfb)=0.4 v(x1.xoa.vcn)=0.53 v(x1.xoa.tail)=0.9
+.nodeset v(x1.xoa.xp)=0.45 v(x1.xoa.xn)=0.45 v(x1.xoa.x3p)=0.15 v(x1.xoa.x3n)=0.15 v(x1.xoa.vcmfb)=0.4
+.nodeset v(x1.xoa.vcn)=0.5 v(x1.xoa.tail)=0.9 v(x1.xoa.yp)=1.0 v(x1.xoa.yn)=1.0 v(x1.xoa.vcp)=0.55
 .nodeset v(x2.xoa.xp)=0.3 v(x2.xoa.xn)=0.3 v(x2.xoa.vcmfb)=0.4 v(x2.xoa.vcn)=0.53 v(x2.xoa.tail)=1.0
 
 .control
@@ -124,136 +130,40 @@ echo "iop_ua = $&iop"
 echo "vocm_v = $&vocm"
 echo "vgcm_v = $&vgcm"
 
-* run 1 (ac1): a0
-alter vip acmag = 0.5
-alter vin acmag = 0.5
-alter vin acphase = 180
-ac dec 40 1 10g
-alter vip acmag = 0
-alter vin acmag = 0
-* run 2 (ac2): dm voltage injection
-alter vtp acmag = 0.5
-alter vtn acmag = 0.5
-alter vtn acphase = 180
-ac dec 40 1 10g
-alter vtp acmag = 0
-alter vtn acmag = 0
-* run 3 (ac3): dm current injection
-alter itp acmag = 0.5
-alter itn acmag = 0.5
-alter itn acphase = 180
-ac dec 40 1 10g
-alter itp acmag = 0
-alter itn acmag = 0
-* run 4 (ac4): cm voltage injection
-alter vtp acmag = 0.5
-alter vtn acmag = 0.5
-alter vtn acphase = 0
-ac dec 40 1 10g
-alter vtp acmag = 0
-alter vtn acmag = 0
-* run 5 (ac5): cm current injection
-alter itp acmag = 0.5
-alter itn acmag = 0.5
-alter itn acphase = 0
-ac dec 40 1 10g
-
-let fr = real(ac5.frequency)
-let a0v = db((ac1.v(op)-ac1.v(on))/(ac1.v(vgp)-ac1.v(vgn)))
-let a0 = a0v[0]
-* differential
-let tv = -(ac2.v(op)-ac2.v(on))/(ac2.v(fp)-ac2.v(fn))
-let iy = -(ac3.i(vtp)-ac3.i(vtn))
-let ti = (1 - iy)/iy
-let tdm = (tv*ti - 1)/(tv + ti + 2)
-* common mode
-let tvc = -(ac4.v(op)+ac4.v(on))/(ac4.v(fp)+ac4.v(fn))
-let iyc = -(ac5.i(vtp)+ac5.i(vtn))
-let tic = (1 - iyc)/iyc
-let tcm = (tvc*tic - 1)/(tvc + tic + 2)
-
-* upper 0 dB crossing: the highest-frequency fall of |T| through 0 dB
-let n = length(fr)
-let tmag = db(tdm)
-let tph = cph(tdm)*180/pi
-let ugf = -1
-let pm = -999
-let k = n - 1
-while k gt 0
-  if tmag[k-1] ge 0
-    if tmag[k] lt 0
-      let fc = tmag[k-1]/(tmag[k-1]-tmag[k])
-      let ugf = fr[k-1]*(fr[k]/fr[k-1])^fc
-      let pm = 180 + tph[k-1] + fc*(tph[k]-tph[k-1])
-      break
-    end
-  end
-  let k = k - 1
+* op-amp 1's stage 1: output xp, fold node x3p (NMOS sink drain), PMOS load drain yp, switched supply
+let xpv = v(x1.xoa.xp)
+let x3pv = v(x1.xoa.x3p)
+let ypv = v(x1.xoa.yp)
+let vddav = v(x1.xoa.vdda)
+echo "xp_v = $&xpv"
+echo "x3p_v = $&x3pv"
+echo "yp_v = $&ypv"
+echo "vdda_v = $&vddav"
+.endc
+.include $ROOT/benches/loopgain.inc
+.control
+* A0 at the ends of the full-scale swing (w1 = outp - outn = +-0.36 V): DC sweeps of the servo's target
+* v(vsw) from 0, each point starting from the last (operating points computed afresh away from 0 did
+* not converge at slow/-40 C), and A0 = dw1/d(vgp - vgn) by central difference at +-0.36 V (at w1 = 0
+* this matched the AC a0_db within 0.01 dB, slow/-40 C). A figure whose w1 missed +-0.36 V by 5 mV is
+* not printed.
+dc vsw 0 0.365 0.005
+let w1 = v(op) - v(on)
+let vgd = v(vgp) - v(vgn)
+let n = length(w1)
+let w1e = w1[n-2]
+let a0s = db((w1[n-1]-w1[n-3])/(vgd[n-1]-vgd[n-3]))
+if abs(w1e - 0.36) lt 0.005
+  echo "a0_swing_hi_db = $&a0s"
 end
-let cmag = db(tcm)
-let cph1 = cph(tcm)*180/pi
-let cugf = -1
-let cpm = -999
-let k = n - 1
-while k gt 0
-  if cmag[k-1] ge 0
-    if cmag[k] lt 0
-      let fc = cmag[k-1]/(cmag[k-1]-cmag[k])
-      let cugf = fr[k-1]*(fr[k]/fr[k-1])^fc
-      let cpm = 180 + cph1[k-1] + fc*(cph1[k]-cph1[k-1])
-      break
-    end
-  end
-  let k = k - 1
-end
-* phase margin into (-180, 180]
-while pm gt 180
-  let pm = pm - 360
-end
-while pm le -180
-  let pm = pm + 360
-end
-while cpm gt 180
-  let cpm = cpm - 360
-end
-while cpm le -180
-  let cpm = cpm + 360
-end
-
-* the DAC must have been at v = 0 in the operating point (plot op1) (up = dn = 0, dsp = dsn); otherwise no figure is printed
-let dacok = 1
-let upv = op1.v(up)
-let dnv = op1.v(dn)
-let dsd = abs(op1.v(dsp)-op1.v(dsn))
-if upv gt 0.3
-  let dacok = 0
-end
-if dnv gt 0.3
-  let dacok = 0
-end
-if dsd gt 0.01
-  let dacok = 0
-end
-let v0d = op1.v(dsp)
-echo "dac_v0_v = $&v0d"
-if dacok lt 0.5
-  echo "dac not at v = 0: no figures"
-  let a0 = -1000
-  let ugf = -1
-  let cugf = -1
-end
-if a0 gt -100
-  echo "a0_db = $&a0"
-end
-if ugf gt 0
-  let ugfm = ugf/1e6
-  echo "ugf_mhz = $&ugfm"
-  echo "pm_deg = $&pm"
-end
-if cugf gt 0
-  let cugfm = cugf/1e6
-  echo "cm_ugf_mhz = $&cugfm"
-  echo "cm_pm_deg = $&cpm"
+dc vsw 0 -0.365 -0.005
+let w1 = v(op) - v(on)
+let vgd = v(vgp) - v(vgn)
+let n = length(w1)
+let w1e = w1[n-2]
+let a0s = db((w1[n-1]-w1[n-3])/(vgd[n-1]-vgd[n-3]))
+if abs(w1e + 0.36) lt 0.005
+  echo "a0_swing_lo_db = $&a0s"
 end
 .endc
 .end

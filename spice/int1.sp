@@ -1,19 +1,8 @@
-* LOISA int1: first integrator. R_in, C1 with a 3-bit cmim trim bank, reset switches, op-amp 1.
-* Ports (doc/interfaces.md): vinp vinn vgp vgn outp outn fbp fbn rst ctrim2 ctrim1 ctrim0 en ibias vdd vss
-*   R_in from vinp to vgp and from vinn to vgn: 3 rppd units in series a side (unit w=1u l=32.16u,
-*   8.333 kOhm at tt/27 C; the DAC's R_dac is 2 of the same unit), R_in = 25.0 kOhm.
-*   C1 from vgp to fbn and from vgn to fbp: C1 = C1nom*(0.8 + 0.065*ctrim), C1nom = 14.0 pF, so
-*   R_in*C1nom = 350 ns at typical (ctrim = 3: 0.995*C1nom).
-*   Op-amp: outp - outn = +A (vgp - vgn). Its CMFB senses the output CM at fbp/fbn (C1's plates),
-*   which the level above joins to outp/outn; so a break at outp-fbp / outn-fbn opens both the
-*   differential loop and the CM loop, which benches/int1_stb.sp measures there.
-*   ibias: 10 uA sourced by the bias block into an NMOS diode here.
-* en = 0: header off (every op-amp bias path, divider and CMFB cut), bias gates clamped, outputs
-* pulled to vss, rst forced on, trim switches on (defined). All digital inputs pass NOR2 input
-* gates with enb, which draw no current whatever level a floating (powered-down) driver leaves.
+* LOISA int1: first integrator: R_in, C1 with its trim bank, reset switches, op-amp 1.
 .subckt int1 vinp vinn vgp vgn outp outn fbp fbn rst ctrim2 ctrim1 ctrim0 en ibias vdd vss
 
-* ---------------- input gates (vdd, always on; minimum-length, leak little when static)
+* ---------------- input gates (vdd, always on; minimum-length, leak little when static). With en = 0
+* they force rst on and the trim switches on, and draw no current whatever a floating driver leaves.
 XGE1 en enb vdd vss int1_inv                     ; enb = NOT en
 XGE2 enb ena vdd vss int1_inv                    ; ena = en
 XGR1 rst enb rstb vdd vss int1_nor2              ; rstb = NOT rst AND en
@@ -52,8 +41,8 @@ XS0N vgn ct0 b0n vss sg13_lv_nmos w=10u l=0.13u as=3.8p ad=3.8p ps=20.76u pd=20.
 XS1N vgn ct1 b1n vss sg13_lv_nmos w=20u l=0.13u as=7.6p ad=7.6p ps=40.76u pd=40.76u ; as XS1P
 XS2N vgn ct2 b2n vss sg13_lv_nmos w=40u l=0.13u as=15.2p ad=15.2p ps=80.76u pd=80.76u ; as XS2P
 
-* ---------------- reset switches across C1: NMOS at the virtual-ground level (F5: R_on*C1 <= 2 ns)
-XRSP vgp rstg fbn vss sg13_lv_nmos w=36u l=0.13u as=13.68p ad=13.68p ps=72.76u pd=72.76u  ; ~60-90 ohm: R_on*C1 ~1-1.6 ns over the trim range (F5: <= 2 ns)
+* ---------------- reset switches across C1: NMOS at the virtual-ground level (budget R_on*C1 <= 2 ns)
+XRSP vgp rstg fbn vss sg13_lv_nmos w=36u l=0.13u as=13.68p ad=13.68p ps=72.76u pd=72.76u  ; ~60-90 ohm: R_on*C1 ~1-1.6 ns over the trim range (budget <= 2 ns)
 XRSN vgn rstg fbp vss sg13_lv_nmos w=36u l=0.13u as=13.68p ad=13.68p ps=72.76u pd=72.76u ; as XRSP
 
 * ---------------- wire loads (virtual-ground nets span the C1 array)
@@ -65,69 +54,78 @@ XOA vgp vgn outp outn fbp fbn ibias ena enb vdd vss int1_oa
 .ends int1
 
 * ============================================================================================
-* op-amp 1: fully differential two-stage Miller, PMOS input pair (vg CM ~0.3 V) with PMOS cascodes, cascoded
-* NMOS loads, NMOS second stage, continuous-time CMFB (rhigh sensing at fbp/fbn, PMOS error pair, loads of
-* stage 1 as its output). PMOS mirror units 4u/1u run at 2.5 uA (the diode is 4 units) so the tails keep
-* saturation at slow/1.08 V/-40 C. Currents (ibias = 10 uA, tt): tail 50, stage 2 2 x 140, CMFB 10, bias 2 x 10,
-* reference 5, plus the units' channel-length modulation -> ~440 uA at tt/27 C (int1_stb iop_ua).
+* op-amp 1: fully differential two-stage Miller. Stage 1: PMOS input pair (vg CM ~0.3 V) folded into NMOS
+* sinks, NMOS cascodes up to the stage-1 outputs xp/xn, cascoded PMOS loads above. Stage 2: PMOS common
+* source, NMOS current sink. Stage 1's outputs sit at vdda - Vsg2 (0.58-0.95 V over the corners), which leaves
+* the NMOS side of the fold (sink and cascode) >= 0.3 V at every corner and temperature. CT CMFB: rhigh sensing
+* at fbp/fbn, PMOS error pair, its sense-side diode mirrored into the fold sinks. PMOS mirror units 4u/1u at
+* 2.5 uA, NMOS units 2u/1u at 5 uA (sinks, stage 2) and 1.25 uA (cascodes).
 .subckt int1_oa vgp vgn outp outn fbp fbn ibias ena enb vdd vss
 * header: one minimum-length PMOS cuts every bias path, the divider and the CMFB when en = 0
-XMH vdda enb vdd vdd sg13_lv_pmos w=120u l=0.13u as=45.6p ad=45.6p ps=240.76u pd=240.76u   ; ~400 uA at ~15 mV drop at slow/-40 C (80u: 23 mV, which the tails could not spare)
+XMH vdda enb vdd vdd sg13_lv_pmos w=120u l=0.13u as=45.6p ad=45.6p ps=240.76u pd=240.76u   ; ~15 mV drop at slow/-40 C: the tails and stage 2 cannot spare more
 * bias: ibias -> NMOS diode (through a minimum-length switch), mirrored into a PMOS diode
 XMSB ibias ena vbn vss sg13_lv_nmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u         ; cuts the diode path with en low
-XMB0 vbn vbn vss vss sg13_lv_nmos w=2u l=1u m=2 as=0.76p ad=0.76p ps=4.76u pd=4.76u           ; 10 uA diode, NMOS unit 2u/1u (mirrors use equal units: Vth depends on width)
+XMB0 vbn vbn vss vss sg13_lv_nmos w=2u l=1u m=2 as=0.76p ad=0.76p ps=4.76u pd=4.76u           ; 10 uA diode, NMOS unit 2u/1u at 5 uA (mirrors use equal units: Vth depends on width)
 XMB1 vbp vbn vss vss sg13_lv_nmos w=2u l=1u m=2 as=0.76p ad=0.76p ps=4.76u pd=4.76u           ; 10 uA into the PMOS diode
-XMBP vbp vbp vdda vdda sg13_lv_pmos w=4u l=1u m=4 as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; PMOS unit 4u/1u at 2.5 uA (4 units carry 10 uA): low Vsd_sat for the tails at slow/1.08 V
-XMB2 vcn vbp vdda vdda sg13_lv_pmos w=4u l=1u m=4 as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; 10 uA into the cascode bias diode
-XMBN vcn vcn vss vss sg13_lv_nmos w=2u l=0.5u as=0.76p ad=0.76p ps=4.76u pd=4.76u           ; one cascode unit at 8x the cascodes' current density (10 uA vs 1.25 uA a unit): their sources ~0.1-0.15 V up at every corner (a 1.5u/2u diode gave 0.09 V at slow/-40 C but 0.22 V at fast/105 C: cascode in triode)
+XMBP vbp vbp vdda vdda sg13_lv_pmos w=4u l=1u m=4 as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; PMOS unit 4u/1u at 2.5 uA (4 units carry 10 uA): low Vsd_sat for the tail at slow/1.08 V
+XMB2 vcn vbp vdda vdda sg13_lv_pmos w=4u l=1u m=4 as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; 10 uA into the NMOS cascode bias diode
+XMBN vcn vcn vss vss sg13_lv_nmos w=1u l=1u as=0.38p ad=0.38p ps=2.76u pd=2.76u             ; 16x the cascodes' current density: fold nodes one Vgs difference up
+XMB3 vcp vbn vss vss sg13_lv_nmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u               ; 5 uA into the PMOS cascode bias diode
+XMBC vcp vcp vdda vdda sg13_lv_pmos w=1u l=0.5u as=0.38p ad=0.38p ps=2.76u pd=2.76u          ; 16x the PMOS cascodes' density: the loads keep ~0.15 V Vsd
+XMB4 vbf vbp vdda vdda sg13_lv_pmos w=4u l=1u m=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; 5 uA into the fixed sinks' diode
+XMF3 fs vbf vss vss sg13_lv_nmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u                ; fixed sinks' diode, cascoded as the CMFB's so it sits at the sinks' Vds (NMOS VA is only ~1.5 V)
+XMF5 vbf vcn fs vss sg13_lv_nmos w=2u l=1u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; its cascode, 4 units at 1.25 uA as the fold cascodes
+XMCB vbf enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u        ; clamp the fixed sinks off
 XMCC vcn enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u        ; clamp off
 XMCN vbn enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u        ; clamp NMOS bias off
 XMCP vbp ena vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u      ; clamp PMOS bias to vdda (to vdd it forward-biased the n-wells at vdda in power-down)
-* stage 1: tail 5 units, input pair with bulk on its source (no body effect: headroom at slow)
+* stage 1: tail 20 units; input pair with bulk on its source (no body effect: headroom at slow), each side two
+* halves for a common-centroid quad
 XM0 tail vbp vdda vdda sg13_lv_pmos w=4u l=1u m=20 as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; 50 uA tail = 20 units
-XM1P dp vgp tail tail sg13_lv_pmos w=40u l=1u as=15.2p ad=15.2p ps=80.76u pd=80.76u            ; 25 uA, near weak inversion: gm ~0.4 mS; L=1u for gain, large for 1/f
-XM1N dn vgn tail tail sg13_lv_pmos w=40u l=1u as=15.2p ad=15.2p ps=80.76u pd=80.76u ; as XM1P
-* PMOS cascodes on the pair: the pair's own ro (~50x 1/gm) limited stage 1; with both sides cascoded
-* stage 1 gains ~20 dB. Gates at vss: the pair's drains sit one cascode Vsg up (0.55-0.67 V over the corners),
-* leaving the pair Vsd >= 0.3 V and the cascode Vsd >= 0.25 V (an I*R bias rose 0.1 V hot and put the pair in triode)
-XM7P xp vss dp dp sg13_lv_pmos w=40u l=0.5u as=15.2p ad=15.2p ps=80.76u pd=80.76u            ; weak inversion (low Vsd_sat), own n-well (no body effect), pole at dp ~1 GHz
-XM7N xn vss dn dn sg13_lv_pmos w=40u l=0.5u as=15.2p ad=15.2p ps=80.76u pd=80.76u ; as XM7P
-XM3P x3p vcmfb vss vss sg13_lv_nmos w=2u l=1u m=5 as=0.76p ad=0.76p ps=4.76u pd=4.76u          ; stage-1 load = 5 x CMFB diode (Vds ~0.13 V)
-XM5P xp vcn x3p vss sg13_lv_nmos w=2u l=0.5u m=20 as=0.76p ad=0.76p ps=4.76u pd=4.76u          ; cascode, 20 units at 1.25 uA: NMOS gm/gds is only ~20-30 here, so stage 1 needs it for gain
-XM3N x3n vcmfb vss vss sg13_lv_nmos w=2u l=1u m=5 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; as XM3P
-XM5N xn vcn x3n vss sg13_lv_nmos w=2u l=0.5u m=20 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; as XM5P
-* anti-latch trickle: with the input CM high (reset, start-up) the pair starves and nothing could lift xp/xn;
-* a small fixed PMOS current does, so the outputs come down and the pair recovers (no stuck-high state)
-XMTP xp vbp vdda vdda sg13_lv_pmos w=1u l=4u as=0.38p ad=0.38p ps=2.76u pd=2.76u            ; ~1-2 uA
-XMTN xn vbp vdda vdda sg13_lv_pmos w=1u l=4u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; as XMTP
-* stage 2: NMOS common source, PMOS current source (14 units)
-XM2P outp xp vss vss sg13_lv_nmos w=32u l=0.5u as=12.16p ad=12.16p ps=64.76u pd=64.76u        ; 140 uA, gm ~2.2 mS, Vgs ~0.33 V keeps the stage-1 cascode saturated, Vdsat ~0.1 V for the 0.15 V low swing, L=0.5u for gain
-XM2N outn xn vss vss sg13_lv_nmos w=32u l=0.5u as=12.16p ad=12.16p ps=64.76u pd=64.76u ; as XM2P
-XM4P outp vbp vdda vdda sg13_lv_pmos w=4u l=1u m=56 as=1.52p ad=1.52p ps=8.76u pd=8.76u        ; 140 uA = 56 units
-XM4N outn vbp vdda vdda sg13_lv_pmos w=4u l=1u m=56 as=1.52p ad=1.52p ps=8.76u pd=8.76u ; as XM4P
+XM1PA x3p vgp tail tail sg13_lv_pmos w=20u l=1u as=7.6p ad=7.6p ps=40.76u pd=40.76u            ; 12.5 uA, near weak inversion (pair gm ~0.35 mS); L=1u for gain and 1/f
+XM1PB x3p vgp tail tail sg13_lv_pmos w=20u l=1u as=7.6p ad=7.6p ps=40.76u pd=40.76u ; as XM1PA
+XM1NA x3n vgn tail tail sg13_lv_pmos w=20u l=1u as=7.6p ad=7.6p ps=40.76u pd=40.76u ; as XM1PA
+XM1NB x3n vgn tail tail sg13_lv_pmos w=20u l=1u as=7.6p ad=7.6p ps=40.76u pd=40.76u ; as XM1PA
+* fold: sinks carry the pair's 25 uA plus the cascode branch's 15 uA, half fixed, half from the CMFB's diode
+XM3P x3p vcmfb vss vss sg13_lv_nmos w=2u l=1u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u           ; 20 uA = 4 x the CMFB diode unit: half the sinks only, so vcmfb's gate load keeps its pole above the CM crossing
+XM3N x3n vcmfb vss vss sg13_lv_nmos w=2u l=1u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; as XM3P
+XM8P x3p vbf vss vss sg13_lv_nmos w=2u l=1u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u             ; fixed 20 uA = 4 x the vbf diode unit
+XM8N x3n vbf vss vss sg13_lv_nmos w=2u l=1u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; as XM8P
+XM5P xp vcn x3p vss sg13_lv_nmos w=2u l=1u m=12 as=0.76p ad=0.76p ps=4.76u pd=4.76u           ; cascode, 12 units at 1.25 uA: NMOS gm/gds is only ~20, so the fold needs it
+XM5N xn vcn x3n vss sg13_lv_nmos w=2u l=1u m=12 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; as XM5P
+XM6P xp vcp yp yp sg13_lv_pmos w=4u l=0.5u m=6 as=1.52p ad=1.52p ps=8.76u pd=8.76u           ; PMOS cascode, own n-well (no body effect), weak inversion
+XM6N xn vcp yn yn sg13_lv_pmos w=4u l=0.5u m=6 as=1.52p ad=1.52p ps=8.76u pd=8.76u ; as XM6P
+XM7P yp vbp vdda vdda sg13_lv_pmos w=4u l=1u m=6 as=1.52p ad=1.52p ps=8.76u pd=8.76u          ; 15 uA load = 6 units
+XM7N yn vbp vdda vdda sg13_lv_pmos w=4u l=1u m=6 as=1.52p ad=1.52p ps=8.76u pd=8.76u ; as XM7P
+* stage 2: PMOS common source (wide, weak-moderate inversion: lowest Vsg), NMOS sink of 28 units
+XM2P outp xp vdda vdda sg13_lv_pmos w=16u l=0.5u m=16 as=6.08p ad=6.08p ps=32.76u pd=32.76u   ; 140 uA; 256 um in 16u fingers for a low Vsg (0.48 V at slow/-40 C), which sets stage 1's NMOS headroom
+XM2N outn xn vdda vdda sg13_lv_pmos w=16u l=0.5u m=16 as=6.08p ad=6.08p ps=32.76u pd=32.76u ; as XM2P
+XM4P outp vbn vss vss sg13_lv_nmos w=2u l=1u m=28 as=0.76p ad=0.76p ps=4.76u pd=4.76u          ; 140 uA = 28 units
+XM4N outn vbn vss vss sg13_lv_nmos w=2u l=1u m=28 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; as XM4P
 * Miller compensation with a nulling resistor (zero moved to the left half plane)
-XCCP outp ccp cap_cmim w=24.8u l=24.8u           ; Cc ~0.92 pF: GBW = gm1/Cc, tracks C1 (both cmim); loop UGF >= 32 MHz at slow/105 C
-XRZP ccp xp vss rppd w=1u l=4u b=0                ; Rz ~1.1 kOhm ~ 2/gm2
-XCCN outn ccn cap_cmim w=24.8u l=24.8u ; as XCCP
-XRZN ccn xn vss rppd w=1u l=4u b=0 ; as XRZP
+XCCP outp ccp cap_cmim w=23.1u l=23.1u           ; Cc ~0.80 pF: GBW = gm1/Cc, tracks C1 (both cmim); loop UGF >= 36 MHz at slow/105 C
+XRZP ccp xp vss rppd w=1u l=6u b=0                ; Rz ~1.6 kOhm ~ 4/gm2: LHP zero near 3 x the loop UGF
+XCCN outn ccn cap_cmim w=23.1u l=23.1u ; as XCCP
+XRZN ccn xn vss rppd w=1u l=6u b=0 ; as XRZP
 * CMFB: resistive sense of the CM at C1's output plates, bypassed for speed
 XRSP fbp vcms vss rhigh w=0.5u l=135u b=0        ; ~400 kOhm (rhigh): light load on w1
 XRSN fbn vcms vss rhigh w=0.5u l=135u b=0 ; as XRSP
-XCSP fbp vcms cap_cmim w=10u l=10u                ; ~150 fF across the sense resistor: its zero (~2.6 MHz) leads the CM loop at its crossing (56 fF: CM PM 42 deg at slow/105 C)
+XCSP fbp vcms cap_cmim w=10u l=10u                ; ~150 fF across the sense resistor: its zero (~2.6 MHz) leads the CM loop at its crossing
 XCSN fbn vcms cap_cmim w=10u l=10u ; as XCSP
-* CM reference 0.35 V at 1.2 V (0.2917*vdd), rhigh divider, cut by the header
-XRR1 vdda vref vss rhigh w=0.5u l=57.5u b=0       ; ~170 kOhm (rhigh)
+* CM reference 0.286*vdda, rhigh divider, cut by the header: with the CMFB's own offset (+5-12 mV) the output CM
+* sits at ~0.2917*vdd (0.35 V at 1.2 V), int2's input CM
+XRR1 vdda vref vss rhigh w=0.5u l=59u b=0         ; ~175 kOhm (rhigh)
 XRR2 vref vss vss rhigh w=0.5u l=23.6u b=0        ; ~70 kOhm: 5 uA
 XCR vref vss cap_cmim w=10u l=10u                 ; 150 fF: filters the reference
-* error amplifier: PMOS pair, NMOS diodes; stage-1 loads mirror the sense side's diode
+* error amplifier: PMOS pair, NMOS diodes; the fold sinks mirror the sense side's diode
 XMC0 ctail vbp vdda vdda sg13_lv_pmos w=4u l=1u m=4 as=1.52p ad=1.52p ps=8.76u pd=8.76u       ; 10 uA = 4 units
-XMC1 vcmfb vcms ctail ctail sg13_lv_pmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u    ; sense side; small W/L: lower CM loop gain (CM PM)
-XMC2 dc2 vref ctail ctail sg13_lv_pmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u      ; reference side
-XMC3 c3s vcmfb vss vss sg13_lv_nmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u             ; 5 uA cascoded diode: same Vds as the stage-1 loads
-XMC5 vcmfb vcn c3s vss sg13_lv_nmos w=2u l=0.5u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; cascode of the sense-side diode: 4 units at 1.25 uA a unit, as the stage-1 cascodes
+XMC1 vcmfb vcms ctail ctail sg13_lv_pmos w=8u l=1u as=3.04p ad=3.04p ps=16.76u pd=16.76u    ; sense side; 8u/1u: Vsg low enough to leave its tail ~0.2 V at slow, for an accurate output CM
+XMC2 dc2 vref ctail ctail sg13_lv_pmos w=8u l=1u as=3.04p ad=3.04p ps=16.76u pd=16.76u      ; reference side, as XMC1
+XMC3 c3s vcmfb vss vss sg13_lv_nmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u             ; 5 uA cascoded diode: the sinks' unit at the sinks' Vds
+XMC5 vcmfb vcn c3s vss sg13_lv_nmos w=2u l=1u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; its cascode: 4 units at 1.25 uA, as the fold cascodes
 XMC4 c4s dc2 vss vss sg13_lv_nmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u ; reference-side diode, as XMC3
-XMC6 dc2 vcn c4s vss sg13_lv_nmos w=2u l=0.5u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; reference-side cascode, as XMC5
-XMCF vcmfb enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u      ; clamp stage-1 loads off
+XMC6 dc2 vcn c4s vss sg13_lv_nmos w=2u l=1u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; reference-side cascode, as XMC5
+XMCF vcmfb enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u      ; clamp the sinks off
 * safe state: outputs to vss with en low
 XMOP outp enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u ; safe state: small minimum-length pull-down, holds outp at vss with en low
 XMON outn enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u ; as XMOP

@@ -1,13 +1,4 @@
-* LOISA int2: second integrator. R2, hold switch, C2 with a 3-bit cmim trim bank, reset switches, op-amp 2.
-* Ports (doc/interfaces.md): vinp vinn vgp vgn outp outn fbp fbn rst hold ctrim2 ctrim1 ctrim0 en ibias vdd vss
-*   R2 from vinp to vgp and vinn to vgn: 12 rppd units (the R_in unit, w=1u l=32.16u) = 100.0 kOhm,
-*   through a hold switch at the virtual-ground end (hold = 1 opens R2's path).
-*   C2 from vgp to fbn and vgn to fbp: C2 = C2nom*(0.8 + 0.065*ctrim), C2nom = 1.071 pF,
-*   R2*C2nom = 107.1 ns at typical. rst = 1 shorts C2.
-*   Op-amp: outp - outn = +A (vgp - vgn); input CM 0.35 V (int1's output CM), output CM 0.45 V
-*   (0.375*vdd), CMFB sensing at fbp/fbn as in int1 (a break at outp-fbp opens both loops).
-*   ibias: 10 uA sourced by the bias block into an NMOS diode here.
-* en = 0: header off, bias gates clamped, outputs to vss, rst and hold forced on, trim switches on.
+* LOISA int2: second integrator: R2 with its hold switch, C2 with its trim bank, reset switches, op-amp 2.
 .subckt int2 vinp vinn vgp vgn outp outn fbp fbn rst hold ctrim2 ctrim1 ctrim0 en ibias vdd vss
 
 * ---------------- input gates (vdd, always on)
@@ -82,7 +73,7 @@ XOA vgp vgn outp outn fbp fbn ibias ena enb vdd vss int2_oa
 .ends int2
 
 * ============================================================================================
-* op-amp 2: as op-amp 1's first cut (two-stage Miller, PMOS input, NMOS second stage, CT CMFB, no PMOS
+* op-amp 2: two-stage Miller, PMOS input, NMOS second stage, CT CMFB, no PMOS
 * cascodes: op-amp 2 has no gain row), output CM 0.45 V. PMOS mirror units 4u/1u at 2.5 uA (low Vsd_sat at
 * slow); the CMFB senses 2/3 of the output CM (0.30 V) so its PMOS pair keeps headroom at 1.08 V.
 * Currents: tail 40, stage 2 2 x 85, CMFB 10, bias 2 x 10, reference 5 -> ~250-290 uA.
