@@ -107,9 +107,12 @@ Rr2 r2x rst2 5k
 Xbias en ib1 ib2 vdd 0 bias
 Xi1 vinp vinn vg1p vg1n w1p w1n w1p w1n rst1 ct2 ct1 ct0 en ib1 vdd 0 int1
 Xi2 w1p w1n vg2p vg2n w2p w2n w2p w2n rst2 hold2 ct2 ct1 ct0 en ib2 vdd 0 int2
-* loads: the DAC at zero (its latch unclocked, dac_zero high), the quantizer and the SAR idle
+* loads: the DAC at zero (dac_zero high, taken by its latch on a running clock), the quantizer and
+* the SAR idle
+Vckd ckdx 0 pulse(0 {{vdd}} {T / 2} 0.5n 0.5n {T / 2 - 0.5e-9} {T})
+Rckd ckdx ckd 50
 Xq vinp vinn w1p w1n w2p w2n dsp dsn 0 qh ql en vrefp vrefn vdd 0 quant
-Xd 0 0 vdd 0 vrefp vrefn vg1p vg1n dsp dsn up dn en vdd 0 dac
+Xd 0 0 vdd ckd vrefp vrefn vg1p vg1n dsp dsn up dn en vdd 0 dac
 Xs w2p w2n 0 0 0 0 0 0 0 0 sarq vrefp vrefn en vdd 0 sar
 .options reltol=1e-3
 .tran 2n {t_rel2 + w + 250e-9} 0 2n uic

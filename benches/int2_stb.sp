@@ -89,13 +89,15 @@ Gsvn 0 vgn dmf 0 1m
 * starting guesses (the cell's own nodes, as in the schematic; the DAC latch at v = 0)
 .option rshunt=1e12
 * the DAC's falling-edge latch is bistable with clk static, and a .nodeset does not survive the
-* operating point's gmin stepping: 10 kOhm from each flip-flop's master node m1 to vss and from its
-* slave node s1 to vdd hold q = 0 (v = 0); in that state they carry no current (fixture). (100 kOhm
-* on s1 alone lost to the latch at fast/-40 C.)
-Rfxu xd.xfu.s1 hi 10k
-Rfxd xd.xfd.s1 hi 10k
+* operating point's gmin stepping: 10 kOhm on each flip-flop's master node m1 and slave node qb hold
+* the up and dn flip-flops at q = 0 and the zero flip-flop at q = 1 (v = 0, the V0 switches on); in
+* that state they carry no current (fixture).
+Rfxu xd.upqb hi 10k
+Rfxd xd.dnqb hi 10k
 Rfmu xd.xfu.m1 lo 10k
 Rfmd xd.xfd.m1 lo 10k
+Rfxz xd.zqb lo 10k
+Rfmz xd.xfz.m1 hi 10k
 .nodeset v(op)=0.45 v(on)=0.45 v(vgp)=0.33 v(vgn)=0.33
 .nodeset v(x2.xoa.xp)=0.3 v(x2.xoa.xn)=0.3 v(x2.xoa.vcmfb)=0.4 v(x2.xoa.vcn)=0.53 v(x2.xoa.tail)=1.0
 

@@ -103,7 +103,7 @@ while cpm le -180
   let cpm = cpm + 360
 end
 
-* the DAC must have been at v = 0 in the operating point (plot op1) (up = dn = 0, dsp = dsn); otherwise no figure is printed
+* the DAC must have been at v = 0 in the operating point (plot op1) (up = dn = 0, dsp = dsn = V0); otherwise no figure is printed
 let dacok = 1
 let upv = op1.v(up)
 let dnv = op1.v(dn)
@@ -115,6 +115,10 @@ if dnv gt 0.3
   let dacok = 0
 end
 if dsd gt 0.01
+  let dacok = 0
+end
+let dv0 = abs(op1.v(dsp)-op1.v(xd.v0))
+if dv0 gt 0.01
   let dacok = 0
 end
 let v0d = op1.v(dsp)
