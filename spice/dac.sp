@@ -1,17 +1,4 @@
-* LOISA dac: 3-level resistor DAC with its falling-edge decision latch (first cut, schematic).
-* Ports: q_hi q_lo dac_zero clk vrefp vrefn vgp vgn dsp dsn up dn en vdd vss
-*  - latch on clk's FALLING edge takes up_d = q_hi & !dac_zero, dn_d = q_lo & !dac_zero (F7:
-*    dac_zero is a synchronous input of this latch); up = v(+1), dn = v(-1) to the logic.
-*  - v=+1: dsp=vrefn, dsn=vrefp; v=0: both at V0; v=-1: dsp=vrefp, dsn=vrefn.
-*  - R_dac = 2 rppd units (w=1u) in series from dsp to vgp and dsn to vgn, each unit shortened
-*    so that 2 units + the mean on-resistance of the vrefn and vrefp switches = 2 x 8.333 kOhm
-*    at tt (R_in = 3 x 8.333 kOhm in int1: R_in/R_dac = 1.5 with switches).
-*  - V0 = (vrefp+vrefn)/2 from a matched rppd divider (2+2 units), cut at its vrefn end
-*    when en = 0, decoupled by a cmim so the switched nodes' kicks settle fast.
-*  - en = 0: clock gated low, up = dn = 0, every DAC switch open, divider cut.
-* rppd: 257 ohm/um of length at w=1u plus ~69 ohm of heads (tt, measured): unit 8.333 kOhm is
-* l = 32.16u (int1 uses the same). The DAC units are l = 32.07u: 2 x 23 ohm taken off for the switches' mean
-* on-resistance (the vrefn NMOS and the vrefp PMOS), tuned in simulation so the level is right at tt.
+* LOISA dac: three-level resistor DAC with its falling-edge decision latch and V0 buffer.
 
 * ---------------- logic cells (dac_ prefix: one netlist holds every block) ----------------
 .subckt dac_inv a y vdd vss wn=0.5u wp=1u
@@ -20,12 +7,12 @@ XMP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.38u} ad={wp*0.38u} ps={2*(w
 XMN y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.38u} ad={wn*0.38u} ps={2*(wn+0.38u)} pd={2*(wn+0.38u)} ; wn per instance (default 0.5u), minimum length
 .ends dac_inv
 
-.subckt dac_nand2 a b y vdd vss
-* two-input NAND, series NMOS doubled to match the inverter's pull-down
-XMPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; parallel PMOS, as the inverter's wp
-XMPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; as XMPA
-XMNA y a m vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; series NMOS doubled to match the inverter's pull-down
-XMNB m b vss vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; as XMNA
+.subckt dac_nand2 a b y vdd vss k=1
+* two-input NAND, series NMOS doubled to match the inverter's pull-down; k scales the widths
+XMPA y a vdd vdd sg13_lv_pmos w={k*1u} l=0.13u as={k*0.38p} ad={k*0.38p} ps={2*(k*1u+0.38u)} pd={2*(k*1u+0.38u)} ; parallel PMOS, as the inverter's wp
+XMPB y b vdd vdd sg13_lv_pmos w={k*1u} l=0.13u as={k*0.38p} ad={k*0.38p} ps={2*(k*1u+0.38u)} pd={2*(k*1u+0.38u)} ; as XMPA
+XMNA y a m vss sg13_lv_nmos w={k*1u} l=0.13u as={k*0.38p} ad={k*0.38p} ps={2*(k*1u+0.38u)} pd={2*(k*1u+0.38u)} ; series NMOS doubled to match the inverter's pull-down
+XMNB m b vss vss sg13_lv_nmos w={k*1u} l=0.13u as={k*0.38p} ad={k*0.38p} ps={2*(k*1u+0.38u)} pd={2*(k*1u+0.38u)} ; as XMNA
 .ends dac_nand2
 
 .subckt dac_nor3 a b c y vdd vss
@@ -44,17 +31,17 @@ XMN a en b vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u ;
 XMP a enb b vdd sg13_lv_pmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u ; as XMN
 .ends dac_tg
 
-.subckt dac_dff d q ck ckb vdd vss
+.subckt dac_dff d q qb ck ckb vdd vss
 * static master-slave flip-flop, output changes on ck's FALLING edge:
-* master transparent while ck = 1, slave while ck = 0
+* master transparent while ck = 1, slave while ck = 0; qb is the slave's inner node
 XT1 d m1 ck ckb vdd vss dac_tg
 XI1 m1 m2 vdd vss dac_inv
 XI2 m2 m3 vdd vss dac_inv wn=0.3u wp=0.3u
 XT2 m3 m1 ckb ck vdd vss dac_tg
-XT3 m2 s1 ckb ck vdd vss dac_tg
-XI3 s1 q vdd vss dac_inv
+XT3 m2 qb ckb ck vdd vss dac_tg
+XI3 qb q vdd vss dac_inv
 XI4 q s3 vdd vss dac_inv wn=0.3u wp=0.3u
-XT4 s3 s1 ck ckb vdd vss dac_tg
+XT4 s3 qb ck ckb vdd vss dac_tg
 .ends dac_dff
 
 * ---------------- the DAC ----------------
@@ -63,47 +50,61 @@ XT4 s3 s1 ck ckb vdd vss dac_tg
 XGC clk en ckn vdd vss dac_nand2
 XGCB ckn ck vdd vss dac_inv wn=1u wp=2u
 XGCC ck ckb vdd vss dac_inv wn=1u wp=2u
-XGZ dac_zero dzi vdd vss dac_inv
+XENB en enb vdd vss dac_inv
 XGH q_hi en hin vdd vss dac_nand2
 XGL q_lo en lon vdd vss dac_nand2
-* data: up_d = q_hi & !dac_zero = NOR(!q_hi, dac_zero); same for dn
+XGHB hin hi vdd vss dac_inv
+* next state, one-hot, decoded before the clock edge: up_d = q_hi & !dac_zero,
+* dn_d = q_lo & !q_hi & !dac_zero (q_hi wins: the two reference pairs never close together),
+* z_d = neither
 XDU hin dac_zero upd vdd vss dac_nor2
-XDD lon dac_zero dnd vdd vss dac_nor2
-XFU upd upq ck ckb vdd vss dac_dff
-XFD dnd dnq ck ckb vdd vss dac_dff
-* outputs gated by en (the flip-flops' state is unknown while en = 0)
-XOU upq en upn vdd vss dac_nand2
-XOD dnq en dnn vdd vss dac_nand2
+XDD lon dac_zero hi dnd vdd vss dac_nor3
+XDZ upd dnd zd vdd vss dac_nor2
+* one flip-flop a state, all on the same clock edge, each with the same loads, so every switch
+* of every transition moves at the same delay after the edge
+XFU upd upq upqb ck ckb vdd vss dac_dff
+XFD dnd dnq dnqb ck ckb vdd vss dac_dff
+XFZ zd zq zqb ck ckb vdd vss dac_dff
+* outputs to the logic, gated by en (the flip-flops' state is unknown while en = 0)
+XOU upq en upn vdd vss dac_nand2 k=3
+XOD dnq en dnn vdd vss dac_nand2 k=3
+XOZ zq en zn vdd vss dac_nand2 k=3
 XOU2 upn up vdd vss dac_inv wn=1u wp=2u
 XOD2 dnn dn vdd vss dac_inv wn=1u wp=2u
-* zero state and break-before-make: the V0 switches close only after both reference switch
-* pairs are open (their last gates g_upn, g_dnn high), and a reference pair closes only after
-* the V0 switches are open (g_zn high); without this, vrefp and vrefn were briefly shorted
-* through V0 at each transition and V0 jumped by 40 mV (slow corner, first run)
-XENB en enb vdd vss dac_inv
-XZ up dn enb zpre vdd vss dac_nor3
-XZN zpre g_upn g_dnn a_z1 vdd vss dac_nand3
-XBZ2 a_z1 g_z vdd vss dac_inv wn=1u wp=2u
-XBZ3 g_z g_zn vdd vss dac_inv wn=1u wp=2u
-* switch drivers: identical chains for up and dn so the P and N sides switch together
-* (skew <= 20 ps); the 8u/16u stage drives the 480 um PMOS gate,
-* and the NMOS gates follow it through one fast inverter, so the vrefp and vrefn switches of the
-* two sides turn near the same instant (the PMOS gate's slow edge sets both)
-XBU1 up g_zn a_u1 vdd vss dac_nand2
-XBU2 a_u1 b_u2 vdd vss dac_inv wn=4u wp=8u
-XBU3 b_u2 g_upn vdd vss dac_inv wn=8u wp=16u
-XBU4 g_upn g_up vdd vss dac_inv wn=4u wp=8u
-XBD1 dn g_zn a_d1 vdd vss dac_nand2
-XBD2 a_d1 b_d2 vdd vss dac_inv wn=4u wp=8u
-XBD3 b_d2 g_dnn vdd vss dac_inv wn=8u wp=16u
-XBD4 g_dnn g_dn vdd vss dac_inv wn=4u wp=8u
+XOZ2 zn zo vdd vss dac_inv wn=1u wp=2u
+* switch drivers: five three-stage chains from the flip-flops (NAND(q, en) for the PMOS gates,
+* low = on; NOR(qb, enb) for the NMOS gates, high = on: en low opens every switch), each ending
+* on the same load (a 480 um PMOS gate: the vrefp switch or a dummy of it), so the gate edges of
+* every kind of transition have the same shape. The final stages' P/N ratios are unequal on
+* purpose: the reference switches open fast and close slowly (break before make), and the V0
+* chain's fast rise closes V0 where a transition to zero moves the same charge as one from zero
+* and one between +1 and -1 (set with benches/dac_step.sp at tt)
+XCU1 upqb enb cu1 vdd vss dac_nor2 k=3
+XCD1 dnqb enb cd1 vdd vss dac_nor2 k=3
+XCZ1 zqb enb cz1 vdd vss dac_nor2 k=3
+XNU2 upn nu2 vddh2 vss dac_inv wn=12u wp=24u
+XNU3 nu2 g_upn vdd vssf dac_inv wn=18u wp=238u
+XND2 dnn nd2 vddh2 vss dac_inv wn=12u wp=24u
+XND3 nd2 g_dnn vdd vssf dac_inv wn=18u wp=238u
+XPU2 cu1 pu2 vdd vssf dac_inv wn=12u wp=24u
+XPU3 pu2 g_up vddh vss dac_inv wn=60u wp=52u
+XPD2 cd1 pd2 vdd vssf dac_inv wn=12u wp=24u
+XPD3 pd2 g_dn vddh vss dac_inv wn=60u wp=52u
+XPZ2 cz1 pz2 vdd vssf dac_inv wn=12u wp=24u
+XPZ3 pz2 g_z vddh vss dac_inv wn=20u wp=224u
+XHD2 vddh2 enb vdd vdd sg13_lv_pmos w=240u l=0.13u ng=24 as=91.2p ad=91.2p ps=504u pd=504u ; as XHD, for the two stage-2 pull-ups that are off with en low
+XFT vssf en vss vss sg13_lv_nmos w=96u l=0.13u ng=8 as=36.48p ad=36.48p ps=198.08u pd=198.08u ; footer of the driver pull-downs that are off with en low: 96 um (not wider) so their leakage lifts vssf and the stack cuts it (pd 1.80 uA at fast, 2.02 with 480 um)
+XHD vddh enb vdd vdd sg13_lv_pmos w=480u l=0.13u ng=48 as=182.4p ad=182.4p ps=1008u pd=1008u ; header of the NMOS-gate drivers: their wide pull-ups are off with en low, and the stack keeps them from leaking (0.5 uA at fast without it); ~5 ohm, one edge at a time (one-hot)
+XDMU vrefp g_up vrefp vrefp sg13_lv_pmos w=480u l=0.13u ng=48 as=182.4p ad=182.4p ps=1008u pd=1008u ; dummy load: as the vrefp switch's gate, so the NMOS gates' edges match the PMOS gates'
+XDMD vrefp g_dn vrefp vrefp sg13_lv_pmos w=480u l=0.13u ng=48 as=182.4p ad=182.4p ps=1008u pd=1008u ; as XDMU
+XDMZ vrefp g_z vrefp vrefp sg13_lv_pmos w=480u l=0.13u ng=48 as=182.4p ad=182.4p ps=1008u pd=1008u ; as XDMU
 * --- P side switches ---
 * to vrefn (v=+1): NMOS, Vgs = vdd: 20 um gives ~30 ohm, 2 mOhm/ppm of the level
 XSPN dsp g_up vrefn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=7.6p ad=7.6p ps=48u pd=48u ; to vrefn, Vgs = vdd: 20 um gives ~30 ohm, 2 mOhm/ppm of the level
 * to vrefp (v=-1): PMOS with its n-well at vrefp (no body effect: Vsg = 0.6 V only), gate
 * low when on. Its overdrive is only ~0.13 V, so its on-resistance mismatch is large per ohm:
 * 480 um (~35 ohm at tt) keeps its share of the zero-level error small (sigma of R_on falls as
-* W^-1.5). A parallel NMOS (Vgs = 0.6 V, body-biased) was tried and dropped: same problem, worse.
+* W^-1.5).
 XSPP dsp g_dnn vrefp vrefp sg13_lv_pmos w=480u l=0.13u ng=48 as=182.4p ad=182.4p ps=1008u pd=1008u ; to vrefp: 480 um (~35 ohm at tt) keeps its R_on mismatch share of the zero-level error small
 * to V0 (v=0): NMOS, Vgs = vdd - 0.3 V
 XSPZ dsp g_z v0 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.8p ad=3.8p ps=24u pd=24u ; to V0, Vgs = vdd - 0.3 V: half the vrefn switch
@@ -116,41 +117,45 @@ XRP1 dsp rpm vss rppd w=1u l=32.07u b=0 ; R_dac unit 1 of 2: l shortened from 32
 XRP2 rpm vgp vss rppd w=1u l=32.07u b=0 ; R_dac unit 2 of 2: R_in/R_dac = 1.5 with switches
 XRN1 dsn rnm vss rppd w=1u l=32.07u b=0 ; as XRP1
 XRN2 rnm vgn vss rppd w=1u l=32.07u b=0 ; as XRP2
-* --- V0 divider: 2 + 2 units (33 kOhm, 18 uA from vrefp), common-centroid in layout ---
+* --- V0: a matched rppd divider (the references' midpoint, unloaded) and a buffer that holds V0
+* there while the two R_dac draw common-mode current from it (virtual grounds away from 0.3 V)
 XRV1 vrefp v1a vss rppd w=1u l=32.16u b=0 ; V0 divider unit (the 8.333 kOhm unit), matched 2 + 2
-XRV2 v1a v0 vss rppd w=1u l=32.16u b=0 ; as XRV1
-XRV3 v0 v1b vss rppd w=1u l=32.16u b=0 ; as XRV1
+XRV2 v1a v0r vss rppd w=1u l=32.16u b=0 ; as XRV1
+XRV3 v0r v1b vss rppd w=1u l=32.16u b=0 ; as XRV1
 XRV4 v1b v0s vss rppd w=1u l=32.16u b=0 ; as XRV1
-* cut at the vrefn end when en = 0 (V0 then floats up to vrefp, no current); its on-resistance (a few hundred ohm, in the lower half only) was not measured
-XMV0 v0s en vrefn vss sg13_lv_nmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u ; cuts the V0 divider at its vrefn end with en = 0
-* V0 decoupling: 1 pF (667 um^2 cmim) against vrefn; with the divider's 8.3 kOhm Thevenin
-* resistance, 8 ns. Measured (scratch, ideal 0.3 V virtual grounds, tt): on a -1 -> 0
-* transition V0 kicks to 0.415 V (0.361 V with the earlier 160 um PMOS): the PMOS's gate charge
-* lands on dsp while all its switches are open. Common-mode to dsp/dsn; OPEN: needs a dummy
-* (half-size, opposite edge) on dsp/dsn or a shorter open gap.
-* Known limit: the divider's 8.3 kOhm also carries the DAC's common-mode current in the v = 0
-* state when the virtual grounds are not at 0.3 V (int1 in reset: 0.35 V), which moves V0 to
-* ~0.325 V and turns R_dac's P/N mismatch into zero-level error (see dac_lin).
-XCV0 v0 vrefn cap_cmim w=25.8u l=25.8u ; 1 pF (667 um^2) V0 decoupling: 8 ns with the divider's 8.3 kOhm
+XMV0 v0s en vrefn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=3.8p ad=3.8p ps=24u pd=24u ; cuts the divider with en low; ~35 ohm, 0.3 mV on V0's reference
+XCVR v0r vrefn cap_cmim w=12u l=12u ; 0.22 pF: filters the reference (2 ns with the divider)
+XBV v0r v0 en enb vdd vss dac_v0buf
+XCV0 v0 vrefn cap_cmim w=36.5u l=36.5u ; 2 pF: takes the switches' charge kicks, the buffer's load pole
 * wire loads: the switched nodes run to int1 and quant
 XCP1 dsp vss cparasitic c=20f
 XCP2 dsn vss cparasitic c=20f
 .ends dac
 
-.subckt dac_nand3 a b c y vdd vss
-* three-input NAND, series NMOS tripled
-XMPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; parallel PMOS, as the inverter's wp
-XMPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; as XMPA
-XMPC y c vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; as XMPA
-XMNA y a m1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.57p ad=0.57p ps=3.76u pd=3.76u ; series NMOS tripled (3x the inverter's wn)
-XMNB m1 b m2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.57p ad=0.57p ps=3.76u pd=3.76u ; as XMNA
-XMNC m2 c vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.57p ad=0.57p ps=3.76u pd=3.76u ; as XMNA
-.ends dac_nand3
 
-.subckt dac_nor2 a b y vdd vss
-* two-input NOR, series PMOS doubled
-XMPA y a m vdd sg13_lv_pmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u ; series PMOS doubled (2x the inverter's wp)
-XMPB m b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u ; as XMPA
-XMNA y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u ; parallel NMOS, as the inverter's wn
-XMNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u ; as XMNA
+.subckt dac_nor2 a b y vdd vss k=1
+* two-input NOR, series PMOS doubled; k scales the widths
+XMPA y a m vdd sg13_lv_pmos w={k*2u} l=0.13u as={k*0.76p} ad={k*0.76p} ps={2*(k*2u+0.38u)} pd={2*(k*2u+0.38u)} ; series PMOS doubled (2x the inverter's wp)
+XMPB m b vdd vdd sg13_lv_pmos w={k*2u} l=0.13u as={k*0.76p} ad={k*0.76p} ps={2*(k*2u+0.38u)} pd={2*(k*2u+0.38u)} ; as XMPA
+XMNA y a vss vss sg13_lv_nmos w={k*0.5u} l=0.13u as={k*0.19p} ad={k*0.19p} ps={2*(k*0.5u+0.38u)} pd={2*(k*0.5u+0.38u)} ; parallel NMOS, as the inverter's wn
+XMNB y b vss vss sg13_lv_nmos w={k*0.5u} l=0.13u as={k*0.19p} ad={k*0.19p} ps={2*(k*0.5u+0.38u)} pd={2*(k*0.5u+0.38u)} ; as XMNA
 .ends dac_nor2
+
+.subckt dac_v0buf v0r v0 en enb vdd vss
+* unity-gain buffer for V0: PMOS-input two-stage Miller op-amp (input at 0.3 V), NMOS output stage
+* (sinks the common-mode current that virtual grounds above 0.3 V push into V0)
+XMRD pb pb vdd vdd sg13_lv_pmos w=2u l=2u as=0.76p ad=0.76p ps=4.76u pd=4.76u ; bias diode, 2.5 uA unit
+XRRB pb rb vss rhigh w=0.5u l=100u b=0 ; ~280 kOhm: (vdd - Vsg)/R ~2.5 uA
+XMRS rb en vss vss sg13_lv_nmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; cuts the bias with en low
+XMRC pb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u ; PMOS gates to vdd with en low
+XMT tl pb vdd vdd sg13_lv_pmos w=2u l=2u as=0.76p ad=0.76p ps=4.76u pd=4.76u ; tail, one unit: 2.5 uA
+XM1 d1 v0 tl tl sg13_lv_pmos w=8u l=2u as=3.04p ad=3.04p ps=16.76u pd=16.76u ; pair, weak inversion; bulk on source for headroom at slow; 16 um^2 for offset
+XM2 d2 v0r tl tl sg13_lv_pmos w=8u l=2u as=3.04p ad=3.04p ps=16.76u pd=16.76u ; as XM1
+XM3 d1 d1 vss vss sg13_lv_nmos w=1u l=1u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; mirror diode, 1.25 uA
+XM4 d2 d1 vss vss sg13_lv_nmos w=1u l=1u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; as XM3
+XM5 v0 d2 vss vss sg13_lv_nmos w=8u l=1u as=3.04p ad=3.04p ps=17.52u pd=17.52u ; output sink, 8x the mirror unit at 10 uA: same Vgs, no systematic offset
+XM6 v0 pb vdd vdd sg13_lv_pmos w=2u l=2u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; output source, 4 units: 10 uA
+XCC cc d2 cap_cmim w=25.8u l=25.8u ; Cc 1 pF: unity-gain bandwidth ~6 MHz, a third of the output pole (gm of XM5 over 2 pF)
+XRZ v0 cc vss rppd w=1u l=19u b=0 ; ~5 kOhm ~ 1/gm of XM5: moves the right-half-plane zero away
+XMDC d2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u ; output stage off with en low
+.ends dac_v0buf
