@@ -54,7 +54,7 @@ Vmn vgnd vgn 0
 * straight to the outputs above the op-amp's bandwidth.)
 Bsvp vgp 0 i = {20u} * v(outp, outn) * (v(rst) < 0.5 ? 1 : 0)
 Bsvn 0 vgn i = {20u} * v(outp, outn) * (v(rst) < 0.5 ? 1 : 0)
-.tran 0.2n 1.6875u uic
+.tran 0.2n 1.6875u 0 2n uic
 .control
 set num_threads=1
 run

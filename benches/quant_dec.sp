@@ -6,7 +6,7 @@ quant_dec: quantizer thresholds (offset at the sum), decision time and kickback 
 * Each trial is one transient: the clock edge at 20 ns decides on the input plus a pre-set step
 * of -0.6 level (hi) or +0.6 level (lo), so the previous decision is low as in a slow ramp; the step
 * is removed at 50 ns and the edge at 145 ns decides on the test input. A bisection on u
-* (10 halvings of +-35 mV at the sum: 0.07 mV) finds each comparator's threshold.
+* (7 halvings of +-35 mV at the sum: 0.55 mV, against a 20 mV row) finds each comparator's threshold.
 * quant_offset_hi_mv, _lo_mv: (u_thr -+ 1/2) * k_sum, the threshold error referred to the sum
 *   node; k_sum = the sum's differential gain per level, from two operating points.
 * t_dec_hi_ns, t_dec_lo_ns, t_dec_ns: clk rising (50 %) to q_hi rising (or q_lo) for an input
@@ -106,7 +106,7 @@ while side ge -1
   let const.ulo = side*0.5 - 0.35
   let const.uhi = side*0.5 + 0.35
   let const.it = 0
-  while it lt 10
+  while it lt 7
     let const.um = (ulo + uhi)/2
     let vt = 0.45*um
     alter vtp dc = vt

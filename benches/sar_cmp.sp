@@ -7,8 +7,8 @@ sar_cmp: the SAR comparator's threshold (offset referred to w2) and decision tim
 * the cycle from 20 ns the comparator decides at its falling edge, 82.5 ns, on w2 plus a pre-set
 * step of -100 mV, so the previous decision is low as in a slow ramp; the step is removed at
 * 100 ns, the array samples w2 when smp falls (145.4 ns); b5 is set (trial D = 32, threshold
-* 0 V) and the comparator decides at 207.5 ns. A bisection on w2 (10 halvings of +-40 mV:
-* 0.08 mV) finds the threshold.
+* 0 V) and the comparator decides at 207.5 ns. A bisection on w2 (7 halvings of +-40 mV:
+* 0.63 mV, against a 9.4 mV row) finds the threshold.
 * sar_offset_mv: the w2 threshold of the D = 32 trial (ideal 0), i.e. the comparator's offset with
 *   the sampling switches' charge injection; sar_offset_lsb: its effect on the code,
 *   offset / 18.75 mV * 1.2384 LSB (one SAR step is 0.05 level*T^2 = 1.5*0.05*8192/496.125 LSB).
@@ -66,7 +66,7 @@ destroy all
 let const.wlo = -0.04
 let const.whi = 0.04
 let const.it = 0
-while it lt 10
+while it lt 7
   let const.wm = (wlo + whi)/2
   let vt = wm/2
   alter vtp dc = vt

@@ -45,16 +45,15 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
 - **A0 48 dB instead of 66 dB.** sg13_lv NMOS have an intrinsic gain gm/gds of only ~17-30 at
   Vds 0.2-0.3 V, nearly independent of L; the stage-1 NMOS loads and the stage-2 NMOS set it.
   Fix (partial): cascoded stage-1 NMOS loads, input pair L 1u, stage-2 NMOS L 0.5u, CMFB sense
-  resistors of 400 kOhm rhigh, R2 100 kOhm: 62 dB at tt/27 C; still 49 dB at fast/105 C (open,
-  on signoff/pending).
+  resistors of 400 kOhm rhigh, R2 100 kOhm: 62 dB at tt/27 C; still 49 dB at fast/105 C (then open; mended by the fold below).
 - **Op-amp latched with its outputs at vdd in a unity-feedback (reset-like) DC point.** A
   high output CM starved the PMOS pair's tail and nothing lifted the stage-1 nodes. Fix: a
   ~1-2 uA PMOS trickle into each stage-1 node.
 - **Operating point did not converge** (NaN, singular matrix at rppd internal nodes). Fix in
   the stability benches: `.option rshunt=1e12` and `.nodeset` on the op-amps' main nodes.
 - **CM loop PM 33 deg at tt** after the stage-1 cascode. Fix: smaller CMFB error pair
-  (2u/1u) and 1u load units: 68 deg at tt; still 5 deg at slow/-40 C (open, on
-  signoff/pending).
+  (2u/1u) and 1u load units: 68 deg at tt; still 5 deg at slow/-40 C (then open; mended by the sense
+  bypass and, later, the folded op-amp below).
 - **Power-down 4.1 uA per op-amp at fast/105 C** (limit 0.35). The PMOS bias clamp pulled a
   gate to vdd while the header had taken the PMOS wells down: a drain junction was forward
   biased. Fix: clamp to the switched supply. Now 0.12 uA (int1) and 0.05 uA (int2), scratch
@@ -80,11 +79,33 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   the stage-1 NMOS cascode was in triode hot (its bias diode tracked the cascodes badly). An
   I*R gate bias for new PMOS cascodes rose 0.1 V hot and put the pair in triode (dropped). Fix:
   PMOS cascodes with gates at vss, cascode units 2u/0.5u x 20 from one 2u/0.5u diode: 56 dB at
-  fast/105 C; still under 60 (open, on signoff/pending).
+  fast/105 C; still under 60 (mended by the fold below).
 - **Op-amp 1 CM PM 42 deg at slow/105 C.** Fix: CMFB sense bypass caps 56 -> 150 fF: 53 deg.
 - **Op-amp 2 CM PM 27 deg at slow/105 C** with R2's side at a fixed 0.35 V: the pair's tail near
   triode gives it CM gain, fed back through C2 against the CMFB. With the bench's stand-in at
-  int1's real output CM law (0.29 vdd) it is 58 deg; the margin is thin (open).
+  int1's real output CM law (0.29 vdd) it is 58 deg (13 deg over the row at slow/105 C).
+
+- **Op-amp 1 A0 56-60 dB at 105 C** (CI of aff6949: 57.3 tt, 59.7 slow, 56.1 fast). Cause: the
+  stage-1 NMOS load and its cascode had only stage 2's NMOS Vgs of headroom (xp 0.307 V, x3p
+  0.144 V at fast/105 C: 0.16 V across the cascode), and sg13_lv NMOS need about 4 Ut each with an
+  Early voltage of only 1-2 V. Fix: the PMOS pair folds into NMOS sinks with NMOS cascodes and
+  cascoded PMOS loads, and stage 2 is a PMOS common source: the stage-1 outputs sit at 0.58-0.95 V
+  and A0 is 70-81 dB at every corner and temperature (int1_stb, schematic).
+- **A single wide device misled the sizing.** One 256u/0.5u PMOS instance showed Vsg 0.74-0.83 V
+  at 140 uA in a characterisation deck; 16 fingers of 16u gave 0.44-0.48 V in the circuit. Fix:
+  size from fingered devices, checked in the circuit.
+- **Op-amp 1 CM PM 47 deg at fast/105 C** with all 16 fold sinks on the CMFB's gate: their gate
+  load put a pole near the CM crossing. Fix: half the sinks fixed (from a diode cascoded like the
+  CMFB's, so they sit at the sinks' Vds), CMFB error pair 8u/1u: 54.7 deg.
+- **Op-amp 1 output CM 30 mV low**: the fixed sinks first ran from the bias diode (at Vds = Vgs),
+  10-20 % low, and the 2u/1u error pair left its tail 0.13 V at slow. Fix: the cascoded diode
+  above, the 8u/1u pair, and the reference at 0.286 vdda.
+- **Swing-end A0 operating points did not converge** away from w1 = 0 (1 mS servo: no solution;
+  10 uS: two solutions; 0.1 mS: a hung transient operating point at slow/-40 C). Fix: DC sweeps
+  of the servo target from 0, A0 as dw1/d(vg difference) at +-0.36 V; at w1 = 0 it agrees with
+  the AC figure within 0.01 dB.
+- **A vector made after `op` is gone once `ac` starts a new plot** (ngspice control language).
+  Fix: carry values across plots in `set` variables.
 
 ## DAC (dac)
 
@@ -98,13 +119,37 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   dropped (near threshold, corner- and mismatch-sensitive).
 - **P/N skew ~200 ps at tt:** NMOS gates were driven at stage 2 and PMOS gates at stage 3.
   Fix (partial): the NMOS gates follow the PMOS gate through one inverter: 70-90 ps at tt,
-  still above the 20 ps budget (open).
-- **dac_lin with int1 in reset: zero error 3 sigma ~300 ppm against 100.** In reset int1's
-  virtual grounds sit at its output CM (0.351 V), not 0.3 V; in the v = 0 state both R_dac
-  draw common-mode current from V0, whose divider (8.3 kOhm Thevenin) then sits near
-  0.325 V, and (V0 - 0.3 V) times the P/N mismatch of R_dac is the error. With ideal virtual
-  grounds at 0.30 V (scratch): ~5 ppm (resistors) and ~22 ppm (MOS) sigma. Not fixed; on
-  signoff/pending.
+  still above the 20 ps budget. The DAC transition bench now judges the charge a transition
+  moves, which is what the loop sees: with symmetric sides, P/N skew is a common-mode pulse.
+- **dac_lin with int1 in reset: zero error 346 ppm 3 sigma against 100** (CI of aff6949, 30
+  samples, tt). Cause: in reset int1's virtual grounds sit at its output CM (0.35 V); in the
+  v = 0 state both R_dac then draw CM current from V0's 8.3 kOhm divider, V0 settles near
+  0.325 V, and (V0 - reference midpoint) times R_dac's P/N mismatch is the error. The bench also
+  measured a state the converter never uses, and its operating point came from ngspice's
+  transient fallback. Fix: a unity-gain buffer drives V0 from the unloaded divider; the bench
+  starts from all-zero with a supply ramp, holds int1 integrating at the worst virtual-ground CM
+  of a converter transient (0.371 V, fast, first half of c1) with an outside differential servo,
+  and checks the latch state in every window: -91 ppm 3 sigma (30 samples, tt, scratch run of
+  this issue on the drivers before their last tuning; CI repeats it).
+- **Transition charge error 2.8e-3 level T at tt, 5.0e-3 at slow** (budget 1e-4; the cause of a
+  DC input 10 LSB off at slow). The transitions through the zero decode and the break-before-make
+  gates had delays 100-400 ps unlike the direct +-1 transitions. Three attempts (dac_step,
+  schematic): (1) one flip-flop a state, no decode after the latch: 3.5e-4 at tt; (2) NMOS gates
+  following their PMOS gate through an inverter, the zero chain with a dummy load: 6.6e-4, and the
+  overlaps with V0 on pulled V0 by 90 mV; (3) equal 480 um PMOS-gate loads on all five chains and
+  the final stages' P/N ratios fitted at tt: 6.4e-5 at tt but 1.1e-3 at slow and 2.6e-4 at fast
+  (wider V0 switches flipped the sign). Not met at slow and fast: each switch kind (NMOS at 0 V,
+  NMOS at 0.3 V, PMOS at 0.6 V with 0.05-0.13 V of overdrive) turns on at its own point of its gate
+  edge, and these move apart across corners; a structure in which every level uses the same kind
+  of switch at equal overdrive is the likely fix (open, on signoff/pending).
+- **The new DAC's drivers raised power-down to 2.02 uA at fast** (limit 2): 72 um of off NMOS
+  leaked into a 480 um driver footer that stayed near 0 V. Fix: a 96 um footer, so the leakage
+  lifts its drain and the stack cuts it: 1.80 uA (the transition error at tt rose from 6.4e-5 to
+  1.1e-4; slow and fast were missed already).
+- **The stability benches' DAC fixtures pointed at nodes that no longer exist** after the DAC got a
+  third flip-flop (ngspice makes a new, unconnected node for a resistor on a missing hierarchical
+  name, with no error). The zero flip-flop came up low and the V0 switches were open. Fix:
+  fixtures on the three flip-flops' nodes, and the check also requires dsp = dsn = V0.
 
 ## Quantizer (quant) and SAR (sar)
 
@@ -115,6 +160,18 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
 - **The SAR's comparator decided the wrong way at -9 mV** (tt, no mismatch). Same cause: its
   two outputs drove a NOR2 and a NOR3 of the SR latch, unequal loads. Fix: equal inverters
   on both outputs, NAND latch behind them; +-9 mV now decide right (tt scratch run).
+
+- **SAR comparator offset 12.3 mV 3 sigma** (30 samples, tt): latch devices of 0.065 and 0.13
+  um^2 (sigma Vth 15 and 6 mV) behind a 1.4 um^2 pair. Fix: pair 20u/0.5u, latch 4u/0.26u, tail
+  6u: 5.96 mV 3 sigma; decision 0.81 -> 1.20 ns at tt.
+- **The op-amp offset bench's operating point failed in some samples**, and the transient
+  fallback then ran for minutes: the SAR's and the bias cell's latches and start-up, the
+  quantizer's latches, nodesets on op-amp nodes, a 1 mS servo. Fix: the DAC's v = 0 path and the
+  quantizer's sums as replicas, an ideal 10 uA bias, no nodesets, a 10 uS servo.
+- **The SAR bench's operating point failed with smp low** (floating top plates). Fix: smp high from 0.
+- **The comparator benches ran all their mismatch samples under `signoff sim`** by default (30
+  samples at each crossing). Fix: `--samples 0` for nominal runs; 7 bisection steps (0.55 and
+  0.63 mV) instead of 10 for rows of 20 and 9.4 mV.
 
 ## Whole-converter and block benches
 
