@@ -25,7 +25,7 @@ ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (.*)$")
 
 
 def run(bench, corner, out):
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", "1"]
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out), "-j", "1"]
     p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     figs, rows = [], []
     for line in p.stdout.splitlines():
@@ -43,10 +43,12 @@ def run(bench, corner, out):
 def main():
     ap = argparse.ArgumentParser(description="LOISA crossings table")
     ap.add_argument("-j", type=int, default=4, help="benches run side by side (one core each)")
+    ap.add_argument("--benches", nargs="*", default=BENCHES, help="a subset, while working")
+    ap.add_argument("--out", default="doc/crossings.md", help="the table (doc/crossings.md for the record)")
     args = ap.parse_args()
     rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "spice", "benches"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    jobs = [(b, c) for b in BENCHES for c in CORNERS]
+    jobs = [(b, c) for b in args.benches for c in CORNERS]
     with ThreadPoolExecutor(args.j) as ex:
         res = list(ex.map(lambda bc: run(bc[0], bc[1], ROOT / "build" / "crossings" / f"{bc[0]}.{bc[1]}"), jobs))
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -62,7 +64,7 @@ def main():
         "|---|---|",
     ] + [f"| {c} | {d} |" for c, d in CORNERS.items()] + [""]
     fails = 0
-    for bench in BENCHES:
+    for bench in args.benches:
         lines += [f"## {bench}", "", "| crossing | at | figures | rows |", "|---|---|---|---|"]
         for b, c, ok, figs, rows, tail in res:
             if b != bench:
@@ -77,8 +79,8 @@ def main():
             for k, (at, f) in enumerate(figs):
                 lines.append(f"| {c} | {at} | {f} | {rowtxt if k == 0 else ''} |")
         lines.append("")
-    (ROOT / "doc" / "crossings.md").write_text("\n".join(lines))
-    print(f"doc/crossings.md written: {len(jobs)} runs, {fails} misses or failures")
+    (ROOT / args.out).write_text("\n".join(lines))
+    print(f"{args.out} written: {len(jobs)} runs, {fails} misses or failures")
     return 1 if fails else 0
 
 
