@@ -26,10 +26,10 @@ $(BUILD)/rtl/loisa_cosim.vvp: rtl/loisa_cosim.sv rtl/loisa_ctrl.sv
 tt: tools deps rtl
 	$(SIGNOFF) sim $(CONFIG) adc --corner tt
 
-# The converter and the stability and start-up benches at every corner.
+# The converter, stability, start-up, DAC and comparator benches at every corner (nominal).
 corners: tools deps rtl
-	@for c in $(CORNERS); do for b in adc adc_wake05 int1_stb int2_stb startup sleep dac_lin; do \
-	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c || exit 1; done; done
+	@for c in $(CORNERS); do for b in adc adc_wake05 int1_stb int2_stb startup sleep dac_lin dac_step quant_dec sar_cmp; do \
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --samples 0 || exit 1; done; done
 	$(SIGNOFF) sim $(CONFIG) pd --corner fast
 
 # The shortest benches at the crossings of process, passives, supply and temperature (outside CI);

@@ -45,7 +45,11 @@ def header_at(text, temp=None, vdd=None):
     return text
 
 
-def ngspice(deck: Path, log: Path):
+class TimestepStop(Exception):
+    pass
+
+
+def ngspice(deck: Path, log: Path, stop_ok=False):
     r0 = os.times()
     with open(log, "w") as out:            # written as it runs, so a long run can be watched
         proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT)
@@ -53,6 +57,8 @@ def ngspice(deck: Path, log: Path):
     cpu = (r1.children_user - r0.children_user) + (r1.children_system - r0.children_system)
     text = log.read_text(errors="replace")
     bad = re.search(r"(?im)^.*(error|timestep too small|singular matrix|aborted).*$", text)
+    if stop_ok and bad and "timestep too small" in bad[0].lower():
+        raise TimestepStop(bad[0].strip())
     if proc.returncode != 0 or bad:
         fail(f"ngspice failed on {deck.name} ({bad[0].strip() if bad else 'exit ' + str(proc.returncode)}); log {log}")
     return text, cpu
@@ -303,7 +309,18 @@ def main():
     t_end = 100e-9 + args.wake * 1e-6 + args.frames * 40 * T + 3 * T + 150e-9
     deck = work / "adc_run.sp"
     deck.write_text(adc_deck(hdr, netlist, ctrim, gain, args.wake, t_end, args.method, args.xtrtol, args.frames, args.maxstep))
-    out, cpu = ngspice(deck, work / "adc_run.log")
+    fallback = 0
+    try:
+        out, cpu = ngspice(deck, work / "adc_run.log", stop_ok=args.method == "trap")
+    except TimestepStop as stop:
+        # trapezoidal integration can stop on "timestep too small" at a clock edge; the run is
+        # then made again with the landed settings (gear, ngspice's own trtol), and says so
+        print(f"adc bench: trap stopped ({stop}); rerun with gear", file=sys.stderr)
+        fallback = 1
+        deck = work / "adc_run_gear.sp"
+        deck.write_text(adc_deck(hdr, netlist, ctrim, gain, args.wake, t_end, "gear", 0, args.frames, args.maxstep))
+        out, cpu = ngspice(deck, work / "adc_run_gear.log")
+    print(f"conv_fallback = {fallback}")
     codes, times, t, ivdd, wake = read_codes(work / "codes.txt", vdd)
     print(f"wake_reset_edges = {reset_edges(t, wake, vdd)}")
     if len(codes) < args.frames:

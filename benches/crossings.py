@@ -36,7 +36,7 @@ def run(bench, corner, out):
         m = FIG.match(line)
         if m and m[1] == bench and m[2] == corner:
             figs.append((m[3] or "", m[4]))
-    ok = p.returncode == 0 and figs
+    ok = bool(figs)                       # a missed row also ends the command non-zero
     return bench, corner, ok, figs, rows, p.stdout[-2000:] + p.stderr[-2000:]
 
 

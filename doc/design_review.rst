@@ -94,14 +94,18 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
    * - 1a
      - op-amp 1 DC gain 56 to 60 dB at 105 C; loop UGF 32.6 MHz at slow/105 C (2 % margin)
      - high
-     - STATE_1A
+     - stage 1 folded: the PMOS pair into NMOS sinks with NMOS cascodes and cascoded PMOS loads, a
+       PMOS second stage; the stage-1 outputs sit at 0.58 to 0.95 V. Schematic: A0 70.2 to 81.0 dB,
+       loop UGF 38.4 MHz at slow/105 C, PM 67.6 deg and CM PM 54.7 deg at worst (fast/105 C)
      - rows ``opamp1_dc_gain``, ``opamp1_ugf``, ``opamp1_pm``, ``opamp1_cm_pm``; swing-end A0
        printed by ``int1_stb``
    * - 1b
      - ``dac_lin`` measured the zero level with int1 in reset (346 ppm 3σ), a state the
        converter never uses; its operating point came from ngspice's transient fallback
      - medium
-     - STATE_1B
+     - V0 buffered from the unloaded divider; the bench starts from all-zero, holds int1
+       integrating at the worst virtual-ground CM of a converter transient (0.371 V) and checks the
+       latch state: -91 ppm 3σ (scratch run of 30 samples)
      - row ``dac_zero_mismatch`` (30 samples, tt); ``adc`` prints the virtual grounds' CM in c32
        and c1
    * - 1c
@@ -119,7 +123,7 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
    * - 1e
      - ``int1_stb`` and ``int2_stb`` repeated an 80-line loop-gain block
      - low
-     - STATE_1E
+     - ``benches/loopgain.inc``, included by both benches; both rerun at every corner
      - both benches at every corner
    * - 1f
      - sources read as notes: long headers, review codes in comments
@@ -135,6 +139,8 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
    * - 1h
      - the DAC loses about 1.4e-3 level·T of charge a transition at slow (10 LSB)
      - high
-     - STATE_1H
+     - one flip-flop a state, five driver chains with equal loads, final stages tuned at tt: 1.1e-4
+       level·T at tt, 1.1e-3 at slow, 3.1e-4 at fast against 1e-4 after three attempts; open
+       (``signoff/pending``), cause in ``doc/failures.md``
      - DAC transition row; ``adc`` fourth conversion (~0.05 V, 19 transitions) row
        ``code_transitions``

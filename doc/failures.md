@@ -207,8 +207,12 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   small" at 20.94 us, 1.5 ns after a rising clock edge in the fourth frame's SAR search; the
   three-conversion decks had finished at every corner). Fix: `xmu=0.4` (a little damping):
   the same slow deck finished, codes 4092, 4092, 4092 and 678 (ideal 682.7) in 17.2 CPU-minutes
-  for 21.6 us (1.25 us a CPU-minute, scratch run). Trap's robustness is still a risk: every
-  CI run is the test of it.
+  for 21.6 us (1.25 us a CPU-minute, scratch run). With the redesigned op-amp 1 and DAC the tt
+  deck stopped again ("timestep too small" at 19.69 us, 1 ns after a rising clock edge in the
+  fourth frame's loop phase). Fix, for now: the bench reruns a conversion deck that stops so with
+  the landed settings (gear, ngspice's own trtol) and prints `conv_fallback = 1`. The same slow
+  deck with gear and xtrtol = 7 finished with the same codes (4092 x 3, 678) in 22.3
+  CPU-minutes (0.97 us a CPU-minute): robust in that one run but only 1.65x.
 - **The logic's leakage stand-in was part of the IP's netlist** (a 500 kOhm rppd in
   `spice/loisa.sp`). Fix: the top level instantiates `loisa_logic_cells` between vdd and the
   footer's drain; `benches/logic_standin.sp` defines it for `pd` and `adc` until the flow's
