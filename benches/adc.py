@@ -172,7 +172,7 @@ def trim(hdr, netlist, work):
     return ctrim, gain, {"tau1_ns": vin / v["slope"] * 1e9, "tau1_code3_ns": tau3 * 1e9, "g2_v": g2}
 
 
-def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method="trap", xtrtol=7, frames=3, maxstep=5e-9):
+def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method="trap", xtrtol=7, frames=3, maxstep=5e-9, cosim_delay_ps=100):
     c = bits(ctrim, 3)
     g = bits(gain, 10)
     t_en = 100e-9
@@ -183,6 +183,9 @@ def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method="trap", xtrtol=7, fr
     hi = "{vdd}"
     pins = " ".join(f"d{k}" for k in range(13, -1, -1))
     loisa = (ROOT / "spice" / "loisa.sp").read_text().replace("$ROOT", str(ROOT))
+    loisa, k = re.subn(r"(d_cosim simulation=\"ivlng\" .*?) delay=100p", rf"\1 delay={cosim_delay_ps}p", loisa)
+    if k != 1:
+        fail("spice/loisa.sp has no single d_cosim model with delay=100p")
     loisa += (ROOT / "benches" / "logic_standin.sp").read_text()
     gsrc = "\n".join(f"Vg{k} g{k} 0 {{{g[k]}*vdd}}" for k in range(10))
     xtrtol = f"set xtrtol={xtrtol}" if xtrtol else ""
@@ -309,18 +312,22 @@ def main():
     t_end = 100e-9 + args.wake * 1e-6 + args.frames * 40 * T + 3 * T + 150e-9
     deck = work / "adc_run.sp"
     deck.write_text(adc_deck(hdr, netlist, ctrim, gain, args.wake, t_end, args.method, args.xtrtol, args.frames, args.maxstep))
-    fallback = 0
-    try:
-        out, cpu = ngspice(deck, work / "adc_run.log", stop_ok=args.method == "trap")
-    except TimestepStop as stop:
-        # trapezoidal integration can stop on "timestep too small" at a clock edge; the run is
-        # then made again with the landed settings (gear, ngspice's own trtol), and says so
-        print(f"adc bench: trap stopped ({stop}); rerun with gear", file=sys.stderr)
-        fallback = 1
-        deck = work / "adc_run_gear.sp"
-        deck.write_text(adc_deck(hdr, netlist, ctrim, gain, args.wake, t_end, "gear", 0, args.frames, args.maxstep))
-        out, cpu = ngspice(deck, work / "adc_run_gear.log")
-    print(f"conv_fallback = {fallback}")
+    # The conversion deck can stop on "timestep too small" (timestep 6.25e-21 s, "cause
+    # unrecorded") at a clock edge, where an event of the logic's bridges meets the analog
+    # solution; where it stops is fixed by the deck. A deck that stops is made again with the
+    # next settings below (integration method, trtol kept or not, the logic's d_cosim delay),
+    # which move the events; conv_attempt says which settings converted (doc/failures.md).
+    attempts = [(args.method, args.xtrtol, 100), (args.method, args.xtrtol, 137), ("gear", 7, 163), ("gear", 0, 100)]
+    for n, (method, xtrtol, dly) in enumerate(attempts, 1):
+        deck = work / f"adc_run{'' if n == 1 else n}.sp"
+        deck.write_text(adc_deck(hdr, netlist, ctrim, gain, args.wake, t_end, method, xtrtol, args.frames,
+                                 args.maxstep, cosim_delay_ps=dly))
+        try:
+            out, cpu = ngspice(deck, work / f"{deck.stem}.log", stop_ok=n < len(attempts))
+            break
+        except TimestepStop as stop:
+            print(f"adc bench: {deck.name} stopped ({stop}); next settings", file=sys.stderr)
+    print(f"conv_attempt = {n}")
     codes, times, t, ivdd, wake = read_codes(work / "codes.txt", vdd)
     print(f"wake_reset_edges = {reset_edges(t, wake, vdd)}")
     if len(codes) < args.frames:

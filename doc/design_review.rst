@@ -117,8 +117,10 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
    * - 1d
      - the converter transient at 0.56 to 0.59 µs a CPU-minute, too slow for CI
      - medium
-     - trapezoidal integration and trtol kept at 7 with the XSPICE devices (``xtrtol``):
-       codes within 1 LSB of the old settings at tt, slow, fast; 2.1x at tt (README)
+     - trapezoidal integration (damped, xmu 0.4) and trtol kept at 7 with the XSPICE devices
+       (``xtrtol``): codes within 1 LSB of the old settings at tt, slow, fast; 1.7x to 2.3x by
+       corner (README). With this issue's blocks the deck stops on the timestep at clock edges
+       under every setting: the bench retries with other settings; open
      - ``adc`` figure ``sim_us_per_cpu_min``; CI's minutes (README)
    * - 1e
      - ``int1_stb`` and ``int2_stb`` repeated an 80-line loop-gain block

@@ -162,8 +162,9 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   on both outputs, NAND latch behind them; +-9 mV now decide right (tt scratch run).
 
 - **SAR comparator offset 12.3 mV 3 sigma** (30 samples, tt): latch devices of 0.065 and 0.13
-  um^2 (sigma Vth 15 and 6 mV) behind a 1.4 um^2 pair. Fix: pair 20u/0.5u, latch 4u/0.26u, tail
-  6u: 5.96 mV 3 sigma; decision 0.81 -> 1.20 ns at tt.
+  um^2 (sigma Vth 15 and 6 mV) behind a 1.4 um^2 pair. A resize (pair 20u/0.5u, latch 4u/0.26u,
+  tail 6u) gave 5.96 mV 3 sigma (decision 0.81 -> 1.20 ns at tt), but see the converter's
+  timestep stops below: the landed sizes are back until those are understood (open).
 - **The op-amp offset bench's operating point failed in some samples**, and the transient
   fallback then ran for minutes: the SAR's and the bias cell's latches and start-up, the
   quantizer's latches, nodesets on op-amp nodes, a 1 mS servo. Fix: the DAC's v = 0 path and the
@@ -209,10 +210,21 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   the same slow deck finished, codes 4092, 4092, 4092 and 678 (ideal 682.7) in 17.2 CPU-minutes
   for 21.6 us (1.25 us a CPU-minute, scratch run). With the redesigned op-amp 1 and DAC the tt
   deck stopped again ("timestep too small" at 19.69 us, 1 ns after a rising clock edge in the
-  fourth frame's loop phase). Fix, for now: the bench reruns a conversion deck that stops so with
-  the landed settings (gear, ngspice's own trtol) and prints `conv_fallback = 1`. The same slow
-  deck with gear and xtrtol = 7 finished with the same codes (4092 x 3, 678) in 22.3
-  CPU-minutes (0.97 us a CPU-minute): robust in that one run but only 1.65x.
+  fourth frame's loop phase). The same slow deck with gear and xtrtol = 7 had finished with the
+  same codes (4092 x 3, 678) in 22.3 CPU-minutes (0.97 us a CPU-minute, 1.65x).
+- **With op-amp 1, the DAC and the SAR comparator of this issue, every setting tried stopped
+  the tt conversion deck** ("timestep too small", timestep 6.25e-21 s, "cause unrecorded"),
+  each at its own clock edge and always at the same one for the same deck: trap xmu 0.4 at
+  19.69 us, trap xmu 0.25 at 6.56 us, gear xtrtol 7 at 21.31 us, gear with ngspice's trtol (the
+  landed setting) at 1.94 us. itl4 = 100 and minbreak = 1 ps moved none of them (so it is no
+  convergence failure); three of the stops are exactly on a corner of the clock source. With any
+  one of the three blocks put back to its last landed version, the tt deck with trap and xmu 0.4
+  ran through (codes 4095-4098 and 684-685, scratch runs); with the d_cosim delay at 137 ps the
+  landed setting ran past 1.94 us but stopped at 6.56 us. The SAR comparator, the cheapest of the
+  three, is back at its landed sizes. Cause not isolated: an XSPICE
+  event of the logic's bridges meeting a breakpoint is the likely one. Stop-gap: the bench makes
+  a stopped deck again with the next of four settings (method, trtol kept or not, d_cosim delay
+  100, 137, 163 ps) and prints `conv_attempt`; a cure at the root is open (signoff/pending).
 - **The logic's leakage stand-in was part of the IP's netlist** (a 500 kOhm rppd in
   `spice/loisa.sp`). Fix: the top level instantiates `loisa_logic_cells` between vdd and the
   footer's drain; `benches/logic_standin.sp` defines it for `pd` and `adc` until the flow's
