@@ -55,7 +55,7 @@ figures below were read from the bench logs of a clean-clone `.ci/run` of commit
 | VDD current with EN low, uA (`powerdown_current`) | <= 2 at fast | | | 1.79 |
 | output pins with the logic off, V (`sleep_outputs_low`) | +-0.1 | 0.0003 | 0.0002 | 0.0004 |
 | DAC zero level, ppm, 3 sigma of 30 (`dac_zero_mismatch`) | +-100 at tt | -124 / +119 (missed, pending) | | |
-| DAC transition error, level T (`dac_transition_error`) | <= 1e-4 | not read | 9.8e-4 (missed, pending) | 3.1e-4 (missed, pending) |
+| DAC transition error, level T (`dac_transition_error`) | <= 1e-4 | 1.1e-4 (missed, pending) | 9.8e-4 (missed, pending) | 3.1e-4 (missed, pending) |
 | quantizer offsets, mV at the sum, 3 sigma (`quant_offset_hi`, `_lo`) | +-20 | -14.3 / +13.5 | | |
 | quantizer decision, ns (`quant_decision_time`) | <= 10 | 0.78 | 1.50 | 0.52 |
 | SAR comparator offset, mV, 3 sigma (`sar_cmp_offset`) | +-9.4 | -13.0 / +11.6 (missed, pending) | | |
