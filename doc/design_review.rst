@@ -105,7 +105,8 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
      - medium
      - V0 buffered from the unloaded divider; the bench starts from all-zero, holds int1
        integrating at the worst virtual-ground CM of a converter transient (0.371 V) and checks the
-       latch state: -91 ppm 3σ (scratch run of 30 samples)
+       latch state: -91 ppm 3σ in a scratch run of 30 samples, 124 ppm in the clean-clone CI of
+       25b44a2; open
      - row ``dac_zero_mismatch`` (30 samples, tt); ``adc`` prints the virtual grounds' CM in c32
        and c1
    * - 1c

@@ -130,7 +130,10 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   starts from all-zero with a supply ramp, holds int1 integrating at the worst virtual-ground CM
   of a converter transient (0.371 V, fast, first half of c1) with an outside differential servo,
   and checks the latch state in every window: -91 ppm 3 sigma (30 samples, tt, scratch run of
-  this issue on the drivers before their last tuning; CI repeats it).
+  this issue on the drivers before their last tuning), but 3 sigma 124 ppm (sigma 40 ppm) in the
+  clean-clone CI of 25b44a2, after the driver footer and a 2 ns largest step in the bench; and
+  that run shows the virtual-ground CM in c1 reaching 0.394 V at fast (the bench holds 0.371 V).
+  Open.
 - **Transition charge error 2.8e-3 level T at tt, 5.0e-3 at slow** (budget 1e-4; the cause of a
   DC input 10 LSB off at slow). The transitions through the zero decode and the break-before-make
   gates had delays 100-400 ps unlike the direct +-1 transitions. Three attempts (dac_step,
