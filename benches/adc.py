@@ -172,7 +172,7 @@ def trim(hdr, netlist, work):
     return ctrim, gain, {"tau1_ns": vin / v["slope"] * 1e9, "tau1_code3_ns": tau3 * 1e9, "g2_v": g2}
 
 
-def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method="trap", xtrtol=7, frames=3, maxstep=5e-9, cosim_delay_ps=100):
+def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method="trap", xtrtol=7, frames=3, maxstep=5e-9, cosim_delay_ps=100, xmu=0.4):
     c = bits(ctrim, 3)
     g = bits(gain, 10)
     t_en = 100e-9
@@ -221,7 +221,7 @@ Xadc vinp vinn vrefp vrefn clkin en start ct2 ct1 ct0 g9 g8 g7 g6 g5 g4 g3 g2 g1
 * speed: reltol 1e-3, a 5 ns largest step, trapezoidal integration damped a little (xmu 0.4:
 * undamped, it stopped on "timestep too small" at a clock edge), and trtol kept at 7 with the
 * XSPICE devices present (xtrtol); README gives the speed and codes against gear, trtol 1
-.options reltol=1e-3 method={method}{' xmu=0.4' if method == 'trap' else ''}
+.options reltol=1e-3 method={method}{f' xmu={xmu}' if method == 'trap' else ''}
 .tran {maxstep} {t_end} 0 {maxstep} uic
 .control
 {xtrtol}
@@ -315,13 +315,16 @@ def main():
     # The conversion deck can stop on "timestep too small" (timestep 6.25e-21 s, "cause
     # unrecorded") at a clock edge, where an event of the logic's bridges meets the analog
     # solution; where it stops is fixed by the deck. A deck that stops is made again with the
-    # next settings below (integration method, trtol kept or not, the logic's d_cosim delay),
+    # next settings below (integration method and damping, largest step, the d_cosim delay),
     # which move the events; conv_attempt says which settings converted (doc/failures.md).
-    attempts = [(args.method, args.xtrtol, 100), (args.method, args.xtrtol, 137), ("gear", 7, 163), ("gear", 0, 100)]
-    for n, (method, xtrtol, dly) in enumerate(attempts, 1):
+    # Trap has ended more of these decks than gear (scratch and CI runs of doc/failures.md), so
+    # the retries vary trap's damping, largest step and the d_cosim delay, and gear comes last.
+    attempts = [(args.method, args.xtrtol, 100, 0.4, 1.0), (args.method, args.xtrtol, 137, 0.4, 1.0),
+                ("trap", 7, 100, 0.3, 0.8), ("trap", 7, 100, 0.4, 0.6), ("gear", 0, 100, 0.4, 1.0)]
+    for n, (method, xtrtol, dly, xmu, step) in enumerate(attempts, 1):
         deck = work / f"adc_run{'' if n == 1 else n}.sp"
         deck.write_text(adc_deck(hdr, netlist, ctrim, gain, args.wake, t_end, method, xtrtol, args.frames,
-                                 args.maxstep, cosim_delay_ps=dly))
+                                 args.maxstep * step, cosim_delay_ps=dly, xmu=xmu))
         try:
             out, cpu = ngspice(deck, work / f"{deck.stem}.log", stop_ok=n < len(attempts))
             break

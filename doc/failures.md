@@ -225,9 +225,13 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   ran through (codes 4095-4098 and 684-685, scratch runs); with the d_cosim delay at 137 ps the
   landed setting ran past 1.94 us but stopped at 6.56 us. The SAR comparator, the cheapest of the
   three, is back at its landed sizes. Cause not isolated: an XSPICE
-  event of the logic's bridges meeting a breakpoint is the likely one. Stop-gap: the bench makes
-  a stopped deck again with the next of four settings (method, trtol kept or not, d_cosim delay
-  100, 137, 163 ps) and prints `conv_attempt`; a cure at the root is open (signoff/pending).
+  event of the logic's bridges meeting a breakpoint was suspected, but a clock with no corners
+  (a tanh of a sine) stopped too. Stop-gap: the bench makes a stopped deck again with the next of
+  five settings and prints `conv_attempt`; a cure at the root is open (signoff/pending). In the
+  clean-clone CI of 25b44a2 trap (first or second settings) ended adc at tt and slow and
+  adc_wake05 at slow and fast, while gear with xtrtol 7 stopped again, as gear had in six of
+  six scratch runs on these circuits: the retries now vary trap's damping (xmu 0.3) and
+  largest step (4 and 3 ns) before a last gear run.
 - **The logic's leakage stand-in was part of the IP's netlist** (a 500 kOhm rppd in
   `spice/loisa.sp`). Fix: the top level instantiates `loisa_logic_cells` between vdd and the
   footer's drain; `benches/logic_standin.sp` defines it for `pd` and `adc` until the flow's
