@@ -312,13 +312,10 @@ def main():
     t_end = 100e-9 + args.wake * 1e-6 + args.frames * 40 * T + 3 * T + 150e-9
     deck = work / "adc_run.sp"
     deck.write_text(adc_deck(hdr, netlist, ctrim, gain, args.wake, t_end, args.method, args.xtrtol, args.frames, args.maxstep))
-    # The conversion deck can stop on "timestep too small" (timestep 6.25e-21 s, "cause
-    # unrecorded") at a clock edge, where an event of the logic's bridges meets the analog
-    # solution; where it stops is fixed by the deck. A deck that stops is made again with the
-    # next settings below (integration method and damping, largest step, the d_cosim delay),
-    # which move the events; conv_attempt says which settings converted (doc/failures.md).
-    # Trap has ended more of these decks than gear (scratch and CI runs of doc/failures.md), so
-    # the retries vary trap's damping, largest step and the d_cosim delay, and gear comes last.
+    # A conversion deck can stop on "timestep too small" (6.25e-21 s, "cause unrecorded") at a
+    # clock edge; where it stops is fixed by the deck, and the cause is not isolated. A stopped
+    # deck is made again with the next settings (trap's damping, largest step, d_cosim delay;
+    # gear last, as it stopped more often); conv_attempt names the one that ended (doc/failures.md).
     attempts = [(args.method, args.xtrtol, 100, 0.4, 1.0), (args.method, args.xtrtol, 137, 0.4, 1.0),
                 ("trap", 7, 100, 0.3, 0.8), ("trap", 7, 100, 0.4, 0.6), ("gear", 0, 100, 0.4, 1.0)]
     for n, (method, xtrtol, dly, xmu, step) in enumerate(attempts, 1):
