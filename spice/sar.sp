@@ -68,13 +68,13 @@ XEN ena enrst vdd vss ldinv                    ; enrst = 1 with en low
 XRO ckrst enrst ev vdd vss ldnor2              ; ev = 1: evaluate (clk low and en high)
 XRI ev rs vdd vss ldinv                        ; rs = 1: reset phase (tail off, outputs low)
 * ---- StrongARM, PMOS input (top-plate CM 0.45 V)
-XMT t rs vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u       ; tail switch, on while evaluating
-XM1 xa tp t vdd sg13_lv_pmos w=4u l=0.35u as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; input pair: 1.4 um^2, offset sigma ~4 mV
-XM2 xb tn t vdd sg13_lv_pmos w=4u l=0.35u as=1.52p ad=1.52p ps=8.76u pd=8.76u ; as XM1
-XM3 oa ob xa vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u        ; PMOS cross pair
-XM4 ob oa xb vdd sg13_lv_pmos w=1u l=0.13u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; as XM3
-XM5 oa ob vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u     ; NMOS cross pair
-XM6 ob oa vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.19p ad=0.19p ps=1.76u pd=1.76u ; as XM5
+XMT t rs vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.28p ad=2.28p ps=12.76u pd=12.76u     ; tail switch, on while evaluating; sized to the pair's current
+XM1 xa tp t vdd sg13_lv_pmos w=20u l=0.5u as=7.6p ad=7.6p ps=40.76u pd=40.76u         ; input pair: 10 um^2, so the pair's share of the offset is ~1 mV sigma
+XM2 xb tn t vdd sg13_lv_pmos w=20u l=0.5u as=7.6p ad=7.6p ps=40.76u pd=40.76u ; as XM1
+XM3 oa ob xa vdd sg13_lv_pmos w=4u l=0.26u as=1.52p ad=1.52p ps=8.76u pd=8.76u        ; PMOS cross pair: 1 um^2, its offset divided by the pair's gain at the decision
+XM4 ob oa xb vdd sg13_lv_pmos w=4u l=0.26u as=1.52p ad=1.52p ps=8.76u pd=8.76u ; as XM3
+XM5 oa ob vss vss sg13_lv_nmos w=2u l=0.26u as=0.76p ad=0.76p ps=4.76u pd=4.76u       ; NMOS cross pair: 0.5 um^2, half the PMOS width (mobility)
+XM6 ob oa vss vss sg13_lv_nmos w=2u l=0.26u as=0.76p ad=0.76p ps=4.76u pd=4.76u ; as XM5
 XR1 oa rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u  ; reset: outputs low
 XR2 ob rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u ; as XR1
 XR3 xa rs vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u  ; reset: inner nodes low
