@@ -75,7 +75,8 @@ XOA vgp vgn outp outn fbp fbn ibias ena enb vdd vss int2_oa
 * ============================================================================================
 * op-amp 2: two-stage Miller, PMOS input, NMOS second stage, CT CMFB, no PMOS
 * cascodes: op-amp 2 has no gain row), output CM 0.45 V. PMOS mirror units 4u/1u at 2.5 uA (low Vsd_sat at
-* slow); the CMFB senses 2/3 of the output CM (0.30 V) so its PMOS pair keeps headroom at 1.08 V.
+* slow); the CMFB senses 1/2 of the output CM (0.225 V) so its PMOS pair and tail keep headroom at 1.08 V.
+* The input pair is drawn as 4u fingers (ng): as one 32u finger its Vth is ~0.12 V higher (sg13_lv).
 * Currents: tail 40, stage 2 2 x 85, CMFB 10, bias 2 x 10, reference 5 -> ~250-290 uA.
 .subckt int2_oa vgp vgn outp outn fbp fbn ibias ena enb vdd vss
 XMH vdda enb vdd vdd sg13_lv_pmos w=90u l=0.13u as=34.2p ad=34.2p ps=180.76u pd=180.76u    ; ~270 uA at ~15 mV drop at slow/-40 C (the tails cannot spare more)
@@ -89,8 +90,8 @@ XMCC vcn enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd
 XMCN vbn enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u ; clamp NMOS bias off
 XMCP vbp ena vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u      ; clamp PMOS bias to vdda (to vdd it forward-biased the n-wells at vdda in power-down)
 XM0 tail vbp vdda vdda sg13_lv_pmos w=4u l=1u m=16 as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; 40 uA tail = 16 units
-XM1P xp vgp tail tail sg13_lv_pmos w=32u l=1u as=12.16p ad=12.16p ps=64.76u pd=64.76u          ; 20 uA, gm ~0.3 mS, L=1u for gain
-XM1N xn vgn tail tail sg13_lv_pmos w=32u l=1u as=12.16p ad=12.16p ps=64.76u pd=64.76u ; as XM1P
+XM1P xp vgp tail tail sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  ; 20 uA, gm ~0.3 mS, L=1u for gain; 8 fingers of 4u (Vth as the units): tail >= 0.2 V at ss, 1.08 V, 105 C
+XM1N xn vgn tail tail sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; as XM1P
 XM3P x3p vcmfb vss vss sg13_lv_nmos w=2u l=1u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u          ; stage-1 load = 4 x CMFB diode (Vds ~0.13 V)
 XM5P xp vcn x3p vss sg13_lv_nmos w=2u l=0.5u m=16 as=0.76p ad=0.76p ps=4.76u pd=4.76u          ; cascode, 16 units at 1.25 uA: NMOS gm/gds is only ~20-30 here, so stage 1 needs it for gain
 XM3N x3n vcmfb vss vss sg13_lv_nmos w=2u l=1u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; as XM3P
@@ -111,17 +112,17 @@ XRSP fbp vcms vss rhigh w=0.5u l=135u b=0        ; ~400 kOhm CM sense (rhigh: sh
 XRSN fbn vcms vss rhigh w=0.5u l=135u b=0 ; as XRSP
 XCSP fbp vcms cap_cmim w=10u l=10u                ; ~150 fF across the sense resistor: its zero leads the CM loop at its crossing (56 fF: CM PM 27 deg at slow/105 C)
 XCSN fbn vcms cap_cmim w=10u l=10u ; as XCSP
-* sense divider: vcms = (2/3) of the output CM (0.30 V at 0.45 V). The PMOS error pair's gates at 0.45 V
-* left its tail no headroom at slow/-40 C (CM loop open, output CM 0.53 V); at 0.30 V it has ~0.15 V.
-* The cap keeps the ratio flat with frequency (2/3 = 2Cs/(2Cs+Cb) with Cb = Cs); it also lowers the CM loop gain by 3.5 dB.
-XRSB vcms vss vss rhigh w=0.5u l=135u b=0        ; ~400 kOhm: 0.75 uA from the outputs
-XCSB vcms vss cap_cmim w=10u l=10u ; Cb = Cs (150 fF): keeps the 2/3 sense ratio flat with frequency
-XRR1 vdda vref vss rhigh w=0.5u l=60.85u b=0      ; reference 0.25*vdda = (2/3)*0.375*vdda (output CM 0.45 V at 1.2 V), ~180 kOhm (rhigh)
-XRR2 vref vss vss rhigh w=0.5u l=20.25u b=0       ; ~60 kOhm: 5 uA
+* sense divider: vcms = (1/2) of the output CM (0.225 V at 0.45 V), so the 4u/1u error pair leaves its tail
+* >= 0.25 V at every corner and crossing. The cap keeps the ratio flat with frequency (1/2 = 2Cs/(2Cs+Cb),
+* Cb = 2Cs); the 6 dB the ratio takes from the CM loop gain, the 4u/1u pair's gm gives back.
+XRSB vcms vss vss rhigh w=0.5u l=67.5u b=0       ; ~200 kOhm, as XRSP || XRSN: 1/2 sense ratio, ~1 uA from the outputs
+XCSB vcms vss cap_cmim w=14.14u l=14.14u ; Cb = 2Cs (300 fF): keeps the 1/2 sense ratio flat with frequency
+XRR1 vdda vref vss rhigh w=0.5u l=65.9u b=0       ; reference 0.1875*vdda = (1/2)*0.375*vdda (output CM 0.45 V at 1.2 V), ~195 kOhm (rhigh)
+XRR2 vref vss vss rhigh w=0.5u l=15.19u b=0       ; ~45 kOhm: 5 uA
 XCR vref vss cap_cmim w=10u l=10u ; 150 fF: filters the reference
 XMC0 ctail vbp vdda vdda sg13_lv_pmos w=4u l=1u m=4 as=1.52p ad=1.52p ps=8.76u pd=8.76u       ; 10 uA = 4 units
-XMC1 vcmfb vcms ctail ctail sg13_lv_pmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u ; sense side; small W/L: lower CM loop gain (CM PM)
-XMC2 dc2 vref ctail ctail sg13_lv_pmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u ; reference side, as XMC1
+XMC1 vcmfb vcms ctail ctail sg13_lv_pmos w=4u l=1u as=1.52p ad=1.52p ps=8.76u pd=8.76u ; sense side, one PMOS unit: Vsg low enough for the CMFB tail's headroom; gm no larger (CM PM)
+XMC2 dc2 vref ctail ctail sg13_lv_pmos w=4u l=1u as=1.52p ad=1.52p ps=8.76u pd=8.76u ; reference side, as XMC1
 XMC3 c3s vcmfb vss vss sg13_lv_nmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u             ; 5 uA cascoded diode: same Vds as the stage-1 loads
 XMC5 vcmfb vcn c3s vss sg13_lv_nmos w=2u l=0.5u m=4 as=0.76p ad=0.76p ps=4.76u pd=4.76u ; cascode of the sense-side diode: 4 units at 1.25 uA a unit, as the stage-1 cascodes
 XMC4 c4s dc2 vss vss sg13_lv_nmos w=2u l=1u as=0.76p ad=0.76p ps=4.76u pd=4.76u ; reference-side diode, as XMC3
