@@ -2,15 +2,19 @@ LOISA dac_lin: DAC zero level against the midpoint of +1 and -1, INT1 integratin
 * Powered up from all-zero (uic, 20 ns supply ramp, EN at 100 ns) as the converter bench is. int1
 * is in reset until 600 ns and then integrates (rst low); its virtual grounds' common mode is set by
 * the real DC paths (R_in, R_dac) at vgcm, the worst CM the converter's virtual grounds reach while
-* the zero level counts (first half of c1, c32): the input CM is moved to put it there. A
+* the zero level counts (first half of c1, c32): 0.394 V, seen at fast in the converter's transient
+* (clean-clone CI of 25b44a2); the input CM is moved to put it there. A
 * slow differential-only servo outside the IP (fixture) holds int1's DC point (equal and opposite
 * currents into vgp and vgn: no CM, and the DAC's currents do not pass it). The DAC latch is driven through its own inputs (q_hi, q_lo through
 * 5 kOhm, the clock through 50 ohm, 0.5 ns edges) into v = +1 from the falling edge at 1.0625 us,
 * v = -1 from 1.1875 us, +1 from 1.4375 us, v = 0 from 1.5625 us. The differential current into vgp/vgn is read through
 * 0 V sources in series between dac.vgp/vgn and int1.vgp/vgn, averaged over the last 20 ns of each
-* state and referred to an ideal differential virtual ground (see below); zero_err_ppm = 1e6 * (I0 - (I+ + I-)/2) / ((I+ - I-)/2). The latch state (up, dn) and the
-* CM are checked in each window: a wrong state prints nothing.
-.param vgcm = 0.371
+* state and referred to an ideal differential virtual ground (see below); zero_err_ppm = 1e6 * (I0 - (I+ + I-)/2) / ((I+ - I-)/2). The latch state (up, dn) is
+* checked in each window: a wrong state prints nothing. Also printed, not judged: each
+* state's P-side switch resistance (ron_n, ron_p, ron_z), V0 and the virtual grounds' CM in each
+* window (the zero error is about (V0 - vg CM in v = 0, less the same at +-1) x R_dac's P/N mismatch,
+* plus int1's offset x (zero-state minus +-1 path resistance)).
+.param vgcm = 0.394
 * input CM that puts the virtual grounds at vgcm with the DAC's paths at 0.3 V (R_in = 1.5 R_dac)
 .param vicm = {vgcm + 1.5 * (vgcm - 0.3)}
 Vdd vdd 0 pwl(0 0 20n {vdd})
@@ -79,6 +83,22 @@ meas tran inz avg i(vmn) from=1.6675u to=1.6875u
 meas tran vpz avg v(vgp) from=1.6675u to=1.6875u
 meas tran vnz avg v(vgn) from=1.6675u to=1.6875u
 meas tran vgcz avg vgc from=1.6675u to=1.6875u
+* diagnostics (printed, not judged): each state's switch on-resistance on the P side, V0 and the
+* virtual grounds' CM in each window
+let rsw = (v(vrefn) - v(dsp)) / i(vmp)
+let rswp = (v(vrefp) - v(dsp)) / i(vmp)
+let rswz = (v(xd.v0) - v(dsp)) / i(vmp)
+meas tran ron_n avg rsw from=1.1675u to=1.1875u
+meas tran ron_p avg rswp from=1.4175u to=1.4375u
+meas tran ron_z avg rswz from=1.6675u to=1.6875u
+meas tran v0a avg v(xd.v0) from=1.1675u to=1.1875u
+meas tran v0b avg v(xd.v0) from=1.4175u to=1.4375u
+meas tran v0z avg v(xd.v0) from=1.6675u to=1.6875u
+meas tran v0max max v(xd.v0) from=1.5625u to=1.6875u
+meas tran v0min min v(xd.v0) from=1.5625u to=1.6875u
+meas tran vgca avg vgc from=1.1675u to=1.1875u
+meas tran vgcb avg vgc from=1.4175u to=1.4375u
+meas tran vgcmax max vgc from=1.5625u to=1.6875u
 meas tran upp find v(up) at=1.18u
 meas tran dnp find v(dn) at=1.18u
 meas tran upm find v(up) at=1.43u

@@ -103,7 +103,8 @@ while cpm le -180
   let cpm = cpm + 360
 end
 
-* the DAC must have been at v = 0 in the operating point (plot op1) (up = dn = 0, dsp = dsn = V0); otherwise no figure is printed
+* the DAC must have been at v = 0 in the operating point (plot op1) (up = dn = 0, dsp = dsn = V0, the
+* V0 boosters' gate g_zb high); otherwise no figure is printed
 let dacok = 1
 let upv = op1.v(up)
 let dnv = op1.v(dn)
@@ -119,6 +120,10 @@ if dsd gt 0.01
 end
 let dv0 = abs(op1.v(dsp)-op1.v(xd.v0))
 if dv0 gt 0.01
+  let dacok = 0
+end
+let gzb = op1.v(xd.g_zb) - op1.v(vdd) / 2
+if gzb lt 0
   let dacok = 0
 end
 let v0d = op1.v(dsp)

@@ -78,7 +78,8 @@ XOZ2 zn zo vdd vss dac_inv wn=1u wp=2u
 * every kind of transition have the same shape. The final stages' P/N ratios are unequal on
 * purpose: the reference switches open fast and close slowly (break before make), and the V0
 * chain's fast rise closes V0 where a transition to zero moves the same charge as one from zero
-* and one between +1 and -1 (set with benches/dac_step.sp at tt)
+* and one between +1 and -1; its weak pull-down (14 um) opens V0 where a transition from zero
+* matches them (both set with benches/dac_step.sp at tt, with the V0 boosters)
 XCU1 upqb enb cu1 vdd vss dac_nor2 k=3
 XCD1 dnqb enb cd1 vdd vss dac_nor2 k=3
 XCZ1 zqb enb cz1 vdd vss dac_nor2 k=3
@@ -91,32 +92,57 @@ XPU3 pu2 g_up vddh vss dac_inv wn=60u wp=52u
 XPD2 cd1 pd2 vdd vssf dac_inv wn=12u wp=24u
 XPD3 pd2 g_dn vddh vss dac_inv wn=60u wp=52u
 XPZ2 cz1 pz2 vdd vssf dac_inv wn=12u wp=24u
-XPZ3 pz2 g_z vddh vss dac_inv wn=20u wp=224u
+XPZ3 pz2 g_z vddh vss dac_inv wn=14u wp=224u
 XHD2 vddh2 enb vdd vdd sg13_lv_pmos w=240u l=0.13u ng=24 as=91.2p ad=91.2p ps=504u pd=504u ; as XHD, for the two stage-2 pull-ups that are off with en low
 XFT vssf en vss vss sg13_lv_nmos w=96u l=0.13u ng=8 as=36.48p ad=36.48p ps=198.08u pd=198.08u ; footer of the driver pull-downs that are off with en low: 96 um (not wider) so their leakage lifts vssf and the stack cuts it (pd 1.80 uA at fast, 2.02 with 480 um)
 XHD vddh enb vdd vdd sg13_lv_pmos w=480u l=0.13u ng=48 as=182.4p ad=182.4p ps=1008u pd=1008u ; header of the NMOS-gate drivers: their wide pull-ups are off with en low, and the stack keeps them from leaking (0.5 uA at fast without it); ~5 ohm, one edge at a time (one-hot)
 XDMU vrefp g_up vrefp vrefp sg13_lv_pmos w=480u l=0.13u ng=48 as=182.4p ad=182.4p ps=1008u pd=1008u ; dummy load: as the vrefp switch's gate, so the NMOS gates' edges match the PMOS gates'
 XDMD vrefp g_dn vrefp vrefp sg13_lv_pmos w=480u l=0.13u ng=48 as=182.4p ad=182.4p ps=1008u pd=1008u ; as XDMU
 XDMZ vrefp g_z vrefp vrefp sg13_lv_pmos w=480u l=0.13u ng=48 as=182.4p ad=182.4p ps=1008u pd=1008u ; as XDMU
+* V0 booster drive: g_zb = NOR(zn, zn delayed), zn = NAND(zq, en) (low in the zero state): rises
+* ~0.8 ns after g_z (tt), when the transition is over, and falls with zn, ~0.1 ns before g_z, so
+* the boosters take no part in an edge (the transitions keep the 10 um switches' timing); off with
+* en low (zn high)
+XZB1 zn zb1 vdd vss dac_inv ; delay chain, minimum input load on zn
+XZB2 zb1 zb2 vdd vss dac_inv_slow ; L = 1 um stages set the ~0.8 ns delay
+XZB3 zb2 zb3 vdd vss dac_inv_slow ; as XZB2
+XZB4 zb3 znd vdd vss dac_inv ; restores the edge for the NOR
+XZBN zn znd g_zb vdd vss dac_nor2 k=8 ; k=8: 4 um pull-downs open the boosters (~0.1 pF of gate) ahead of g_z
 * --- P side switches ---
 * to vrefn (v=+1): NMOS, Vgs = vdd: 20 um gives ~30 ohm, 2 mOhm/ppm of the level
 XSPN dsp g_up vrefn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=7.6p ad=7.6p ps=48u pd=48u ; to vrefn, Vgs = vdd: 20 um gives ~30 ohm, 2 mOhm/ppm of the level
 * to vrefp (v=-1): PMOS with its n-well at vrefp (no body effect: Vsg = 0.6 V only), gate
 * low when on. Its overdrive is only ~0.13 V, so its on-resistance mismatch is large per ohm:
-* 480 um (~35 ohm at tt) keeps its share of the zero-level error small (sigma of R_on falls as
+* 480 um (~19 ohm at tt, dac_lin) keeps its share of the zero-level error small (sigma of R_on falls as
 * W^-1.5).
-XSPP dsp g_dnn vrefp vrefp sg13_lv_pmos w=480u l=0.13u ng=48 as=182.4p ad=182.4p ps=1008u pd=1008u ; to vrefp: 480 um (~35 ohm at tt) keeps its R_on mismatch share of the zero-level error small
+XSPP dsp g_dnn vrefp vrefp sg13_lv_pmos w=480u l=0.13u ng=48 as=182.4p ad=182.4p ps=1008u pd=1008u ; to vrefp: 480 um (~19 ohm at tt, dac_lin) keeps its R_on mismatch share of the zero-level error small
 * to V0 (v=0): NMOS, Vgs = vdd - 0.3 V
-XSPZ dsp g_z v0 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.8p ad=3.8p ps=24u pd=24u ; to V0, Vgs = vdd - 0.3 V: half the vrefn switch
+XSPZ dsp g_z v0 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.8p ad=3.8p ps=24u pd=24u ; to V0, Vgs = vdd - 0.3 V: half the vrefn switch; it makes the transition (its edge is matched to the reference switches')
+XSPB dsp g_zb v0 vss sg13_lv_nmos w=26u l=0.13u ng=4 as=9.88p ad=9.88p ps=58.16u pd=58.16u ; V0 booster, closes ~0.8 ns after g_z: with XSPZ ~34 ohm settled, about the +-1 paths' mean (with 10 ohm reference sources), and 8x less R_on mismatch than XSPZ alone
 * --- N side switches (mirror image) ---
 XSNP dsn g_upn vrefp vrefp sg13_lv_pmos w=480u l=0.13u ng=48 as=182.4p ad=182.4p ps=1008u pd=1008u ; as XSPP
 XSNN dsn g_dn vrefn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=7.6p ad=7.6p ps=48u pd=48u ; as XSPN
 XSNZ dsn g_z v0 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.8p ad=3.8p ps=24u pd=24u ; as XSPZ
-* --- R_dac: 2 units a side, each its own instance (own mismatch draw) ---
-XRP1 dsp rpm vss rppd w=1u l=32.07u b=0 ; R_dac unit 1 of 2: l shortened from 32.16u for the switches' on-resistance
-XRP2 rpm vgp vss rppd w=1u l=32.07u b=0 ; R_dac unit 2 of 2: R_in/R_dac = 1.5 with switches
-XRN1 dsn rnm vss rppd w=1u l=32.07u b=0 ; as XRP1
-XRN2 rnm vgn vss rppd w=1u l=32.07u b=0 ; as XRP2
+XSNB dsn g_zb v0 vss sg13_lv_nmos w=26u l=0.13u ng=4 as=9.88p ad=9.88p ps=58.16u pd=58.16u ; as XSPB
+* --- R_dac: 8 units a side, two parallel strings of 4 (= 2 units in series, the ratio to R_in's 3
+* units kept on one unit), each unit its own instance (own mismatch draw): 4x the area of 2 units
+* halves the P/N mismatch that turns the zero state's common-mode current into a differential error
+XRP1 dsp rpa1 vss rppd w=1u l=32.07u b=0 ; R_dac string a, unit 1 of 4: l shortened from 32.16u for the switches' on-resistance
+XRP2 rpa1 rpa2 vss rppd w=1u l=32.07u b=0 ; as XRP1
+XRP3 rpa2 rpa3 vss rppd w=1u l=32.07u b=0 ; as XRP1
+XRP4 rpa3 vgp vss rppd w=1u l=32.07u b=0 ; as XRP1: R_in/R_dac = 1.5 with switches
+XRP5 dsp rpb1 vss rppd w=1u l=32.07u b=0 ; R_dac string b, in parallel with a: as XRP1
+XRP6 rpb1 rpb2 vss rppd w=1u l=32.07u b=0 ; as XRP1
+XRP7 rpb2 rpb3 vss rppd w=1u l=32.07u b=0 ; as XRP1
+XRP8 rpb3 vgp vss rppd w=1u l=32.07u b=0 ; as XRP1
+XRN1 dsn rna1 vss rppd w=1u l=32.07u b=0 ; as XRP1
+XRN2 rna1 rna2 vss rppd w=1u l=32.07u b=0 ; as XRP1
+XRN3 rna2 rna3 vss rppd w=1u l=32.07u b=0 ; as XRP1
+XRN4 rna3 vgn vss rppd w=1u l=32.07u b=0 ; as XRP1
+XRN5 dsn rnb1 vss rppd w=1u l=32.07u b=0 ; as XRP1
+XRN6 rnb1 rnb2 vss rppd w=1u l=32.07u b=0 ; as XRP1
+XRN7 rnb2 rnb3 vss rppd w=1u l=32.07u b=0 ; as XRP1
+XRN8 rnb3 vgn vss rppd w=1u l=32.07u b=0 ; as XRP1
 * --- V0: a matched rppd divider (the references' midpoint, unloaded) and a buffer that holds V0
 * there while the two R_dac draw common-mode current from it (virtual grounds away from 0.3 V)
 XRV1 vrefp v1a vss rppd w=1u l=32.16u b=0 ; V0 divider unit (the 8.333 kOhm unit), matched 2 + 2
@@ -132,6 +158,12 @@ XCP1 dsp vss cparasitic c=20f
 XCP2 dsn vss cparasitic c=20f
 .ends dac
 
+
+.subckt dac_inv_slow a y vdd vss
+* slow inverter for the booster's delay: L = 1 um, 0.5 um wide
+XMP y a vdd vdd sg13_lv_pmos w=1u l=1u as=0.38p ad=0.38p ps=2.76u pd=2.76u ; L = 1 um: slow on purpose (delay), wp = 2 wn
+XMN y a vss vss sg13_lv_nmos w=0.5u l=1u as=0.19p ad=0.19p ps=1.76u pd=1.76u ; L = 1 um: slow on purpose (delay)
+.ends dac_inv_slow
 
 .subckt dac_nor2 a b y vdd vss k=1
 * two-input NOR, series PMOS doubled; k scales the widths

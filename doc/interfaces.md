@@ -24,8 +24,9 @@ its inside freely but not what is written here without changing this page.
 - v in {-1, 0, +1}, the DAC state applied at the time. DAC switch nodes dsp/dsn:
   v = +1: dsp = vrefn, dsn = vrefp; v = 0: both at V0 = (vrefp + vrefn)/2;
   v = -1: dsp = vrefp, dsn = vrefn. R_dac runs from dsp to int1.vgp and dsn to int1.vgn;
-  R_in / R_dac = 1.5 exactly (R_in = 3 unit resistors in series, R_dac = 2 units in series
-  with the switch's on-resistance taken off its nominal value).
+  R_in / R_dac = 1.5 exactly (R_in = 3 unit resistors in series, R_dac = two parallel strings
+  of 4 units, i.e. 2 units in series, with the switch's on-resistance taken off its nominal
+  value).
 - Quantizer: y = u + 1.5*x1 + 0.75*x2 - 0.75*v (v as applied at the decision instant, the
   direct DAC path that compensates the half-period excess loop delay);
   q_hi = (y > +1/2), q_lo = (y < -1/2).
@@ -87,7 +88,10 @@ dout = round(8192 U/VREF) saturated to -8192..8191 with `ovr`.
   decision (<= 10 ns after the rising edge at slow).
 - dac: latch on clk's falling edge takes (q_hi, q_lo, dac_zero); outputs `up` (v = +1) and
   `dn` (v = -1) to the logic, drives dsp/dsn, and R_dac into vgp/vgn. V0 from a matched rppd
-  divider between vrefp and vrefn, cut when en = 0.
+  divider between vrefp and vrefn through a unity-gain buffer, cut when en = 0. In v = 0 a
+  10 um switch a side makes the transition and a 26 um booster joins it ~0.8 ns later, so the
+  settled zero state sees ~34 ohm at tt, about the +-1 paths' mean (switch plus a 10 ohm
+  reference source, as in the benches).
 - sar: samples w2p/w2n while smp = 1; its StrongARM evaluates while clk is low; an SR latch
   holds sar_q through the reset phase.
 - bias: constant-gm (beta-multiplier) core on rppd, so the op-amps' GBW tracks the
