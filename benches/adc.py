@@ -45,11 +45,7 @@ def header_at(text, temp=None, vdd=None):
     return text
 
 
-class TimestepStop(Exception):
-    pass
-
-
-def ngspice(deck: Path, log: Path, stop_ok=False):
+def ngspice(deck: Path, log: Path):
     r0 = os.times()
     with open(log, "w") as out:            # written as it runs, so a long run can be watched
         proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT)
@@ -57,8 +53,6 @@ def ngspice(deck: Path, log: Path, stop_ok=False):
     cpu = (r1.children_user - r0.children_user) + (r1.children_system - r0.children_system)
     text = log.read_text(errors="replace")
     bad = re.search(r"(?im)^.*(error|timestep too small|singular matrix|aborted).*$", text)
-    if stop_ok and bad and "timestep too small" in bad[0].lower():
-        raise TimestepStop(bad[0].strip())
     if proc.returncode != 0 or bad:
         fail(f"ngspice failed on {deck.name} ({bad[0].strip() if bad else 'exit ' + str(proc.returncode)}); log {log}")
     return text, cpu
@@ -172,7 +166,8 @@ def trim(hdr, netlist, work):
     return ctrim, gain, {"tau1_ns": vin / v["slope"] * 1e9, "tau1_code3_ns": tau3 * 1e9, "g2_v": g2}
 
 
-def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method="trap", xtrtol=7, frames=3, maxstep=5e-9, cosim_delay_ps=100, xmu=0.4):
+def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method="gear", xtrtol=7, frames=3, maxstep=5e-9, cosim_delay_ps=100, xmu=0.4,
+             cshunt=1e-15):
     c = bits(ctrim, 3)
     g = bits(gain, 10)
     t_en = 100e-9
@@ -218,10 +213,11 @@ Xadc vinp vinn vrefp vrefn clkin en start ct2 ct1 ct0 g9 g8 g7 g6 g5 g4 g3 g2 g1
 + {pins} drdy busy ovr vdd 0 loisa
 .save v(drdy) v(ovr) {' '.join(f'v(d{k})' for k in range(14))} i(vdd) v(en) v(xadc.clk) v(xadc.lrstn)
 .save v(xadc.vg1p) v(xadc.vg1n) v(xadc.rst1)
-* speed: reltol 1e-3, a 5 ns largest step, trapezoidal integration damped a little (xmu 0.4:
-* undamped, it stopped on "timestep too small" at a clock edge), and trtol kept at 7 with the
-* XSPICE devices present (xtrtol); README gives the speed and codes against gear, trtol 1
-.options reltol=1e-3 method={method}{f' xmu={xmu}' if method == 'trap' else ''}
+* reltol 1e-3 and a 5 ns largest step; gear, with trtol kept at 7 with the XSPICE devices present
+* (xtrtol; ngspice would cut it to 1), as trapezoidal integration, damped or not, stopped on
+* "timestep too small" at clock edges; cshunt: {cshunt * 1e15:g} fF from every node to ground, below any
+* drawn node's wiring (without it a node with no capacitance of its own stopped the run); doc/failures.md
+.options reltol=1e-3 method={method}{f' xmu={xmu}' if method == 'trap' else ''} cshunt={cshunt}
 .tran {maxstep} {t_end} 0 {maxstep} uic
 .control
 {xtrtol}
@@ -289,8 +285,9 @@ def vg_cm(path, vdd):
 def main():
     ap = argparse.ArgumentParser(description="LOISA adc bench (run through signoff)")
     ap.add_argument("--wake", type=float, default=1.0, help="us from EN to START")
-    ap.add_argument("--method", default="trap", choices=["trap", "gear"], help="integration method of the conversion run")
+    ap.add_argument("--method", default="gear", choices=["trap", "gear"], help="integration method of the conversion run")
     ap.add_argument("--xtrtol", type=int, default=7, help="trtol kept with XSPICE devices (0: ngspice's own, 1)")
+    ap.add_argument("--cshunt", type=float, default=1e-15, help="capacitance from every node to ground in the conversion run (F)")
     ap.add_argument("--maxstep", type=float, default=5e-9, help="largest time step of the conversion run (s)")
     ap.add_argument("--frames", type=int, default=3, choices=[3, 4],
                     help="conversions; a fourth converts ~0.05 V, a pattern rich in DAC transitions")
@@ -311,23 +308,9 @@ def main():
 
     t_end = 100e-9 + args.wake * 1e-6 + args.frames * 40 * T + 3 * T + 150e-9
     deck = work / "adc_run.sp"
-    deck.write_text(adc_deck(hdr, netlist, ctrim, gain, args.wake, t_end, args.method, args.xtrtol, args.frames, args.maxstep))
-    # A conversion deck can stop on "timestep too small" (6.25e-21 s, "cause unrecorded") at a
-    # clock edge; where it stops is fixed by the deck, and the cause is not isolated. A stopped
-    # deck is made again with the next settings (trap's damping, largest step, d_cosim delay;
-    # gear last, as it stopped more often); conv_attempt names the one that ended (doc/failures.md).
-    attempts = [(args.method, args.xtrtol, 100, 0.4, 1.0), (args.method, args.xtrtol, 137, 0.4, 1.0),
-                ("trap", 7, 100, 0.3, 0.8), ("trap", 7, 100, 0.4, 0.6), ("gear", 0, 100, 0.4, 1.0)]
-    for n, (method, xtrtol, dly, xmu, step) in enumerate(attempts, 1):
-        deck = work / f"adc_run{'' if n == 1 else n}.sp"
-        deck.write_text(adc_deck(hdr, netlist, ctrim, gain, args.wake, t_end, method, xtrtol, args.frames,
-                                 args.maxstep * step, cosim_delay_ps=dly, xmu=xmu))
-        try:
-            out, cpu = ngspice(deck, work / f"{deck.stem}.log", stop_ok=n < len(attempts))
-            break
-        except TimestepStop as stop:
-            print(f"adc bench: {deck.name} stopped ({stop}); next settings", file=sys.stderr)
-    print(f"conv_attempt = {n}")
+    deck.write_text(adc_deck(hdr, netlist, ctrim, gain, args.wake, t_end, args.method, args.xtrtol, args.frames,
+                             args.maxstep, cshunt=args.cshunt))
+    out, cpu = ngspice(deck, work / "adc_run.log")
     codes, times, t, ivdd, wake = read_codes(work / "codes.txt", vdd)
     print(f"wake_reset_edges = {reset_edges(t, wake, vdd)}")
     if len(codes) < args.frames:
