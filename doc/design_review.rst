@@ -95,8 +95,9 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
      - op-amp 1 DC gain 56 to 60 dB at 105 C; loop UGF 32.6 MHz at slow/105 C (2 % margin)
      - high
      - stage 1 folded: the PMOS pair into NMOS sinks with NMOS cascodes and cascoded PMOS loads, a
-       PMOS second stage; the stage-1 outputs sit at 0.58 to 0.95 V. Schematic: A0 70.2 to 81.0 dB,
-       loop UGF 38.4 MHz at slow/105 C, PM 67.6 deg and CM PM 54.7 deg at worst (fast/105 C)
+       PMOS second stage; the stage-1 outputs sit at 0.58 to 0.95 V; long sinks and a 4 x 30u pair
+       for the offset (section 3). Schematic, scratch runs of this issue: A0 71.2 to 83.3 dB, loop
+       UGF 38.5 MHz at slow/105 C, PM 63.9 deg and CM PM 55.5 deg at worst (fast/105 C)
      - rows ``opamp1_dc_gain``, ``opamp1_ugf``, ``opamp1_pm``, ``opamp1_cm_pm``; swing-end A0
        printed by ``int1_stb``
    * - 1b
@@ -104,9 +105,9 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
        converter never uses; its operating point came from ngspice's transient fallback
      - medium
      - V0 buffered from the unloaded divider; the bench starts from all-zero, holds int1
-       integrating at the worst virtual-ground CM of a converter transient (0.371 V) and checks the
-       latch state: -91 ppm 3σ in a scratch run of 30 samples, 124 ppm in the clean-clone CI of
-       25b44a2; open
+       integrating at the worst virtual-ground CM of the converter transients (0.394 V, fast) and
+       checks the latch state; a V0 booster switch a side closes after each edge, and R_dac has 8
+       units a side: -44.7 / +50.0 ppm 3σ (30 samples, tt, scratch run of this issue)
      - row ``dac_zero_mismatch`` (30 samples, tt); ``adc`` prints the virtual grounds' CM in c32
        and c1
    * - 1c
@@ -118,10 +119,12 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
    * - 1d
      - the converter transient at 0.56 to 0.59 µs a CPU-minute, too slow for CI
      - medium
-     - trapezoidal integration (damped, xmu 0.4) and trtol kept at 7 with the XSPICE devices
-       (``xtrtol``): codes within 1 LSB of the old settings at tt, slow, fast; 1.7x to 2.3x by
-       corner (README). With this issue's blocks the deck stops on the timestep at clock edges
-       under every setting: the bench retries with other settings; open
+     - trapezoidal integration (damped, xmu 0.4) with trtol kept at 7 (``xtrtol``) gave 1.7x to
+       2.3x with codes within 1 LSB, but with this issue's blocks it stopped on the timestep at
+       clock edges; the sign-off voids a run with an ngspice error, so retries could not count.
+       The deck is back on gear with ngspice's trtol, plus 1 fF from every node to ground
+       (``cshunt``), which cured a node with no capacitance: it runs through, at the old speed.
+       Speed not met; open (``conv_speed`` in ``signoff/pending``)
      - ``adc`` figure ``sim_us_per_cpu_min``; CI's minutes (README)
    * - 1e
      - ``int1_stb`` and ``int2_stb`` repeated an 80-line loop-gain block
@@ -142,8 +145,8 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
    * - 1h
      - the DAC loses about 1.4e-3 level·T of charge a transition at slow (10 LSB)
      - high
-     - one flip-flop a state, five driver chains with equal loads, final stages tuned at tt: 1.1e-4
-       level·T at tt, 1.1e-3 at slow, 3.1e-4 at fast against 1e-4 after three attempts; open
+     - one flip-flop a state, five driver chains with equal loads, final stages tuned at tt: 8.5e-5
+       level·T at tt, 9.1e-4 at slow, 2.9e-4 at fast against 1e-4 after three attempts; open
        (``signoff/pending``), cause in ``doc/failures.md``
      - DAC transition row; ``adc`` fourth conversion (~0.05 V, 19 transitions) row
        ``code_transitions``

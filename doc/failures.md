@@ -107,6 +107,25 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
 - **A vector made after `op` is gone once `ac` starts a new plot** (ngspice control language).
   Fix: carry values across plots in `set` variables.
 
+- **Converter offset 3 sigma 318 LSB against +-164** (opamp_os, tt, 30 samples; op-amp 1 2.7 mV
+  sigma). Cause: the fold's NMOS sinks (2u/1u units) held 93 % of op-amp 1's offset variance
+  (sigma(Vth) times gm_sink / gm_pair). Fix: long sinks (fixed 10u/5u x 6, CMFB-driven 6u/3u
+  mirrored 1:1, CMFB tail 25 uA) and a pair of 4 x 30u/1u: op-amp 1 0.88 mV sigma, converter 3 sigma
+  -104 LSB (sigma 32 LSB; scratch run of this issue, schematic). The wider pair and sinks loaded
+  the folding nodes (PM 58 deg at fast with a 40u pair); a 30u pair, a 17.5 uA cascode branch and
+  Cc 0.92 pF gave 63.9 deg. With the smaller CMFB share the output CM drifted 16 mV over
+  temperature until the fixed sinks' bias source was cascoded as the loads are and the unit
+  counts balanced (reference 0.2935 vdda). The sinks' ~4 pF of gate slowed op-amp 1's wake-up
+  (current within 1 % 113 -> 224 ns at tt); their diode is fed 10 uA instead of 5.
+
+- **Op-amp 2's CM loop PM 23 deg at ss MOS, bcs R and C, 1.08 V, 105 C** (43 deg with typical R
+  and C; `make crossings`). Cause: the input pair, one 32 um finger, had a Vth 0.12 V above the 4 um
+  units (the kit's width binning); with int1's output CM near 0.315 V its tail had 0.12 V and sat in
+  triode, so the pair had CM gain, fed back through C2 against the CMFB; the CMFB's tail was in
+  triode too. Fix: the pair as 8 fingers of 4 um; CMFB error pair 4u/1u sensing half the output CM
+  (reference 0.1875 vdda, Cb = 2 Cs): CM PM 69.7 deg there, 71.6 deg or more at tt, slow and fast
+  at -40 and 105 C (int2_stb, schematic, scratch runs of this issue; doc/crossings.md).
+
 ## DAC (dac)
 
 - **Break-before-make:** the V0 switches closed while the vrefp PMOS was still on, shorting
@@ -133,7 +152,17 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   this issue on the drivers before their last tuning), but 3 sigma 124 ppm (sigma 40 ppm) in the
   clean-clone CI of 25b44a2, after the driver footer and a 2 ns largest step in the bench; and
   that run shows the virtual-ground CM in c1 reaching 0.394 V at fast (the bench holds 0.371 V).
-  Open.
+- **dac_lin at that worst CM (0.394 V): -138 / +135 ppm 3 sigma** (30 samples, tt, schematic,
+  scratch run of this issue). Two causes, found by fitting each sample's error to the bench's
+  measured quantities: int1's offset drove a different differential current through the
+  121 ohm V0 switch than through the ~35 ohm +-1 paths, with that switch's large R_on mismatch;
+  and V0's 0.1 V kick, still 10 mV high 110 ns later, times R_dac's P/N mismatch. Fix: a 26 um V0
+  booster a side that closes ~0.8 ns after the edge (34 ohm settled, 8x less R_on mismatch, the
+  10 um switch still makes the edge) and R_dac of 8 units a side (two strings of 4): -44.7 / +50.0
+  ppm at 0.394 V, -46.5 / +46.5 ppm at 0.371 V. Rejected: a zero state that draws no CM current
+  (ends joined, or V0 following the CM): the +-1 midpoint itself carries (0.3 V - vg)/R_dac a side,
+  so it would be ~540 ppm sigma off. V0's spread (0.284-0.322 V across samples) is most of what
+  is left. Power-down at fast 1.79 -> 1.84 uA; V0's kick 103 -> 122 mV.
 - **Transition charge error 2.8e-3 level T at tt, 5.0e-3 at slow** (budget 1e-4; the cause of a
   DC input 10 LSB off at slow). The transitions through the zero decode and the break-before-make
   gates had delays 100-400 ps unlike the direct +-1 transitions. Three attempts (dac_step,
@@ -145,6 +174,8 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   NMOS at 0.3 V, PMOS at 0.6 V with 0.05-0.13 V of overdrive) turns on at its own point of its gate
   edge, and these move apart across corners; a structure in which every level uses the same kind
   of switch at equal overdrive is the likely fix (open, on signoff/pending).
+  With the V0 boosters the V0 chain's pull-down was retuned (14 um): 8.5e-5 at tt (met), 9.1e-4
+  at slow and 2.9e-4 at fast (dac_step, schematic, scratch runs of this issue).
 - **The new DAC's drivers raised power-down to 2.02 uA at fast** (limit 2): 72 um of off NMOS
   leaked into a 480 um driver footer that stayed near 0 V. Fix: a 96 um footer, so the leakage
   lifts its drain and the stack cuts it: 1.80 uA (the transition error at tt rose from 6.4e-5 to
@@ -166,8 +197,10 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
 
 - **SAR comparator offset 12.3 mV 3 sigma** (30 samples, tt): latch devices of 0.065 and 0.13
   um^2 (sigma Vth 15 and 6 mV) behind a 1.4 um^2 pair. A resize (pair 20u/0.5u, latch 4u/0.26u,
-  tail 6u) gave 5.96 mV 3 sigma (decision 0.81 -> 1.20 ns at tt), but see the converter's
-  timestep stops below: the landed sizes are back until those are understood (open).
+  tail 6u) gave 5.96 mV 3 sigma (decision 0.81 -> 1.20 ns at tt), but was first put back while
+  the converter's timestep stops (below) were suspected of it. Fix, kept: pair 20u/0.5u (10 um^2),
+  PMOS cross pair 4u/0.26u, NMOS cross pair 2u/0.26u, tail 6u: 3 sigma -7.3 / +6.9 mV (sigma 2.36
+  mV, 30 samples, tt, `signoff sim ... sar_cmp --samples 30`, schematic), decision 1.15 ns at tt.
 - **The op-amp offset bench's operating point failed in some samples**, and the transient
   fallback then ran for minutes: the SAR's and the bias cell's latches and start-up, the
   quantizer's latches, nodesets on op-amp nodes, a 1 mS servo. Fix: the DAC's v = 0 path and the
@@ -232,6 +265,24 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   adc_wake05 at slow and fast, while gear with xtrtol 7 stopped again, as gear had in six of
   six scratch runs on these circuits: the retries now vary trap's damping (xmu 0.3) and
   largest step (4 and 3 ns) before a last gear run.
+- **The retries of stopped conversion decks could never count:** the sign-off voids a run whose
+  command prints an ngspice error, and the bench printed each stop before the next attempt, so a
+  run that ended on a later attempt still gave no value (CI of 5e0bfb0: adc at fast, and
+  adc_wake05 at every corner, whose stretch row shows it). A retry also hides nothing that
+  matters: the deck must run through. Fix: one attempt, no retry list.
+- **What stops the conversion deck, found in part.** With the logic's bridges and d_cosim
+  replaced by fixed sources, the stop became a Newton failure with a named node (vrefp, at
+  188 ns at fast), which 0.1 fF or 1 fF from every node to ground (`cshunt`) cured and 1 pF on
+  vrefp or a larger gmin did not: a node with no capacitance of its own. With cshunt the
+  trapezoidal settings still stopped ("cause unrecorded", 9.31 us and 11.13 us at fast, at a
+  clock edge where only the clock input was moving); KLU stopped at the same instant, so the
+  matrix ordering is not the cause, and rshunt, looser abstol/vntol, a 1 ns d_cosim delay or
+  1 ns bridge edges each passed that instant, but rshunt with looser tolerances stopped at
+  5.94 us. Gear with ngspice's trtol for XSPICE devices and 1 fF per node ran the whole fast
+  deck through (codes 4097 x 3 and 684, 43 CPU-minutes, 0.5 us a CPU-minute). Fix: gear and
+  `cshunt=1e-15` in the conversion deck. Cost: the 2x speed-up of the trapezoidal setting (1d)
+  is given back (open, signoff/pending).
+
 - **The logic's leakage stand-in was part of the IP's netlist** (a 500 kOhm rppd in
   `spice/loisa.sp`). Fix: the top level instantiates `loisa_logic_cells` between vdd and the
   footer's drain; `benches/logic_standin.sp` defines it for `pd` and `adc` until the flow's
