@@ -1,4 +1,4 @@
-# LOISA: make tt | corners | crossings | test | rtl | signoff | model | core | datasheet
+# LOISA: make tt | corners | crossings | test | rtl | signoff | core | model | datasheet
 # Every target installs what it needs (Python packages from PyPI; the EDA tools and the
 # `signoff` command come with the machine, and a missing one stops with its name).
 PY      ?= python3
@@ -43,7 +43,28 @@ test: tools deps rtl
 signoff: tools deps rtl
 	$(SIGNOFF) run $(CONFIG)
 
-model core datasheet:
+# The first integrator drawn: Magic draws int1 (layout/int1.tcl), EXTBlock is added over the
+# rppd (layout/fix_gds.py, KLayout's Python), then the drawn checks. First cut: op-amp 1 is not
+# drawn yet, so int1 gets DRC alone (layout/int1.toml) and the drawn sub-cell int1_part DRC and
+# LVS against layout/int1_part.sp; extraction and int1's row wait for the op-amp (signoff/pending).
+# The layout's picture goes to build/lay/int1.png (doc/int1_layout.png is a copy of it).
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+LAY     := $(BUILD)/lay
+
+core: tools
+	@command -v $(MAGIC) >/dev/null || { echo "missing tool: $(MAGIC)"; exit 1; }
+	@mkdir -p $(LAY)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null >$(LAY)/magic.log 2>&1 || { tail -20 $(LAY)/magic.log; exit 1; }
+	@grep "Magic DRC errors" $(LAY)/magic.log
+	$(PYTHON_EXE) layout/fix_gds.py $(LAY)/int1_raw.gds $(LAY)/int1.gds
+	$(PYTHON_EXE) layout/fix_gds.py $(LAY)/int1_raw.gds $(LAY)/int1_part.gds int1_part
+	$(PYTHON_EXE) layout/png.py $(LAY)/int1.gds $(LAY)/int1.png 800 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+	$(SIGNOFF) run layout/int1_part.toml --only drc,lvs
+	$(SIGNOFF) run layout/int1.toml --only drc
+
+model datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
 
 clean:

@@ -210,6 +210,20 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   samples at each crossing). Fix: `--samples 0` for nominal runs; 7 bisection steps (0.55 and
   0.63 mV) instead of 10 for rows of 20 and 9.4 mV.
 
+## Layout (int1, first cut)
+
+- **LVS lacked 3 NMOS and 3 PMOS:** a NOR's second column and the next inverter got the same
+  generator instance name (`xgt2` + `b` against `xgt2b`), and Magic kept one of the two. Fix:
+  unique instance names.
+- **KLayout EXTB.c at every rppd of int1 but not of int1_part:** the session's second `gds write`
+  lost the pSD over the rppd bodies. Fix: one GDS write a session; sub-cells cut out with KLayout.
+- **C1 as one 86.36 um square breaks the kit's MIM area limit** (5625 um^2, not checked by the
+  KLayout deck). Drawn as 4 parallel 43.18 um units a side; the schematic still holds one device
+  (open: it must follow before int1's LVS).
+- **Extracted, C1's bottom plates put 113 fF on each op-amp output** (140 fF with dummies tied to
+  them; the dummies went to vss), costing about 1 deg of phase margin at fast/105 C in scratch
+  runs around the schematic op-amp. Open: op-amp 1 must be checked with that load.
+
 ## Whole-converter and block benches
 
 - **The converter's decks found no operating point** (singular matrix at int2's resistor
@@ -278,10 +292,13 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   clock edge where only the clock input was moving); KLU stopped at the same instant, so the
   matrix ordering is not the cause, and rshunt, looser abstol/vntol, a 1 ns d_cosim delay or
   1 ns bridge edges each passed that instant, but rshunt with looser tolerances stopped at
-  5.94 us. Gear with ngspice's trtol for XSPICE devices and 1 fF per node ran the whole fast
-  deck through (codes 4097 x 3 and 684, 43 CPU-minutes, 0.5 us a CPU-minute). Fix: gear and
-  `cshunt=1e-15` in the conversion deck. Cost: the 2x speed-up of the trapezoidal setting (1d)
-  is given back (open, signoff/pending).
+  5.94 us, and with a 1 ns d_cosim delay at 14.19 us. Gear with 1 fF per node ran the whole fast
+  deck through, with ngspice's trtol for XSPICE devices (codes 4097 x 3 and 684, 43 CPU-minutes,
+  0.5 us a CPU-minute) and with trtol kept at 7 (4097, 4097, 4098, 684, in half the time points);
+  gear with ngspice's trtol also ran adc_wake05 at slow with this issue's op-amp 1 (4097 x 3, 38
+  CPU-minutes). Scratch runs of this issue, schematic, on the circuits of 5e0bfb0 unless said.
+  Fix: gear, trtol kept at 7 and `cshunt=1e-15` in the conversion deck, one attempt. The cause
+  of the trapezoidal stops is not isolated.
 
 - **The logic's leakage stand-in was part of the IP's netlist** (a 500 kOhm rppd in
   `spice/loisa.sp`). Fix: the top level instantiates `loisa_logic_cells` between vdd and the

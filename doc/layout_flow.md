@@ -1,7 +1,8 @@
 # Drawing, checking and extracting a block on this machine
 
-How the first integrator will be drawn (`make core`, not built yet). Each step below was run
-on a throw-away test cell of one NMOS, one two-finger PMOS, one rppd and one cap_cmim (not
+How the first integrator is drawn (`make core`; first cut: everything but op-amp 1, in the
+sub-cell `int1_part`, checked against `layout/int1_part.sp` by `layout/int1_part.toml`). Each
+step below was run on a throw-away test cell of one NMOS, one two-finger PMOS, one rppd and one cap_cmim (not
 committed: it is no part of the product); with its own configuration of kind `analog`,
 `signoff run` ended SIGNOFF PASS (DRC clean, LVS match, capacitance extraction, a row
 simulated on the extracted netlist at tt, slow and fast). Times are for that small cell.
@@ -55,3 +56,32 @@ simulated on the extracted netlist at tt, slow and fast). Times are for that sma
 - Metal2 minimum area 0.144 um^2: larger landings; drop unused gate contacts.
 - LVS "port vdd lacks 1 sg13_lv_pmos body; unmatched nets of the layout: well@...": a gap
   in metal1 between the n-well tap and its via landing.
+
+## Met drawing int1 (first cut)
+
+- cap_cmim: the generator clamps w and l to 30 um unless given `wmax`/`lmax` (it only prints
+  "Capacitor width must be <= 30.0"). The kit's rule values set MIM.g to 5625 um^2 (a 75 um
+  square), which the KLayout deck does not check, so C1's 86.36 um square is drawn as 4 parallel
+  43.18 um units; LVS merges parallel caps by area (two 20 um squares match one 28.284 um square).
+- rppd: the cell's lower-left is 0.46 um left of and below the box (its guard ring); its ends R1,
+  R2 are 16.36 um above and below its centre.
+- MOS with nf > 1 at l = 0.13 um: the generator's gate pads are 0.08 um apart on Metal1 (M1.b);
+  a Metal1 bar over them (and the Metal2 bar that joins the gates) clears it.
+- Small gates: `viasrc 0 viadrn 0 viagate 0` leaves contacts on Metal1 only, with no Metal2
+  islands under the minimum area; the script adds its own vias where a wire needs one.
+- `magic::gencell` with an instance name already used leaves one instance of the two, at the first
+  place: LVS then lacks devices ("sg13_lv_nmos: 19 in the layout, 22 in the schematic"). Keep every
+  instance name unique (a NOR's column "xgt2" + "b" met the inverter "xgt2b").
+- Two `gds write` in one Magic session: the second file lost the pSD over the rppd bodies (KLayout
+  EXTB.c, EXTBlock to pSD 0.31 um, at every resistor). Write one GDS a session (the top cell) and
+  cut sub-cells out of it with KLayout (`layout/fix_gds.py IN OUT CELL`).
+- A TopMetal1 sheet over a 2x2 array of MIM units, flush with the outer plates' edges and across
+  the 2.4 um gaps, and tabs flush with a plate's edge, pass the deck.
+- Shorted dummies (both plates on one net, rppd with all three ends on vss) drop out of LVS.
+- Extracted (C only) first cut: each C1 bottom plate (fbp/fbn, op-amp 1's outputs) has 113 fF to
+  the substrate, each virtual ground 32 fF (the schematic holds 20 fF on vg and nothing on fb).
+  MIM dummies tied to the bottom plate added 27.5 fF to each output: they are on vss. With the
+  drawn part extracted around the schematic op-amp (scratch runs, fast, 105 C, no mismatch), the
+  phase margin fell by 1.0 to 1.2 deg: int1_stb 68.4 to 67.2 deg (op-amp of 5e0bfb0), and a scratch
+  bench of int1 alone with a guessed 0.5 pF load a side (not committed) 55.9 to 54.9 deg (op-amp of
+  4caaa91).
