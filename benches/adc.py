@@ -166,7 +166,7 @@ def trim(hdr, netlist, work):
     return ctrim, gain, {"tau1_ns": vin / v["slope"] * 1e9, "tau1_code3_ns": tau3 * 1e9, "g2_v": g2}
 
 
-def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method="gear", xtrtol=7, frames=3, maxstep=5e-9, cosim_delay_ps=100, xmu=0.4,
+def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method="gear", xtrtol=0, frames=3, maxstep=5e-9, cosim_delay_ps=100, xmu=0.4,
              cshunt=1e-15):
     c = bits(ctrim, 3)
     g = bits(gain, 10)
@@ -213,10 +213,10 @@ Xadc vinp vinn vrefp vrefn clkin en start ct2 ct1 ct0 g9 g8 g7 g6 g5 g4 g3 g2 g1
 + {pins} drdy busy ovr vdd 0 loisa
 .save v(drdy) v(ovr) {' '.join(f'v(d{k})' for k in range(14))} i(vdd) v(en) v(xadc.clk) v(xadc.lrstn)
 .save v(xadc.vg1p) v(xadc.vg1n) v(xadc.rst1)
-* reltol 1e-3 and a 5 ns largest step; gear, with trtol kept at 7 with the XSPICE devices present
-* (xtrtol; ngspice would cut it to 1), as trapezoidal integration, damped or not, stopped on
-* "timestep too small" at clock edges; cshunt: {cshunt * 1e15:g} fF from every node to ground, below any
-* drawn node's wiring (without it a node with no capacitance of its own stopped the run); doc/failures.md
+* reltol 1e-3 and a 5 ns largest step; gear, with the trtol of 1 that ngspice sets when XSPICE
+* devices are present (trapezoidal integration, and gear with trtol kept at 7, stopped on "timestep
+* too small" at clock edges); cshunt: {cshunt * 1e15:g} fF from every node to ground, below any drawn
+* node's wiring (without it a node with no capacitance of its own stopped the run); doc/failures.md
 .options reltol=1e-3 method={method}{f' xmu={xmu}' if method == 'trap' else ''} cshunt={cshunt}
 .tran {maxstep} {t_end} 0 {maxstep} uic
 .control
@@ -286,7 +286,7 @@ def main():
     ap = argparse.ArgumentParser(description="LOISA adc bench (run through signoff)")
     ap.add_argument("--wake", type=float, default=1.0, help="us from EN to START")
     ap.add_argument("--method", default="gear", choices=["trap", "gear"], help="integration method of the conversion run")
-    ap.add_argument("--xtrtol", type=int, default=7, help="trtol kept with XSPICE devices (0: ngspice's own, 1)")
+    ap.add_argument("--xtrtol", type=int, default=0, help="trtol kept with XSPICE devices (0: ngspice's own, 1)")
     ap.add_argument("--cshunt", type=float, default=1e-15, help="capacitance from every node to ground in the conversion run (F)")
     ap.add_argument("--maxstep", type=float, default=5e-9, help="largest time step of the conversion run (s)")
     ap.add_argument("--frames", type=int, default=3, choices=[3, 4],

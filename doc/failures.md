@@ -297,8 +297,10 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   0.5 us a CPU-minute) and with trtol kept at 7 (4097, 4097, 4098, 684, in half the time points);
   gear with ngspice's trtol also ran adc_wake05 at slow with this issue's op-amp 1 (4097 x 3, 38
   CPU-minutes). Scratch runs of this issue, schematic, on the circuits of 5e0bfb0 unless said.
-  Fix: gear, trtol kept at 7 and `cshunt=1e-15` in the conversion deck, one attempt. The cause
-  of the trapezoidal stops is not isolated.
+  Gear with trtol kept at 7 then stopped adc_wake05 at fast in a clean-clone CI run of de68ca7
+  (4.3125 us, on the first step after a clock edge's breakpoint, "cause unrecorded"). Fix: gear
+  with ngspice's trtol and `cshunt=1e-15` in the conversion deck, one attempt. The cause of the
+  stops is not isolated: a Newton failure that no smaller step cures, right at a clock edge.
 
 - **The logic's leakage stand-in was part of the IP's netlist** (a 500 kOhm rppd in
   `spice/loisa.sp`). Fix: the top level instantiates `loisa_logic_cells` between vdd and the
