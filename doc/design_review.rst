@@ -123,8 +123,9 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
        2.3x with codes within 1 LSB, but with this issue's blocks it stopped on the timestep at
        clock edges; the sign-off voids a run with an ngspice error, so retries could not count.
        The deck is back on gear with ngspice's trtol, plus 1 fF from every node to ground
-       (``cshunt``), which cured a node with no capacitance: it runs through, at the old speed.
-       Speed not met; open (``conv_speed`` in ``signoff/pending``)
+       (``cshunt``), at the old speed; it still stops on the four-conversion deck at tt and fast
+       (a device evaluation returns NaN at a clock edge). Open (``conv_timestep``,
+       ``conv_speed`` in ``signoff/pending``)
      - ``adc`` figure ``sim_us_per_cpu_min``; CI's minutes (README)
    * - 1e
      - ``int1_stb`` and ``int2_stb`` repeated an 80-line loop-gain block

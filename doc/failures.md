@@ -299,8 +299,17 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   CPU-minutes). Scratch runs of this issue, schematic, on the circuits of 5e0bfb0 unless said.
   Gear with trtol kept at 7 then stopped adc_wake05 at fast in a clean-clone CI run of de68ca7
   (4.3125 us, on the first step after a clock edge's breakpoint, "cause unrecorded"). Fix: gear
-  with ngspice's trtol and `cshunt=1e-15` in the conversion deck, one attempt. The cause of the
-  stops is not isolated: a Newton failure that no smaller step cures, right at a clock edge.
+  with ngspice's trtol and `cshunt=1e-15` in the conversion deck, one attempt. That setting
+  still stopped adc (four conversions) at tt (17.81 us) and fast (9.56 us) in a clean-clone CI run
+  of 1496a6d, both on the first step after a rising clock edge's breakpoint, while adc_wake05 ran
+  through at tt, slow and fast (open). With `set ngdebug` ngspice names the cause that the log
+  calls "unrecorded": "non-convergence, node vrefp is nan" at every attempt down to the smallest
+  step, so a device evaluation returns NaN (it spreads through the solve; vrefp is only the first
+  node checked that it reached). The devices on vrefp that this issue added are the DAC's three
+  480 um dummy PMOS loads, with drain, source and bulk all on vrefp (Vds and Vsb exactly 0); a
+  lone such device driven by the same edges gave no NaN (scratch deck, fast, 105 C), and the fast
+  trapezoidal deck with the dummies' drains split from vrefp by 1 mOhm still stopped on a NaN
+  (13.56 us), so an exact zero Vds is not the cause. Open.
 
 - **The logic's leakage stand-in was part of the IP's netlist** (a 500 kOhm rppd in
   `spice/loisa.sp`). Fix: the top level instantiates `loisa_logic_cells` between vdd and the
