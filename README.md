@@ -124,8 +124,8 @@ Each installs the Python packages it needs (numpy, scipy, pytest, matplotlib) on
 machine. Both need the EDA tools of this machine kind (ngspice 45 with OSDI and d_cosim,
 Icarus Verilog 13) and the sign-off command `signoff`, a tool the project needs: `make tt` runs
 the adc bench through `signoff sim`, and CI runs `signoff run signoff/loisa.toml`. Only a run
-whose last line is SIGNOFF PASS is signed off; today's verdict is SIGNOFF OPEN, with every open
-item in `signoff/pending`.
+whose last line is SIGNOFF PASS is signed off. Today's verdict is SIGNOFF FAIL: the four-conversion
+deck stops at tt and fast (`conv_timestep`), besides the open items in `signoff/pending`.
 
 Other targets: `make corners` (the converter, stability, start-up and DAC benches at every
 corner), `make crossings` (the shortest benches at the crossings, into `doc/crossings.md`),
