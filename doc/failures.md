@@ -309,7 +309,12 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   480 um dummy PMOS loads, with drain, source and bulk all on vrefp (Vds and Vsb exactly 0); a
   lone such device driven by the same edges gave no NaN (scratch deck, fast, 105 C), and the fast
   trapezoidal deck with the dummies' drains split from vrefp by 1 mOhm still stopped on a NaN
-  (13.56 us), so an exact zero Vds is not the cause. Open.
+  (13.56 us), so an exact zero Vds is not the cause; but the same deck with the three dummies
+  taken out ran the whole 21.6 us through (4097 x 3, 684), where the trapezoidal deck had stopped
+  in six runs of six with them (scratch runs of this issue, circuits of 5e0bfb0). The dummies are
+  the lead; they stay until a load that matches the PMOS gates' edges without them is found,
+  since without them the NMOS-gate edges run ahead again (transition error 6.6e-4 at tt before
+  them). Open.
 
 - **The logic's leakage stand-in was part of the IP's netlist** (a 500 kOhm rppd in
   `spice/loisa.sp`). Fix: the top level instantiates `loisa_logic_cells` between vdd and the
