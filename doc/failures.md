@@ -312,9 +312,10 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   (13.56 us), so an exact zero Vds is not the cause; but the same deck with the three dummies
   taken out ran the whole 21.6 us through (4097 x 3, 684), where the trapezoidal deck had stopped
   in six runs of six with them (scratch runs of this issue, circuits of 5e0bfb0). The dummies are
-  the lead; they stay until a load that matches the PMOS gates' edges without them is found,
-  since without them the NMOS-gate edges run ahead again (transition error 6.6e-4 at tt before
-  them). Open.
+  the lead. With the same three dummies tied to vdd instead of vrefp (source, drain and bulk) the
+  deck also ran through (4097 x 3, 684), but the transition error at tt rose from 8.7e-5 to
+  1.8e-4 (dac_step, scratch run): the edges need retuning for that load. The dummies stay on vrefp
+  until then, since without them the NMOS-gate edges run ahead (6.6e-4 at tt before them). Open.
 
 - **The logic's leakage stand-in was part of the IP's netlist** (a 500 kOhm rppd in
   `spice/loisa.sp`). Fix: the top level instantiates `loisa_logic_cells` between vdd and the
