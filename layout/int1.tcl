@@ -327,6 +327,13 @@ proc nor2 {name x y0 yjog} {
 # a Metal3 track from x0 to x1 at y, with via2 on Metal2 lanes where asked
 proc track {x0 x1 y} { R metal3 [expr {$x0 - 0.2}] [expr {$y - 0.15}] [expr {$x1 + 0.2}] [expr {$y + 0.15}] }
 proc lanevia {xo y} { via 2 $xo $y }
+# a gate's output lane (from row y's output at x = o) along track t to the input at column c
+proc hop {o c t y} {
+    lane $o [expr {$t - 0.2}] [expr {$y + 4.6}]
+    track $o [expr {$c + 0.405}] $t
+    lanevia $o $t
+    input $c $t
+}
 # output lane down (or up) to a gate bus line (Metal4)
 proc tobus {xo yfrom ybus} { lane $xo $ybus $yfrom; via 2 $xo $ybus; via 3 $xo $ybus }
 
@@ -355,14 +362,8 @@ input $c1 [lindex $tA 0]
 input [expr {$c2 + $PITCH}] [lindex $tA 0]
 input [expr {$c5 + $PITCH}] [lindex $tA 0]
 # rstb (track 3): GR1's lane to GR2's input; ct0b (track 1): GT0's lane to GT0B's input
-lane $oR1 [expr {[lindex $tA 3] - 0.2}] [expr {$yA + 4.6}]
-track $oR1 [expr {$c4 + 0.405}] [lindex $tA 3]
-lanevia $oR1 [lindex $tA 3]
-input $c4 [lindex $tA 3]
-lane $oT0 [expr {[lindex $tA 1] - 0.2}] [expr {$yA + 4.6}]
-track $oT0 [expr {$c7 + 0.405}] [lindex $tA 1]
-lanevia $oT0 [lindex $tA 1]
-input $c7 [lindex $tA 1]
+hop $oR1 $c4 [lindex $tA 3] $yA
+hop $oT0 $c7 [lindex $tA 1] $yA
 # outside inputs on their own via (track 2): en, rst, ctrim0
 input $c0 [lindex $tA 2]
 input $c2 [lindex $tA 2]
@@ -390,12 +391,8 @@ lanevia $xenb [lindex $tB 0]
 lanevia $xenb [lindex $tA 0]
 input [expr {$d0 + $PITCH}] [lindex $tB 0]
 input [expr {$d3 + $PITCH}] [lindex $tB 0]
-foreach {o c} [list $oT1 $d2 $oT2 $d5] {
-    lane $o [expr {[lindex $tB 1] - 0.2}] [expr {$yB + 4.6}]
-    track $o [expr {$c + 0.405}] [lindex $tB 1]
-    lanevia $o [lindex $tB 1]
-    input $c [lindex $tB 1]
-}
+hop $oT1 $d2 [lindex $tB 1] $yB
+hop $oT2 $d5 [lindex $tB 1] $yB
 input $d0 [lindex $tB 2]
 input $d3 [lindex $tB 2]
 tobus $oT1B [expr {$yB + 6.0}] $BUS(ct1)
