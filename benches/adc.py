@@ -166,8 +166,7 @@ def trim(hdr, netlist, work):
     return ctrim, gain, {"tau1_ns": vin / v["slope"] * 1e9, "tau1_code3_ns": tau3 * 1e9, "g2_v": g2}
 
 
-def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method="gear", xtrtol=0, frames=3, maxstep=5e-9, cosim_delay_ps=100, xmu=0.4,
-             cshunt=1e-15):
+def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method, xtrtol, frames, maxstep, cshunt):
     c = bits(ctrim, 3)
     g = bits(gain, 10)
     t_en = 100e-9
@@ -178,9 +177,6 @@ def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method="gear", xtrtol=0, fr
     hi = "{vdd}"
     pins = " ".join(f"d{k}" for k in range(13, -1, -1))
     loisa = (ROOT / "spice" / "loisa.sp").read_text().replace("$ROOT", str(ROOT))
-    loisa, k = re.subn(r"(d_cosim simulation=\"ivlng\" .*?) delay=100p", rf"\1 delay={cosim_delay_ps}p", loisa)
-    if k != 1:
-        fail("spice/loisa.sp has no single d_cosim model with delay=100p")
     loisa += (ROOT / "benches" / "logic_standin.sp").read_text()
     gsrc = "\n".join(f"Vg{k} g{k} 0 {{{g[k]}*vdd}}" for k in range(10))
     xtrtol = f"set xtrtol={xtrtol}" if xtrtol else ""
@@ -217,7 +213,7 @@ Xadc vinp vinn vrefp vrefn clkin en start ct2 ct1 ct0 g9 g8 g7 g6 g5 g4 g3 g2 g1
 * devices are present (trapezoidal integration, and gear with trtol kept at 7, stopped on "timestep
 * too small" at clock edges); cshunt: {cshunt * 1e15:g} fF from every node to ground, below any drawn
 * node's wiring (without it a node with no capacitance of its own stopped the run); doc/failures.md
-.options reltol=1e-3 method={method}{f' xmu={xmu}' if method == 'trap' else ''} cshunt={cshunt}
+.options reltol=1e-3 method={method}{' xmu=0.4' if method == 'trap' else ''} cshunt={cshunt}
 .tran {maxstep} {t_end} 0 {maxstep} uic
 .control
 {xtrtol}
@@ -309,7 +305,7 @@ def main():
     t_end = 100e-9 + args.wake * 1e-6 + args.frames * 40 * T + 3 * T + 150e-9
     deck = work / "adc_run.sp"
     deck.write_text(adc_deck(hdr, netlist, ctrim, gain, args.wake, t_end, args.method, args.xtrtol, args.frames,
-                             args.maxstep, cshunt=args.cshunt))
+                             args.maxstep, args.cshunt))
     out, cpu = ngspice(deck, work / "adc_run.log")
     codes, times, t, ivdd, wake = read_codes(work / "codes.txt", vdd)
     print(f"wake_reset_edges = {reset_edges(t, wake, vdd)}")

@@ -83,8 +83,7 @@ meas tran inz avg i(vmn) from=1.6675u to=1.6875u
 meas tran vpz avg v(vgp) from=1.6675u to=1.6875u
 meas tran vnz avg v(vgn) from=1.6675u to=1.6875u
 meas tran vgcz avg vgc from=1.6675u to=1.6875u
-* diagnostics (printed, not judged): each state's switch on-resistance on the P side, V0 and the
-* virtual grounds' CM in each window
+* diagnostics, not judged (header)
 let rsw = (v(vrefn) - v(dsp)) / i(vmp)
 let rswp = (v(vrefp) - v(dsp)) / i(vmp)
 let rswz = (v(xd.v0) - v(dsp)) / i(vmp)
