@@ -1,4 +1,4 @@
-# LOISA: make tt | corners | crossings | test | rtl | signoff | core | model | datasheet
+# LOISA: make tt | corners | crossings | test | rtl | gds | signoff | core | model | datasheet
 # Every target installs what it needs (Python packages from PyPI; the EDA tools and the
 # `signoff` command come with the machine, and a missing one stops with its name).
 PY      ?= python3
@@ -7,7 +7,7 @@ CONFIG  := signoff/loisa.toml
 BUILD   := build
 CORNERS := tt slow fast
 
-.PHONY: tt corners crossings test rtl deps tools signoff model core datasheet clean
+.PHONY: tt corners crossings test rtl deps tools signoff model gds core datasheet clean
 
 tools:
 	@for t in ngspice iverilog vvp $(SIGNOFF); do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
@@ -23,46 +23,48 @@ $(BUILD)/rtl/loisa_cosim.vvp: rtl/loisa_cosim.sv rtl/loisa_ctrl.sv
 	iverilog -g2012 -o $@ rtl/loisa_cosim.sv rtl/loisa_ctrl.sv
 
 # The main job: trim search, then three conversions of 0.3 V at typical; prints the codes.
-tt: tools deps rtl
+tt: tools deps rtl gds
 	$(SIGNOFF) sim $(CONFIG) adc --corner tt
 
 # The converter, stability, start-up, DAC and comparator benches at every corner (nominal).
-corners: tools deps rtl
-	@for c in $(CORNERS); do for b in adc adc_wake05 int1_stb int2_stb startup sleep dac_lin dac_step quant_dec sar_cmp; do \
+corners: tools deps rtl gds
+	@for c in $(CORNERS); do for b in adc adc_wake05 adc_trans int1_stb int2_stb startup sleep dac_lin dac_step quant_dec sar_cmp; do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --samples 0 || exit 1; done; done
 	$(SIGNOFF) sim $(CONFIG) pd --corner fast
 
 # The shortest benches at the crossings of process, passives, supply and temperature (outside CI);
 # writes doc/crossings.md.
-crossings: tools deps rtl
+crossings: tools deps rtl gds
 	$(PY) benches/crossings.py -j 4
 
 test: tools deps rtl
 	$(PY) -m pytest -q tests
 
-signoff: tools deps rtl
+signoff: tools deps rtl gds
 	$(SIGNOFF) run $(CONFIG)
 
-# The first integrator drawn: Magic draws int1 (layout/int1.tcl), EXTBlock is added over the
-# rppd (layout/fix_gds.py, KLayout's Python), then the drawn checks. First cut: op-amp 1 is not
-# drawn yet, so int1 gets DRC alone (layout/int1.toml) and the drawn sub-cell int1_part DRC and
-# LVS against layout/int1_part.sp; extraction and int1's row wait for the op-amp (signoff/pending).
-# The layout's picture goes to build/lay/int1.png (doc/int1_layout.png is a copy of it).
+# The first integrator drawn. `make gds`: Magic draws int1 (layout/int1.tcl: the sub-cells int1_part
+# and op-amp 1 int1_oa), then EXTBlock (and rhigh's nSD) is added (layout/fix_gds.py, KLayout's
+# Python) into build/lay/int1.gds, which every bench of signoff/loisa.toml simulates extracted.
+# `make core`: that, the layout's picture (build/lay/int1.png; doc/int1_layout.png is a copy), and
+# `signoff run signoff/int1.toml`: DRC, LVS against spice/int1.sp, capacitance extraction and the row
+# on int1 alone, at tt, slow and fast.
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 LAY     := $(BUILD)/lay
 
-core: tools
+gds: $(LAY)/int1.gds
+$(LAY)/int1.gds: layout/int1.tcl layout/fix_gds.py
 	@command -v $(MAGIC) >/dev/null || { echo "missing tool: $(MAGIC)"; exit 1; }
 	@mkdir -p $(LAY)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null >$(LAY)/magic.log 2>&1 || { tail -20 $(LAY)/magic.log; exit 1; }
-	@grep "Magic DRC errors" $(LAY)/magic.log
+	@grep "Magic DRC errors\|ERROR" $(LAY)/magic.log
 	$(PYTHON_EXE) layout/fix_gds.py $(LAY)/int1_raw.gds $(LAY)/int1.gds
-	$(PYTHON_EXE) layout/fix_gds.py $(LAY)/int1_raw.gds $(LAY)/int1_part.gds int1_part
+
+core: tools gds
 	$(PYTHON_EXE) layout/png.py $(LAY)/int1.gds $(LAY)/int1.png 800 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
-	$(SIGNOFF) run layout/int1_part.toml --only drc,lvs
-	$(SIGNOFF) run layout/int1.toml --only drc
+	$(SIGNOFF) run signoff/int1.toml
 
 model datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1

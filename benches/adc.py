@@ -13,7 +13,6 @@ T = 125e-9                   # clock period
 VIN = 0.3                    # differential test input (V)
 VREF = 0.6
 IDEAL = round(8192 * VIN / VREF)
-VIN4 = 683 * VREF / 8192     # fourth conversion: ~0.05 V, a loop pattern of 19 DAC transitions, 13 of them +1 <-> -1
 RC1_NOM = 350e-9             # R_in*C1 at the nominal trim (doc/interfaces.md)
 G2_NOM = 0.375               # V of w2 per level*T^2
 LEVEL = 0.9                  # V differential per level at the input
@@ -166,21 +165,19 @@ def trim(hdr, netlist, work):
     return ctrim, gain, {"tau1_ns": vin / v["slope"] * 1e9, "tau1_code3_ns": tau3 * 1e9, "g2_v": g2}
 
 
-def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method, xtrtol, frames, maxstep, cshunt):
+def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method, xtrtol, frames, maxstep, cshunt, vin):
     c = bits(ctrim, 3)
     g = bits(gain, 10)
     t_en = 100e-9
     t_start = t_en + wake * 1e-6
     t_stop = t_start + (frames - 0.5) * 40 * T  # START held high over the frames
-    c0 = T / 2 + (int((t_start - T / 2) // T) + 1) * T   # the edge that begins the first frame
-    t_step = c0 + 3 * 40 * T + 20e-9           # the fourth frame's input, set inside its reset cycle
     hi = "{vdd}"
     pins = " ".join(f"d{k}" for k in range(13, -1, -1))
     loisa = (ROOT / "spice" / "loisa.sp").read_text().replace("$ROOT", str(ROOT))
     loisa += (ROOT / "benches" / "logic_standin.sp").read_text()
     gsrc = "\n".join(f"Vg{k} g{k} 0 {{{g[k]}*vdd}}" for k in range(10))
     xtrtol = f"set xtrtol={xtrtol}" if xtrtol else ""
-    return f"""LOISA adc: EN, {wake} us, conversions of {VIN} V differential (a fourth of ~0.05 V if asked)
+    return f"""LOISA adc: EN, {wake} us, conversions of {vin:.6g} V differential
 {hdr}
 .include {netlist}
 {loisa}
@@ -191,9 +188,9 @@ Vrp vrpx 0 pwl(0 0 20n 0.6)
 Rrp vrpx vrefp 10
 Vrn vrnx 0 0
 Rrn vrnx vrefn 10
-Vip vipx 0 pwl(0 {0.3 + VIN / 2} {t_step} {0.3 + VIN / 2} {t_step + 1e-9} {0.3 + VIN4 / 2})
+Vip vipx 0 {0.3 + vin / 2}
 Rip vipx vinp 10
-Vin vinx 0 pwl(0 {0.3 - VIN / 2} {t_step} {0.3 - VIN / 2} {t_step + 1e-9} {0.3 - VIN4 / 2})
+Vin vinx 0 {0.3 - vin / 2}
 Rin vinx vinn 10
 Vck ckx 0 pulse(0 {hi} {T / 2} 0.5n 0.5n {T / 2 - 0.5e-9} {T})
 Rck ckx clkin 50
@@ -285,8 +282,10 @@ def main():
     ap.add_argument("--xtrtol", type=int, default=0, help="trtol kept with XSPICE devices (0: ngspice's own, 1)")
     ap.add_argument("--cshunt", type=float, default=1e-15, help="capacitance from every node to ground in the conversion run (F)")
     ap.add_argument("--maxstep", type=float, default=5e-9, help="largest time step of the conversion run (s)")
-    ap.add_argument("--frames", type=int, default=3, choices=[3, 4],
-                    help="conversions; a fourth converts ~0.05 V, a pattern rich in DAC transitions")
+    ap.add_argument("--frames", type=int, default=3, choices=[1, 3],
+                    help="conversions: 3 for the wake and code rows, 1 for a single code")
+    ap.add_argument("--code", type=int, default=IDEAL,
+                    help="the input as its ideal code (VREF/8192 a step); 683 (~0.05 V) is a loop pattern of 19 DAC transitions, 13 of them +1 <-> -1")
     args = ap.parse_args()
     hdr = Path(env("SIGNOFF_HEADER")).read_text()
     netlist = env("SIGNOFF_NETLIST")
@@ -305,26 +304,26 @@ def main():
     t_end = 100e-9 + args.wake * 1e-6 + args.frames * 40 * T + 3 * T + 150e-9
     deck = work / "adc_run.sp"
     deck.write_text(adc_deck(hdr, netlist, ctrim, gain, args.wake, t_end, args.method, args.xtrtol, args.frames,
-                             args.maxstep, args.cshunt))
+                             args.maxstep, args.cshunt, args.code * VREF / 8192))
     out, cpu = ngspice(deck, work / "adc_run.log")
     codes, times, t, ivdd, wake = read_codes(work / "codes.txt", vdd)
     print(f"wake_reset_edges = {reset_edges(t, wake, vdd)}")
     if len(codes) < args.frames:
         fail(f"only {len(codes)} conversions finished (drdy pulses) by {t_end * 1e6:.2f} us")
-    c1, c2, c3 = codes[:3]
-    for k, c in enumerate(codes[:3], 1):
-        print(f"code{k} = {c}")
-    print(f"code_err_lsb = {abs(c3 - IDEAL)}")
-    print(f"wake_err_lsb = {abs(c1 - c3)}")
-    if args.frames == 4:
-        ideal4 = 8192 * VIN4 / VREF
-        print(f"code4 = {codes[3]}")
-        print(f"code4_err_lsb = {abs(codes[3] - ideal4):.0f}")
-    t_start = 100e-9 + args.wake * 1e-6
-    sel = (t >= t_start) & (t <= times[2])
-    integ = getattr(np, "trapezoid", None) or np.trapz
-    ivdd_a = -integ(ivdd[sel], t[sel]) / (t[sel][-1] - t[sel][0])
-    print(f"ivdd_ma = {ivdd_a * 1e3:.4f}")
+    if args.frames == 1:
+        print(f"code1 = {codes[0]}")
+        print(f"code1_err_lsb = {abs(codes[0] - args.code)}")
+    else:
+        c1, c2, c3 = codes[:3]
+        for k, c in enumerate(codes[:3], 1):
+            print(f"code{k} = {c}")
+        print(f"code_err_lsb = {abs(c3 - args.code)}")
+        print(f"wake_err_lsb = {abs(c1 - c3)}")
+        t_start = 100e-9 + args.wake * 1e-6
+        sel = (t >= t_start) & (t <= times[2])
+        integ = getattr(np, "trapezoid", None) or np.trapz
+        ivdd_a = -integ(ivdd[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+        print(f"ivdd_ma = {ivdd_a * 1e3:.4f}")
     for k, v in vg_cm(work / "vg.txt", vdd).items():
         print(f"{k} = {v:.4f}")
     print(f"sim_us_per_cpu_min = {t_end * 1e6 / (cpu / 60):.4g}")

@@ -112,5 +112,6 @@ echo "vocm_v = $&vocm"
 echo "vgcm_v = $&vgcm"
 
 .endc
+.include $ROOT/benches/dac_v0.inc
 .include $ROOT/benches/loopgain.inc
 .end

@@ -1,9 +1,9 @@
 * Shared loop-gain script of the stability benches (int1_stb, int2_stb), included after the deck's
-* own .control block, which runs one operating point (plot op1) and nothing else. The deck provides: the op-amp's outputs op/on and virtual grounds vgp/vgn;
+* own .control block, which runs one operating point (plot op1) and sets dacok in it. The deck provides: the op-amp's outputs op/on and virtual grounds vgp/vgn;
 * the input sources vip/vin (AC 0); Tian's injection at the break, voltage sources vtp (fp to op) and
-* vtn (fn to on) and current sources itp/itn into op/on (AC 0); the DAC's up/dn/dsp/dsn held at v = 0.
-* Prints a0_db, ugf_mhz, pm_deg, cm_ugf_mhz, cm_pm_deg (dac_v0_v); a figure that was not found or
-* whose DAC state is wrong is not printed, so its row fails.
+* vtn (fn to on) and current sources itp/itn into op/on (AC 0).
+* Prints a0_db, ugf_mhz, pm_deg, cm_ugf_mhz, cm_pm_deg; a figure that was not found or
+* whose neighbours were not in the bench's state is not printed, so its row fails.
 * a0_db: |v(op,on)/v(vgp,vgn)| at 1 Hz. Tian: Tv = -v(x)/v(y) (x = op-amp side op/on, y = C side
 * fp/fn), Ti = i(x)/i(y), T = (Tv*Ti - 1)/(Tv + Ti + 2), differential and common mode.
 .control
@@ -103,33 +103,11 @@ while cpm le -180
   let cpm = cpm + 360
 end
 
-* the DAC must have been at v = 0 in the operating point (plot op1) (up = dn = 0, dsp = dsn = V0, the
-* V0 boosters' gate g_zb high); otherwise no figure is printed
-let dacok = 1
-let upv = op1.v(up)
-let dnv = op1.v(dn)
-let dsd = abs(op1.v(dsp)-op1.v(dsn))
-if upv gt 0.3
-  let dacok = 0
-end
-if dnv gt 0.3
-  let dacok = 0
-end
-if dsd gt 0.01
-  let dacok = 0
-end
-let dv0 = abs(op1.v(dsp)-op1.v(xd.v0))
-if dv0 gt 0.01
-  let dacok = 0
-end
-let gzb = op1.v(xd.g_zb) - op1.v(vdd) / 2
-if gzb lt 0
-  let dacok = 0
-end
-let v0d = op1.v(dsp)
-echo "dac_v0_v = $&v0d"
+* the deck's operating point (plot op1) holds dacok: 1 when its neighbours were in the state that
+* the bench needs (benches/dac_v0.inc for the DAC at v = 0); otherwise no figure is printed
+let dacok = op1.dacok
 if dacok lt 0.5
-  echo "dac not at v = 0: no figures"
+  echo "neighbours not in the bench's state: no figures"
   let a0 = -1000
   let ugf = -1
   let cugf = -1

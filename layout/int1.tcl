@@ -1,6 +1,7 @@
 # LOISA int1: the first integrator, drawn with the kit's device generators (Magic, batch).
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/int1.tcl
-# Writes build/lay/mag/*.mag and build/lay/int1_raw.gds (layout/fix_gds.py adds EXTBlock after).
+# Writes build/lay/mag/*.mag and build/lay/int1_raw.gds (layout/fix_gds.py adds EXTBlock and
+# rhigh's nSD after).
 # Floorplan (um, x = 0 is the axis of symmetry; P side at x < 0, N side its mirror):
 #   R_in      8 rppd units in a row above the C1 arrays: dummy, RI3, RI2, RI1 | RI1, RI2, RI3, dummy
 #   C1        4 parallel units of 43.18 um a side (one MIM is at most 5625 um^2, 75 x 75 um), a
@@ -11,8 +12,9 @@
 #   switches  row at the bottom: RS, S2, S1, S0 a side, sources on one Metal3 vg line; gates on
 #             Metal4 lines across both sides
 #   gates     enable and trim gates in two rows in the centre, under and over the gate lines
-# First cut: op-amp 1 (int1_oa) is not drawn yet; cell int1_part holds the rest and is checked
-# against layout/int1_part.sp; the top cell int1 holds int1_part and int1's port labels.
+#   op-amp 1 the cell int1_oa under all that (y < 0): floorplan at its section below
+# Cells: int1_part (all but op-amp 1), int1_oa; the top cell int1 holds both, the wires between them
+# and int1's port labels. Checked as a whole against spice/int1.sp (signoff/int1.toml).
 
 set root [file normalize [file dirname [info script]]/..]
 set out  $root/build/lay
@@ -21,7 +23,10 @@ file mkdir $out/mag
 cd $out/mag
 
 proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+set MIR 0
 proc R {layer x0 y0 x1 y1} {
+    # MIR set: draw the mirror image about x = 0 (op-amp 1's N half)
+    if {$::MIR} { set x0 [expr {-$x0}]; set x1 [expr {-$x1}] }
     if {$x0 > $x1} { set t $x0; set x0 $x1; set x1 $t }
     if {$y0 > $y1} { set t $y0; set y0 $y1; set y1 $t }
     box values [g $x0]um [g $y0]um [g $x1]um [g $y1]um
@@ -424,11 +429,471 @@ puts "int1_part: Magic DRC errors: $nerr"
 foreach {why boxes} [drc listall why] { puts "  DRC: $why: [llength $boxes] e.g. [lindex $boxes 0]" }
 save int1_part
 
-# ================================================================ top cell int1 (op-amp to come)
+# ================================================================ cell int1_oa (op-amp 1)
+# Sizes the common-mode loop may still change: one line each.
+set CS_W 10.0    ;# XCSP/XCSN: CMFB sense caps, cap_cmim w = l (um)
+set RS_L 135.0   ;# XRSP/XRSN: CMFB sense resistors, rhigh w = 0.5 um, total l (um) ...
+set RS_N 5       ;# ... drawn as RS_N series units of RS_L/RS_N (series resistors merge in LVS)
+set CR_W 10.0    ;# XCR: CM reference filter cap, cap_cmim w = l (um)
+set CC_W 24.8    ;# XCCP/XCCN: Miller caps, cap_cmim w = l (um)
+set RZ_L 6.0     ;# XRZP/XRZN: nulling resistors, rppd w = 1 um, l (um)
+#
+# Floorplan (x = 0 the axis: P half at x < 0, the N half its mirror image, wires included; devices
+# with m as fingers of one generator device, gates joined by the generator, each with a tap column of
+# its own). Four rows, top (under int1_part) to bottom, with a routing channel above each row:
+#   row 1  input quad XM1PA XM1NA | XM1NB XM1PB (common centroid, one tail), then outwards the tail
+#          halves XM0, loads XM7, PMOS cascodes XM6, stage 2 XM2; header XMH (P half), the fixed sinks'
+#          diode XMF3/XMF5 (N half)
+#   row 2  NMOS: fold cascodes XM5, fixed sinks XM8, CMFB sinks XM3, stage-2 sinks XM4
+#   row 3  CMFB pair XMC1 | XMC2, its diodes and cascodes XMC3/XMC5 | XMC4/XMC6, tail halves XMC0,
+#          safe-state pull-downs XMOP/XMON; bias (NMOS side P half, PMOS side N half), clamps
+#   row 4  passives: Cc, Rz, the CMFB's sense caps and rhigh sense resistors; XCR, XRR1, XRR2 (N half)
+# Wiring: a device's drain and gate go up on Metal3 to the channel above its row, its source and tap
+# (bulk) down on Metal2 to the channel below; each net a Metal4 track in a channel (a P/N pair of side
+# nets shares one), tracks of one net joined by a Metal5 spine. The passives' row wires all its ends up
+# (MIM plates through TopMetal1 and Metal5 tabs).
+load int1_oa -silent
+box values 0um 0um 0um 0um
+
+# rows: entries {P type w l nf nameL netsL nameR netsR} (a mirrored pair, innermost first) or
+# {L|R type w l nf name nets} (one half only, after the pairs). MOS nets {S D G B}; resistor {A B sub}
+# (a chain of nf series units); cap {top bottom}.
+set ROWS(1) {
+    {P p 7.5 1 4 xm1na {tail x3n vgn tail} xm1nb {tail x3n vgn tail}}
+    {P p 7.5 1 4 xm1pa {tail x3p vgp tail} xm1pb {tail x3p vgp tail}}
+    {P p 4 1 10 xm0a {vdda tail vbp vdda} xm0b {vdda tail vbp vdda}}
+    {P p 4 1 7 xm7p {vdda yp vbp vdda} xm7n {vdda yn vbp vdda}}
+    {P p 4 0.5 7 xm6p {yp xp vcp yp} xm6n {yn xn vcp yn}}
+    {P p 16 0.5 16 xm2p {vdda outp xp vdda} xm2n {vdda outn xn vdda}}
+    {L p 5 0.13 24 xmh {vdd vdda enb vdd}}
+    {R n 10 5 2 xmf3 {vss fs vbf vss}}
+    {R n 2 1 8 xmf5 {fs vbf vcn vss}}
+}
+set ROWS(2) {
+    {P n 2 1 14 xm5p {x3p xp vcn vss} xm5n {x3n xn vcn vss}}
+    {P n 10 5 6 xm8p {vss x3p vbf vss} xm8n {vss x3n vbf vss}}
+    {P n 6 3 2 xm3p {vss x3p vcmfb vss} xm3n {vss x3n vcmfb vss}}
+    {P n 2 1 28 xm4p {vss outp vbn vss} xm4n {vss outn vbn vss}}
+}
+set ROWS(3) {
+    {P p 4 1 4 xmc1 {ctail vcmfb vcms ctail} xmc2 {ctail dc2 vref ctail}}
+    {P n 2 1 10 xmc5 {c3s vcmfb vcn vss} xmc6 {c4s dc2 vcn vss}}
+    {P n 6 3 2 xmc3 {vss c3s vcmfb vss} xmc4 {vss c4s dc2 vss}}
+    {P p 4 1 5 xmc0a {vdda ctail vbp vdda} xmc0b {vdda ctail vbp vdda}}
+    {P ns 0.5 0.13 1 xmop {vss outp enb vss} xmon {vss outn enb vss}}
+    {L n 2 1 2 xmb0 {vss vbn vbn vss}}
+    {L n 2 1 2 xmb1 {vss vbp vbn vss}}
+    {L n 2 0.13 1 xmsb {vbn ibias ena vss}}
+    {L n 2 1 1 xmb3 {vss vcp vbn vss}}
+    {L n 1 1 1 xmbn {vss vcn vcn vss}}
+    {L ns 0.3 0.13 1 xmcn {vss vbn enb vss}}
+    {L ns 0.3 0.13 1 xmcc {vss vcn enb vss}}
+    {L ns 0.3 0.13 1 xmcb {vss vbf enb vss}}
+    {L ns 0.3 0.13 1 xmcf {vss vcmfb enb vss}}
+    {R p 4 1 4 xmbp {vdda vbp vbp vdda}}
+    {R p 4 1 4 xmb2 {vdda vcn vbp vdda}}
+    {R p 4 1 4 xmb4 {vdda b4d vbp vdda}}
+    {R p 4 0.5 4 xmb5 {b4d vbf vcp b4d}}
+    {R p 1 0.5 1 xmbc {vdda vcp vcp vdda}}
+    {R ps 0.3 0.13 1 xmcp {vdda vbp ena vdda}}
+}
+set ROWS(4) [list \
+    [list P c $CC_W 0 1 xccp {outp ccp} xccn {outn ccn}] \
+    [list P rp 1 $RZ_L 1 xrzp {ccp xp vss} xrzn {ccn xn vss}] \
+    [list P c $CS_W 0 1 xcsn {fbn vcms} xcsp {fbp vcms}] \
+    [list P rh 0.5 [expr {$RS_L / $RS_N}] $RS_N xrsn {fbn vcms vss} xrsp {fbp vcms vss}] \
+    [list R c $CR_W 0 1 xcr {vref vss}] \
+    [list R rh 0.5 [expr {58.36 / 2}] 2 xrr1 {vdda vref vss}] \
+    [list R rh 0.5 24.24 1 xrr2 {vref vss vss}]]
+set NROW 4
+# side nets of the two halves that share a track (each confined to its half)
+array set PAIRKEY {xn xp yn yp outn outp ccn ccp fbp fbn}
+proc tkey {net} { global PAIRKEY; if {[info exists PAIRKEY($net)]} { return $PAIRKEY($net) }; return $net }
+# nets that leave the op-amp to int1_part, with their spines' x (int1_part's wires there)
+array set SPX [list vgp $xvg vgn [expr {-$xvg}] fbn $xfb fbp [expr {-$xfb}] enb $xenb ena $oE2 vdd -9.5 vss -61.5]
+
+# a terminal's direction: MOS drain and gate up, source and tap down; passives all up
+proc terms {type nets} {
+    if {$type in {c rh rp}} {
+        set t {}
+        foreach n [lrange $nets 0 2] { if {$n ne ""} { lappend t [list $n up] } }
+        return $t
+    }
+    lassign $nets s d g b
+    set t [list [list $s down] [list $d up] [list $g up]]
+    if {$b ne $s && $type ni {ns}} { lappend t [list $b down] }
+    return $t
+}
+proc pitch {l} { return [expr {$l + 0.38}] }
+proc foot {type w l nf} {
+    switch $type {
+        n - p   { return [expr {$nf * [pitch $l] + 2.65}] }
+        ns      { return 2.6 }
+        ps      { return 4.4 }
+        rh      { return [expr {($nf - 1) * 3.6 + 2.6}] }
+        rp      { return 3.3 }
+        c       { return [expr {$w + 1.2}] }
+    }
+}
+proc height {type w l} {
+    switch $type {
+        n - p   { return [expr {$w + 0.7}] }
+        ns      { return [expr {$w + 0.55}] }
+        ps      { return 0.98 }
+        rh - rp { return [expr {$l + 2.9}] }
+        c       { return [expr {$w + 1.2}] }
+    }
+}
+
+# pass 1: tracks per channel half (channel r-1 "lo" takes row r's up-goers, channel r "hi" its down-goers)
+for {set r 1} {$r <= $NROW} {incr r} {
+    set H($r) 0.0
+    foreach e $ROWS($r) {
+        set kind [lindex $e 0]
+        lassign [lrange $e 1 4] type w l nf
+        set H($r) [expr {max($H($r), [height $type $w $l])}]
+        set sets [list [lindex $e 6]]
+        if {$kind eq "P"} { lappend sets [lindex $e 8] }
+        foreach nets $sets {
+            foreach t [terms $type $nets] {
+                lassign $t net dir
+                if {$dir eq "up"} { set ch [list [expr {$r - 1}] lo] } else { set ch [list $r hi] }
+                set k [tkey $net]
+                if {![info exists TRK($ch)]} { set TRK($ch) {} }
+                if {$k ni $TRK($ch)} { lappend TRK($ch) $k }
+            }
+        }
+    }
+}
+# pass 2: heights. Channel tracks at a 0.8 um pitch, hi half above lo half.
+set TP 0.8
+set ytop 0.0
+set y $ytop
+for {set r 1} {$r <= $NROW} {incr r} {
+    foreach half {hi lo} {
+        set ch [list [expr {$r - 1}] $half]
+        if {![info exists TRK($ch)]} { continue }
+        foreach k $TRK($ch) { set y [expr {$y - $TP}]; set TY($ch,$k) $y }
+    }
+    set y [expr {$y - 1.2}]
+    set YB($r) [expr {$y - $H($r)}]
+    set y [expr {$YB($r) - 0.6}]
+}
+set ybot [expr {$YB($NROW) - 0.5}]
+
+# ---- terminals: list of {net ch x y kind}; kinds u3 (Metal3 up from a Metal3 point), d2 (Metal2 down
+# from a Metal2 point), u5 (Metal5 tab up), u6 (TopMetal1 tab up)
+set TERMS {}
+proc term {net r dir x y kind} {
+    global TERMS
+    if {$dir eq "up"} { set ch [list [expr {$r - 1}] lo] } else { set ch [list $r hi] }
+    if {$::MIR} { set x [expr {-$x}] }
+    lappend TERMS [list $net $ch $x $y $kind]
+}
+# place a generated cell whose Magic box reaches off left of its x centre cx (mirrored with MIR)
+proc placec {cx off y} { place [expr {($::MIR ? -$cx : $cx) - $off}] $y }
+
+# MOS, gate contacts on top joined by the generator on Metal1 (its guard ring and its Metal2 gate bar
+# break the deck: pSD.i/j, M2.b), with its own tap column on the left (n-well tap for a PMOS, inside an
+# n-well of its own); footprint's lower-left (xl, yb)
+proc mos {r type name w l nf nets xl yb} {
+    lassign $nets s d g b
+    set p [pitch $l]
+    set x0 [expr {$xl + 1.65}]
+    set cx [expr {$x0 + $nf * $p / 2.0}]
+    if {$type eq "n"} {
+        set wd [expr {$nf * $p + 0.3}] ; set cy [expr {$yb + $w / 2.0 + 0.275}]
+        placec $cx [expr {$wd / 2.0}] $yb
+        magic::gencell sg13g2::sg13_lv_nmos $name w $w l $l nf $nf m 1 topc 1 botc 0 guard 0 conn_gates 1 viagate 0
+    } else {
+        set wd [expr {$nf * $p + 0.92}] ; set cy [expr {$yb + $w / 2.0 + 0.405}]
+        placec $cx [expr {$wd / 2.0}] $yb
+        magic::gencell sg13g2::sg13_lv_pmos $name w $w l $l nf $nf m 1 topc 1 botc 0 guard 0 conn_gates 1 viagate 0
+    }
+    set ya0 [expr {$cy - $w / 2.0 - 0.095}] ; set ya1 [expr {$cy + $w / 2.0 - 0.095}]
+    # drains (even strips): via2 high on the strips, a Metal3 bar, up from strip 0
+    # (the strips' Metal2 ends 0.1 to 0.25 um inside the channel's ends)
+    set yd [expr {$w >= 1.5 ? $cy + $w / 2.0 - 0.55 : $cy - 0.05}]
+    set ysx [expr {$w >= 1.5 ? $cy - $w / 2.0 + 0.4 : $cy - 0.2}]
+    for {set i 0} {$i <= $nf} {incr i 2} {
+        set xs [expr {$x0 + $i * $p}]
+        R via2 [expr {$xs - 0.1}] [expr {$yd - 0.1}] [expr {$xs + 0.1}] [expr {$yd + 0.1}]
+    }
+    set xdl [expr {$x0 + (($nf / 2) * 2) * $p}]
+    R metal3 [expr {$x0 - 0.15}] [expr {$yd - 0.15}] [expr {$xdl + 0.15}] [expr {$yd + 0.15}]
+    term $d $r up $x0 $yd u3
+    # gate: the generator's Metal1 bar out to the right, via1 and via2, up
+    set yg [expr {$cy + $w / 2.0 + 0.125}]
+    set xg [expr {$x0 + $nf * $p + 0.6}]
+    R metal1 [expr {$x0 + $nf * $p - 0.1}] [expr {$yg - 0.08}] $xg [expr {$yg + 0.08}]
+    via 1 $xg $yg ; via 2 $xg $yg
+    term $g $r up $xg $yg u3
+    # sources (odd strips): down on Metal2 to a bar under the device
+    set ysb [expr {$cy - $w / 2.0 - 0.7}]
+    set xs1 [expr {$x0 + $p}]
+    set xsl $xs1
+    for {set i 1} {$i <= $nf} {incr i 2} {
+        set xs [expr {$x0 + $i * $p}]
+        set xsl $xs
+        R metal2 [expr {$xs - 0.1}] $ysb [expr {$xs + 0.1}] $ysx
+    }
+    # tap column (bulk) on the left
+    set xt [expr {$x0 - 1.1}]
+    set yt0 [expr {min($ya0, $cy - 0.395)}] ; set yt1 [expr {max($ya1, $cy + 0.205)}]
+    if {$type eq "n"} {
+        R psubdiff [expr {$xt - 0.25}] $yt0 [expr {$xt + 0.25}] $yt1
+        R psubdiffcont [expr {$xt - 0.08}] [expr {$yt0 + 0.17}] [expr {$xt + 0.08}] [expr {$yt1 - 0.17}]
+    } else {
+        R nwell [expr {$xt - 0.75}] [expr {$cy - $w / 2.0 - 0.405}] [expr {$x0 + $nf * $p + 0.46}] [expr {$cy + $w / 2.0 + 0.215}]
+        R nsubdiff [expr {$xt - 0.25}] $yt0 [expr {$xt + 0.25}] $yt1
+        R nsubdiffcont [expr {$xt - 0.08}] [expr {$yt0 + 0.17}] [expr {$xt + 0.08}] [expr {$yt1 - 0.17}]
+    }
+    R metal1 [expr {$xt - 0.15}] $yt0 [expr {$xt + 0.15}] $yt1
+    set yb1 [expr {$cy - 0.095}]
+    via 1 $xt $yb1
+    if {$b eq $s} {
+        R metal2 [expr {$xt - 0.15}] [expr {$ysb - 0.15}] [expr {$xt + 0.15}] $yb1
+        R metal2 [expr {$xt - 0.15}] [expr {$ysb - 0.15}] [expr {$xsl + 0.1}] [expr {$ysb + 0.15}]
+    } else {
+        R metal2 [expr {$xs1 - 0.1}] [expr {$ysb - 0.15}] [expr {$xsl + 0.1}] [expr {$ysb + 0.15}]
+        term $b $r down $xt $yb1 d2
+    }
+    term $s $r down $xs1 $ysb d2
+}
+# small minimum-length device (w < 1 um) without a ring: contacts left on Metal1, own exits (D left, S
+# right, gate up); a PMOS gets its own n-well tap on the right
+proc small {r type name w nets xl yb} {
+    lassign $nets s d g b
+    if {$type eq "ns"} {
+        placec [expr {$xl + 1.3}] 0.405 $yb
+        magic::gencell sg13g2::sg13_lv_nmos $name w $w l 0.13 nf 1 m 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+        set cx [expr {$xl + 1.3}] ; set cy [expr {$yb + $w / 2.0 + 0.275}]
+    } else {
+        placec [expr {$xl + 1.3}] 0.715 $yb
+        magic::gencell sg13g2::sg13_lv_pmos $name w $w l 0.13 nf 1 m 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+        set cx [expr {$xl + 1.3}] ; set cy [expr {$yb + 0.555}]
+    }
+    set ys [expr {$cy - 0.095}]
+    # drain strip's Metal1 out to the left, source's to the right
+    R metal1 [expr {$cx - 1.0}] [expr {$ys - 0.105}] [expr {$cx - 0.125}] [expr {$ys + 0.105}]
+    R metal1 [expr {$cx + 0.125}] [expr {$ys - 0.105}] [expr {$cx + 1.0}] [expr {$ys + 0.105}]
+    via 1 [expr {$cx - 1.0}] $ys ; via 2 [expr {$cx - 1.0}] $ys
+    term $d $r up [expr {$cx - 1.0}] $ys u3
+    via 1 [expr {$cx + 1.0}] $ys
+    term $s $r down [expr {$cx + 1.0}] $ys d2
+    # gate pad's Metal1 up to a via stack
+    set ygp [expr {$cy + $w / 2.0 + 0.125}]
+    set ygv [expr {$cy + $w / 2.0 + 0.85}]
+    R metal1 [expr {$cx - 0.13}] [expr {$ygp - 0.08}] [expr {$cx + 0.13}] $ygv
+    via 1 $cx $ygv ; via 2 $cx $ygv
+    term $g $r up $cx $ygv u3
+    if {$type eq "ps"} {
+        R nwell [expr {$cx - 1.3}] [expr {$cy - 0.9}] [expr {$cx + 3.0}] [expr {$cy + 0.6}]
+        set xt [expr {$cx + 2.3}]
+        R nsubdiff [expr {$xt - 0.3}] [expr {$ys - 0.3}] [expr {$xt + 0.3}] [expr {$ys + 0.3}]
+        R nsubdiffcont [expr {$xt - 0.08}] [expr {$ys - 0.08}] [expr {$xt + 0.08}] [expr {$ys + 0.08}]
+        via 1 $xt $ys
+        term $b $r down $xt $ys d2
+    }
+}
+# chain of nf series resistor units (rhigh w 0.5 or rppd w 1), every end up: {A B sub}
+proc reschain {r type name w l nf nets xl yb} {
+    lassign $nets na nb nsub
+    set dev [expr {$type eq "rh" ? "rhigh" : "rppd"}]
+    set rh  [expr {$type eq "rh" ? 0.89 : 1.14}]
+    set cxo [expr {$type eq "rh" ? 0.81 : 1.06}]
+    set cy [expr {$yb + $l / 2.0 + 1.45}]
+    set ytp [expr {$cy + $l / 2.0 + 0.24}]
+    set ybp [expr {$cy - $l / 2.0 - 0.24}]
+    set yrt [expr {$cy + $l / 2.0 + 0.99}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set cx [expr {$xl + 1.3 + $k * 3.6}]
+        placec $cx $cxo [expr {$yb + 0.46}]
+        magic::gencell sg13g2::$dev ${name}_$k w $w l $l m 1 nx 1 bar 0
+        set CX($k) $cx
+        # ring to vss (sub), up from its top-left corner
+        via 1 [expr {$cx - $rh + 0.08}] $yrt ; via 2 [expr {$cx - $rh + 0.08}] $yrt
+        term $nsub $r up [expr {$cx - $rh + 0.08}] $yrt u3
+    }
+    # series joins on Metal2: bottom ends of units 0-1, top ends of 1-2, ...
+    for {set k 0} {$k < $nf - 1} {incr k} {
+        set yy [expr {$k % 2 ? $ytp : $ybp}]
+        R metal2 $CX($k) [expr {$yy - 0.185}] $CX([expr {$k + 1}]) [expr {$yy + 0.185}]
+    }
+    via 2 $CX(0) $ytp
+    term $na $r up $CX(0) $ytp u3
+    set kl [expr {$nf - 1}]
+    if {$nf % 2} {
+        # free end at the bottom: Metal2 jog out to the right, up on Metal3
+        set xj [expr {$CX($kl) + $rh + 0.45}]
+        R metal2 $CX($kl) [expr {$ybp - 0.185}] $xj [expr {$ybp + 0.185}]
+        via 2 $xj $ybp
+        term $nb $r up $xj $ybp u3
+    } else {
+        via 2 $CX($kl) $ytp
+        term $nb $r up $CX($kl) $ytp u3
+    }
+}
+set RESERVE {}
+proc mimcap {r name w nets xl yb} {
+    global RESERVE
+    lassign $nets top bot
+    placec [expr {$xl + ($w + 1.2) / 2.0}] [expr {($w + 1.2) / 2.0}] $yb
+    magic::gencell sg13g2::cap_cmim $name w $w l $w nx 1 ny 1 wmax 75 lmax 75
+    set x1 [expr {$xl + $w + 1.2}]
+    set yt [expr {$yb + $w + 1.2}]
+    # top plate: TopMetal1 tab flush with the plate's left edge; bottom plate: Metal5 tab flush with the right edge
+    term $top $r up [expr {$xl + 1.8}] [expr {$yt - 0.8}] u6
+    term $bot $r up [expr {$x1 - 0.5}] $yt u5
+    set m [expr {$::MIR ? -1 : 1}]
+    lappend RESERVE [expr {$m * ($xl + 1.8)}] [expr {$m * ($x1 - 0.5)}]
+}
+proc item {r type w l nf name nets xl} {
+    global YB
+    set yb $YB($r)
+    switch $type {
+        n - p   { mos $r $type $name $w $l $nf $nets $xl $yb }
+        ns - ps { small $r $type $name $w $nets $xl $yb }
+        rh - rp { reschain $r $type $name $w $l $nf $nets $xl $yb }
+        c       { mimcap $r $name $w $nets $xl $yb }
+    }
+}
+
+# ---- place the rows
+set GAP 2.0
+for {set r 1} {$r <= $NROW} {incr r} {
+    set xL -1.0 ; set xR 1.0
+    foreach e $ROWS($r) {
+        set kind [lindex $e 0]
+        lassign [lrange $e 1 4] type w l nf
+        set f [foot $type $w $l $nf]
+        if {$kind eq "P"} {
+            # the N twin is the mirror image of the P device, wires and all
+            item $r $type $w $l $nf [lindex $e 5] [lindex $e 6] [expr {$xL - $f}]
+            set MIR 1
+            item $r $type $w $l $nf [lindex $e 7] [lindex $e 8] [expr {$xL - $f}]
+            set MIR 0
+            set xL [expr {$xL - $f - $GAP}] ; set xR [expr {$xR + $f + $GAP}]
+        } elseif {$kind eq "L"} {
+            item $r $type $w $l $nf [lindex $e 5] [lindex $e 6] [expr {$xL - $f}]
+            set xL [expr {$xL - $f - $GAP}]
+        } else {
+            item $r $type $w $l $nf [lindex $e 5] [lindex $e 6] $xR
+            set xR [expr {$xR + $f + $GAP}]
+        }
+    }
+    puts "int1_oa: row $r from x = $xL to $xR, y = $YB($r) + $H($r)"
+}
+
+# ---- terminals to their tracks
+foreach t $TERMS {
+    lassign $t net ch x y kind
+    set ty $TY($ch,[tkey $net])
+    switch $kind {
+        u3 { R metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $ty ; via 3 $x $ty }
+        d2 { R metal2 [expr {$x - 0.15}] $ty [expr {$x + 0.15}] $y ; via 2 $x $ty ; via 3 $x $ty }
+        u5 { R metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] $ty ; via 4 $x $ty }
+        u6 { R metal6 [expr {$x - 1.0}] [expr {$y - 0.5}] [expr {$x + 1.0}] [expr {$ty + 1.0}] ; stack $x $ty 4 6 }
+    }
+    lappend BX($net,$ch) $x
+    if {![info exists FIRST($net)] && $kind eq "u3"} { set FIRST($net) [list $x $ty] }
+}
+# ---- spines (Metal5) for nets on more than one track, or leaving to int1_part
+set NETS {}
+foreach k [array names BX] {
+    lassign [split $k ,] net ch
+    if {$net ni $NETS} { lappend NETS $net }
+}
+set USED {}
+foreach n [array names SPX] { lappend USED $SPX($n) }
+# a spine keeps 3 um from the others (long parallel Metal5) and from the MIM tabs
+proc free {x} {
+    foreach u $::USED { if {abs($u - $x) < 3.0} { return 0 } }
+    foreach u $::RESERVE { if {abs($u - $x) < 2.0} { return 0 } }
+    return 1
+}
+foreach net [lsort $NETS] {
+    set chs {}
+    set xs {}
+    foreach k [array names BX $net,*] { lappend chs [lindex [split $k ,] 1]; set xs [concat $xs $BX($k)] }
+    if {[llength $chs] < 2 && ![info exists SPX($net)]} { continue }
+    set twin ""
+    foreach {a b} [array get PAIRKEY] {
+        if {$net eq $a} { set twin $b } elseif {$net eq $b} { set twin $a }
+    }
+    if {[info exists SPX($net)]} {
+        set sx $SPX($net)
+    } elseif {$twin ne "" && [info exists SPINE($twin)] && [free [expr {-$SPINE($twin)}]]} {
+        # a side net's spine: the mirror of its twin's
+        set sx [expr {-$SPINE($twin)}]
+    } else {
+        set x0 [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set sx $x0
+        for {set n 0} {$n < 400} {incr n} {
+            set sx [expr {$x0 + (($n % 2) ? 1 : -1) * (($n + 1) / 2) * 0.5}]
+            # (and clear of the net's own via pads: a via4 pad 0.2 um beside a via3 pad leaves a Metal4 notch)
+            set near 0
+            foreach t $xs { if {abs($t - $sx) < 0.8} { set near 1 } }
+            if {!$near && [free $sx]} { break }
+        }
+    }
+    lappend USED $sx
+    set SPINE($net) $sx
+    puts "int1_oa: spine $net at x = $sx"
+    set ys {}
+    foreach ch $chs { lappend ys $TY($ch,[tkey $net]); lappend BX($net,$ch) $sx }
+    set y0 [tcl::mathfunc::min {*}$ys] ; set y1 [tcl::mathfunc::max {*}$ys]
+    if {[info exists SPX($net)]} { set y1 $ytop }
+    set hw [expr {$net in {vdd vss vdda} ? 0.6 : 0.3}]
+    R metal5 [expr {$sx - $hw}] [expr {$y0 - 0.2}] [expr {$sx + $hw}] [expr {$y1 + ($y1 == $ytop ? 0 : 0.2)}]
+    foreach y $ys { via 4 $sx $y }
+}
+# ---- tracks (Metal4), one per net and channel half
+foreach k [array names BX] {
+    lassign [split $k ,] net ch
+    set ty $TY($ch,[tkey $net])
+    set x0 [tcl::mathfunc::min {*}$BX($k)] ; set x1 [tcl::mathfunc::max {*}$BX($k)]
+    R metal4 [expr {$x0 - 0.2}] [expr {$ty - 0.15}] [expr {$x1 + 0.2}] [expr {$ty + 0.15}]
+    set SEG($ch,[tkey $net],$net) [list $x0 $x1]
+}
+# a shared track's two halves must not meet
+foreach k [array names SEG] {
+    lassign [split $k ,] ch key net
+    if {$net eq $key} { continue }
+    if {[info exists SEG($ch,$key,$key)]} {
+        lassign $SEG($k) a0 a1 ; lassign $SEG($ch,$key,$key) b0 b1
+        if {!($a0 > $b1 + 0.6 || $b0 > $a1 + 0.6)} { puts "int1_oa: ERROR: $net meets $key on track $ch" }
+    }
+}
+select top cell
+drc check
+drc catchup
+set nerr [drc listall count total]
+puts "int1_oa: Magic DRC errors: $nerr"
+foreach {why boxes} [drc listall why] { puts "  DRC: $why: [llength $boxes] e.g. [lindex $boxes 0]" }
+save int1_oa
+
+# ================================================================ top cell int1
 load int1 -silent
 box values 0um 0um 0um 0um
 getcell int1_part child 0 0 parent 0 0
-# int1's ports, labelled on metal in the top cell over the sub-cell's (ena, enb stay inside)
+getcell int1_oa child 0 0 parent 0 0
+# op-amp to int1_part: Metal5 from the op-amp's spines (top edge y = 0) up to a via stack on each net
+proc up5 {x y from} { R metal5 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $y; stack $x $y $from 5 }
+up5 $xvg 8.0 3
+up5 [expr {-$xvg}] 8.0 3
+up5 $xenb [lindex $tA 0] 3
+up5 $oE2 [expr {$yA + 5.0}] 2
+up5 -9.5 [expr {$yA + 10.7}] 1
+up5 -61.5 2.2 1
+# vss of int1_part's three pieces (switch tap and gate row B, gate row A, R_in's rings), which meet
+# only through the substrate inside it, joined by a Metal5 line between R_in's units 6 and 7 (LVS wants metal)
+set xvs [expr {($RX(6) + $RX(7)) / 2.0}]
+R metal5 [expr {$xvs - 0.3}] 2.2 [expr {$xvs + 0.3}] [expr {$cy + 17.3}]
+foreach y [list 2.2 [expr {$yA + 0.3}] [expr {$cy + 17.3}]] { stack $xvs $y 1 5 }
+# fb: up to the reset switches' Metal5 landing under B2
+foreach x [list $xfb [expr {-$xfb}]] { R metal5 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$yb2 - 2.0}] }
+# int1's ports, labelled on metal in the top cell over the sub-cells' (ena, enb stay inside)
 set done {}
 foreach p $PINS {
     lassign $p name layer x y
@@ -437,8 +902,13 @@ foreach p $PINS {
     R $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     pin $name $layer $x $y
 }
+foreach name {outp outn ibias} {
+    lassign $FIRST($name) x y
+    R metal3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    pin $name metal3 $x $y
+}
 save int1
 # one GDS write a session: a second one (int1_part first, then int1) lost the pSD over the rppd
-# bodies in the second file. layout/fix_gds.py cuts int1_part out of this one.
+# bodies in the second file. layout/fix_gds.py IN OUT CELL cuts a sub-cell out of this one.
 gds write $out/int1_raw.gds
 quit -noprompt

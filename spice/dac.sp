@@ -74,12 +74,13 @@ XOD2 dnn dn vdd vss dac_inv wn=1u wp=2u
 XOZ2 zn zo vdd vss dac_inv wn=1u wp=2u
 * switch drivers: five three-stage chains from the flip-flops (NAND(q, en) for the PMOS gates,
 * low = on; NOR(qb, enb) for the NMOS gates, high = on: en low opens every switch), each ending
-* on the same load (a 480 um PMOS gate: the vrefp switch or a dummy of it), so the gate edges of
-* every kind of transition have the same shape. The final stages' P/N ratios are unequal on
-* purpose: the reference switches open fast and close slowly (break before make), and the V0
-* chain's fast rise closes V0 where a transition to zero moves the same charge as one from zero
-* and one between +1 and -1; its weak pull-down (14 um) opens V0 where a transition from zero
-* matches them (both set with benches/dac_step.sp at tt, with the V0 boosters)
+* on a PMOS gate load (the 480 um vrefp switch, or a dummy of it on vdd, sized for its own C(V)), so
+* the gate edges of every kind of transition have about the same shape. The final stages' P/N
+* ratios are unequal on purpose: the reference switches open fast and close slowly (break before
+* make); the V0 chain's pull-up (186 um, also pz2's load, so it times g_z's fall) and weak
+* pull-down (11 um) close and open V0 where transitions to and from zero move the same charge as
+* one between +1 and -1 (set with benches/dac_step.sp at tt, with the V0 boosters; slow and fast
+* checked)
 XCU1 upqb enb cu1 vdd vss dac_nor2 k=3
 XCD1 dnqb enb cd1 vdd vss dac_nor2 k=3
 XCZ1 zqb enb cz1 vdd vss dac_nor2 k=3
@@ -88,17 +89,17 @@ XNU3 nu2 g_upn vdd vssf dac_inv wn=18u wp=238u
 XND2 dnn nd2 vddh2 vss dac_inv wn=12u wp=24u
 XND3 nd2 g_dnn vdd vssf dac_inv wn=18u wp=238u
 XPU2 cu1 pu2 vdd vssf dac_inv wn=12u wp=24u
-XPU3 pu2 g_up vddh vss dac_inv wn=60u wp=52u
+XPU3 pu2 g_up vddh vss dac_inv wn=68u wp=76u ; 76 um pull-up: closes the vrefn switch in step with the vrefp switches; 68 um pull-down: opens it where a transition to zero matches +1 <-> -1 (dac_step)
 XPD2 cd1 pd2 vdd vssf dac_inv wn=12u wp=24u
-XPD3 pd2 g_dn vddh vss dac_inv wn=60u wp=52u
+XPD3 pd2 g_dn vddh vss dac_inv wn=68u wp=76u ; as XPU3
 XPZ2 cz1 pz2 vdd vssf dac_inv wn=12u wp=24u
-XPZ3 pz2 g_z vddh vss dac_inv wn=14u wp=224u
+XPZ3 pz2 g_z vddh vss dac_inv wn=11u wp=186u ; V0 chain: see the drivers note above
 XHD2 vddh2 enb vdd vdd sg13_lv_pmos w=240u l=0.13u ng=24 as=91.2p ad=91.2p ps=504u pd=504u ; as XHD, for the two stage-2 pull-ups that are off with en low
 XFT vssf en vss vss sg13_lv_nmos w=96u l=0.13u ng=8 as=36.48p ad=36.48p ps=198.08u pd=198.08u ; footer of the driver pull-downs that are off with en low: 96 um (not wider) so their leakage lifts vssf and the stack cuts it (pd 1.80 uA at fast, 2.02 with 480 um)
 XHD vddh enb vdd vdd sg13_lv_pmos w=480u l=0.13u ng=48 as=182.4p ad=182.4p ps=1008u pd=1008u ; header of the NMOS-gate drivers: their wide pull-ups are off with en low, and the stack keeps them from leaking (0.5 uA at fast without it); ~5 ohm, one edge at a time (one-hot)
-XDMU vrefp g_up vrefp vrefp sg13_lv_pmos w=480u l=0.13u ng=48 as=182.4p ad=182.4p ps=1008u pd=1008u ; dummy load: as the vrefp switch's gate, so the NMOS gates' edges match the PMOS gates'
-XDMD vrefp g_dn vrefp vrefp sg13_lv_pmos w=480u l=0.13u ng=48 as=182.4p ad=182.4p ps=1008u pd=1008u ; as XDMU
-XDMZ vrefp g_z vrefp vrefp sg13_lv_pmos w=480u l=0.13u ng=48 as=182.4p ad=182.4p ps=1008u pd=1008u ; as XDMU
+XDMU vdd g_up vdd vdd sg13_lv_pmos w=360u l=0.13u ng=36 as=136.8p ad=136.8p ps=756u pd=756u ; dummy gate load, channel and well on vdd: 360 um matches the NMOS gates' edges to the PMOS gates' (dac_step), as its C(V) on vdd is not the vrefp switch's
+XDMD vdd g_dn vdd vdd sg13_lv_pmos w=360u l=0.13u ng=36 as=136.8p ad=136.8p ps=756u pd=756u ; as XDMU
+XDMZ vdd g_z vdd vdd sg13_lv_pmos w=360u l=0.13u ng=36 as=136.8p ad=136.8p ps=756u pd=756u ; as XDMU
 * V0 booster drive: g_zb = NOR(zn, zn delayed), zn = NAND(zq, en) (low in the zero state): rises
 * ~0.8 ns after g_z (tt), when the transition is over, and falls with zn, ~0.1 ns before g_z, so
 * the boosters take no part in an edge (the transitions keep the 10 um switches' timing); off with

@@ -23,9 +23,15 @@ XRI2N ri1n ri2n vss rppd w=1u l=32.16u b=0 ; as XRI2P
 XRI3N ri2n vgn vss rppd w=1u l=32.16u b=0 ; as XRI3P
 
 * ---------------- C1 (top plate on the virtual ground, bottom plate on the driven output side)
-* fixed 0.8*C1nom = 11.2 pF: 86.36 um square (1.5 fF/um^2 + 40 aF/um perimeter)
-XC1P vgp fbn cap_cmim w=86.36u l=86.36u         ; 11.20 pF
-XC1N vgn fbp cap_cmim w=86.36u l=86.36u ; as XC1P
+* fixed 0.8*C1nom = 11.2 pF: 4 parallel units of 43.18 um a side (one MIM is at most 5625 um^2)
+XC1P1 vgp fbn cap_cmim w=43.18u l=43.18u        ; 2.80 pF, unit 1 of 4 (1.5 fF/um^2 + 40 aF/um perimeter)
+XC1P2 vgp fbn cap_cmim w=43.18u l=43.18u        ; unit 2
+XC1P3 vgp fbn cap_cmim w=43.18u l=43.18u        ; unit 3
+XC1P4 vgp fbn cap_cmim w=43.18u l=43.18u        ; unit 4: C1 = 11.2 pF
+XC1N1 vgn fbp cap_cmim w=43.18u l=43.18u ; as XC1P1
+XC1N2 vgn fbp cap_cmim w=43.18u l=43.18u ; as XC1P2
+XC1N3 vgn fbp cap_cmim w=43.18u l=43.18u ; as XC1P3
+XC1N4 vgn fbp cap_cmim w=43.18u l=43.18u ; as XC1P4
 * trim bank, binary 0.065*C1nom = 0.91 pF per LSB; each cap's top plate reaches vg through an NMOS
 * at the virtual-ground level (~0.3 V, Vgs ~0.8-0.9 V), so its on-resistance does not move with w1
 XB0P b0p fbn cap_cmim w=24.58u l=24.58u         ; 0.910 pF
@@ -44,10 +50,6 @@ XS2N vgn ct2 b2n vss sg13_lv_nmos w=40u l=0.13u as=15.2p ad=15.2p ps=80.76u pd=8
 * ---------------- reset switches across C1: NMOS at the virtual-ground level (budget R_on*C1 <= 2 ns)
 XRSP vgp rstg fbn vss sg13_lv_nmos w=36u l=0.13u as=13.68p ad=13.68p ps=72.76u pd=72.76u  ; ~60-90 ohm: R_on*C1 ~1-1.6 ns over the trim range (budget <= 2 ns)
 XRSN vgn rstg fbp vss sg13_lv_nmos w=36u l=0.13u as=13.68p ad=13.68p ps=72.76u pd=72.76u ; as XRSP
-
-* ---------------- wire loads (virtual-ground nets span the C1 array)
-XCPVP vgp vss cparasitic c=20f
-XCPVN vgn vss cparasitic c=20f
 
 * ---------------- op-amp 1
 XOA vgp vgn outp outn fbp fbn ibias ena enb vdd vss int1_oa
@@ -84,10 +86,10 @@ XMCP vbp ena vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u 
 * stage 1: tail 20 units; input pair with bulk on its source (no body effect: headroom at slow), each side two
 * halves for a common-centroid quad
 XM0 tail vbp vdda vdda sg13_lv_pmos w=4u l=1u m=20 as=1.52p ad=1.52p ps=8.76u pd=8.76u         ; 50 uA tail = 20 units
-XM1PA x3p vgp tail tail sg13_lv_pmos w=30u l=1u as=11.4p ad=11.4p ps=60.76u pd=60.76u          ; 12.5 uA, near weak inversion (pair gm ~0.4 mS, divides the sinks' offset); wider adds fold-node C; L=1u for gain and 1/f
-XM1PB x3p vgp tail tail sg13_lv_pmos w=30u l=1u as=11.4p ad=11.4p ps=60.76u pd=60.76u ; as XM1PA
-XM1NA x3n vgn tail tail sg13_lv_pmos w=30u l=1u as=11.4p ad=11.4p ps=60.76u pd=60.76u ; as XM1PA
-XM1NB x3n vgn tail tail sg13_lv_pmos w=30u l=1u as=11.4p ad=11.4p ps=60.76u pd=60.76u ; as XM1PA
+XM1PA x3p vgp tail tail sg13_lv_pmos w=30u l=1u ng=4 as=5.4p ad=5.1p ps=31.44u pd=31.36u   ; 12.5 uA, near weak inversion (pair gm ~0.4 mS, divides the sinks' offset); wider adds fold-node C; L=1u for gain and 1/f; 4 fingers of 7.5u as drawn: a 30u finger has ~0.1 V more |Vth| (kit model), which squeezes the tail source at ss/105 C
+XM1PB x3p vgp tail tail sg13_lv_pmos w=30u l=1u ng=4 as=5.4p ad=5.1p ps=31.44u pd=31.36u ; as XM1PA
+XM1NA x3n vgn tail tail sg13_lv_pmos w=30u l=1u ng=4 as=5.4p ad=5.1p ps=31.44u pd=31.36u ; as XM1PA
+XM1NB x3n vgn tail tail sg13_lv_pmos w=30u l=1u ng=4 as=5.4p ad=5.1p ps=31.44u pd=31.36u ; as XM1PA
 * fold: sinks carry the pair's 25 uA plus the cascode branch's 17.5 uA, 30 uA fixed (long), 12.5 uA from the CMFB's diode
 XM3P x3p vcmfb vss vss sg13_lv_nmos w=6u l=3u m=2 as=2.28p ad=2.28p ps=12.76u pd=12.76u           ; 12.5 uA, 1:1 with the CMFB diode: 36 um^2 for the offset, short enough that vcmfb's pole stays above the CM crossing
 XM3N x3n vcmfb vss vss sg13_lv_nmos w=6u l=3u m=2 as=2.28p ad=2.28p ps=12.76u pd=12.76u ; as XM3P

@@ -24,7 +24,7 @@ bias: constant-gm, start-up;  static pins: ctrim[2:0] (C1, C2), gain[9:0] (resid
 ## Results
 
 Figures of a `signoff run signoff/loisa.toml` (ngspice 45 on the kit's models), every block as
-transistors; int1 is drawn only in part (`make core`) and no bench uses a layout yet, so every
+transistors; int1 is drawn (`make core`, DRC and LVS only) and no bench uses a layout yet, so every
 figure is from the schematic. Corners: tt (1.2 V,
 27 C), slow (ss, 1.08 V, -40 C, resistors and capacitors wcs), fast (ff, 1.32 V, 105 C, bcs);
 rows with `(-40)` / `(105)` run at both temperature ends of the corner. The converter bench
@@ -129,11 +129,12 @@ deck stops at tt and fast (`conv_timestep`), besides the open items in `signoff/
 
 Other targets: `make corners` (the converter, stability, start-up and DAC benches at every
 corner), `make crossings` (the shortest benches at the crossings, into `doc/crossings.md`),
-`make signoff`, `make rtl`, `make core` (the first integrator drawn in Magic and checked: first
-cut, op-amp 1 not drawn yet; `doc/layout_flow.md`). `make model` and `make datasheet` are not
+`make signoff`, `make rtl`, `make gds` (int1's layout, which every bench simulates extracted),
+`make core` (that, and `signoff run signoff/int1.toml`: DRC, LVS, extraction and int1's row;
+`doc/layout_flow.md`). `make model` and `make datasheet` are not
 built yet (see `signoff/pending`).
 
-![int1, first cut (make core): C1 arrays with dummies, trim caps, R_in at the top centre, switches and gates at the bottom; op-amp 1 not drawn yet](doc/int1_layout.png)
+![int1 (make core): C1 arrays with dummies, trim caps, R_in at the top centre, switches and gates under them; op-amp 1 below, in three rows of devices and a row of passives](doc/int1_layout.png)
 
 ## Layout of the project
 
@@ -141,10 +142,10 @@ built yet (see `signoff/pending`).
 |---|---|
 | `spice/` | one hand-written subcircuit a block: int1, int2, quant, dac, sar, bias, clkbuf, wake, oclamp; `digital.sp` (shared gates); `loisa.sp` (top level, the logic in d_cosim, the footer; the logic's cells are the instance `loisa_logic_cells`) |
 | `rtl/` | `loisa_ctrl.sv` (control logic), `loisa_cosim.sv` (d_cosim wrapper) |
-| `benches/` | ngspice decks, the adc command bench (`adc.py`), the shared loop-gain script (`loopgain.inc`), the logic's leakage stand-in, `crossings.py` and `crossings.toml` (make crossings), `results.py` (the table above) |
+| `benches/` | ngspice decks, the adc command bench (`adc.py`), the shared loop-gain script (`loopgain.inc`) and DAC-state check (`dac_v0.inc`), int1 alone (`int1_alone.sp`), the logic's leakage stand-in, `crossings.py` and `crossings.toml` (make crossings), `results.py` (the table above) |
 | `model/` | `design.py` (the loop's design script: exact CT integration, coefficients, residue range), `ctrl_ref.py` (reference of the logic) |
-| `signoff/` | `loisa.limits.toml` (copy of the lock), `loisa.toml`, `pending` |
-| `layout/` | `int1.tcl` (Magic script that draws int1), `fix_gds.py` (EXTBlock over rppd), `png.py`, `int1.toml` (DRC of int1), `int1_part.sp` and `int1_part.toml` (DRC and LVS of the drawn part while op-amp 1 is not drawn) |
+| `signoff/` | `loisa.limits.toml` (copy of the lock), `loisa.toml`, `int1.toml` (int1 drawn: DRC, LVS, extraction, its row alone), `pending` |
+| `layout/` | `int1.tcl` (Magic script that draws int1: sub-cells int1_part and int1_oa), `fix_gds.py` (EXTBlock over rppd and rhigh, nSD over rhigh), `png.py` |
 | `tests/` | pytest tests, Icarus benches, cases, `faults/` (planted faults: deliberate test bugs the sign-off applies to a copy) |
 | `doc/` | `interfaces.md` (block contract), `design_review.rst` (review table), `failures.md`, `crossings.md`, `layout_flow.md` |
 

@@ -118,6 +118,17 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   counts balanced (reference 0.2935 vdda). The sinks' ~4 pF of gate slowed op-amp 1's wake-up
   (current within 1 % 113 -> 224 ns at tt); their diode is fed 10 uA instead of 5.
 
+- **Op-amp 1's CM loop PM 38.3 deg at ss MOS, bcs R and C, 1.08 V, 105 C** (58.7 before the
+  offset resize; `make crossings` on 1496a6d). Cause: the pair's single 30 um fingers have a model
+  |Vth| 0.46 V against 0.36 V for fingers of 16 um or less (ss, 105 C); the tail rose from 0.82 to
+  0.87 V and left the tail source 0.17 V (gds 71 uS, near triode). Above the input corner the
+  virtual grounds follow the output CM through C1, so the pair fed 34 uA/V a side into the fold
+  against the CMFB sinks' 67 uA/V, the mechanism met in op-amp 2. Larger sense bypass caps, longer
+  sense resistors, Rz, Cc and the error pair's size gave at most 47.7 deg. Fix: each pair device
+  as 2 fingers of 15 um (same W, L and area): CM PM 54.6 deg there, 55.7 deg or more at tt, slow
+  and fast, differential PM 63.2 deg or more; op-amp 1 offset sigma 0.84 mV (int1_stb at every
+  corner and crossing, opamp_os at tt with 30 samples; schematic, scratch runs of this issue).
+
 - **Op-amp 2's CM loop PM 23 deg at ss MOS, bcs R and C, 1.08 V, 105 C** (43 deg with typical R
   and C; `make crossings`). Cause: the input pair, one 32 um finger, had a Vth 0.12 V above the 4 um
   units (the kit's width binning); with int1's output CM near 0.315 V its tail had 0.12 V and sat in
@@ -210,7 +221,7 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   samples at each crossing). Fix: `--samples 0` for nominal runs; 7 bisection steps (0.55 and
   0.63 mV) instead of 10 for rows of 20 and 9.4 mV.
 
-## Layout (int1, first cut)
+## Layout (int1)
 
 - **LVS lacked 3 NMOS and 3 PMOS:** a NOR's second column and the next inverter got the same
   generator instance name (`xgt2` + `b` against `xgt2b`), and Magic kept one of the two. Fix:
@@ -218,11 +229,23 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
 - **KLayout EXTB.c at every rppd of int1 but not of int1_part:** the session's second `gds write`
   lost the pSD over the rppd bodies. Fix: one GDS write a session; sub-cells cut out with KLayout.
 - **C1 as one 86.36 um square breaks the kit's MIM area limit** (5625 um^2, not checked by the
-  KLayout deck). Drawn as 4 parallel 43.18 um units a side; the schematic still holds one device
-  (open: it must follow before int1's LVS).
+  KLayout deck). Drawn as 4 parallel 43.18 um units a side; the schematic now holds the same 4
+  units, and its wire-load estimates on the virtual grounds are gone (the extraction replaces them).
 - **Extracted, C1's bottom plates put 113 fF on each op-amp output** (140 fF with dummies tied to
   them; the dummies went to vss), costing about 1 deg of phase margin at fast/105 C in scratch
-  runs around the schematic op-amp. Open: op-amp 1 must be checked with that load.
+  runs around the schematic op-amp. With op-amp 1 drawn, int1 extracted gives fbp/fbn 196/193 fF,
+  outp/outn 83/80 fF, vgp/vgn 130/126 fF and xp/xn 60/59 fF; int1_stb on it: PM 61.7 deg at worst
+  (fast/105 C), 1.5 deg under the schematic's (scratch run of this issue).
+- **LVS of the whole int1: vss joined only through the substrate.** With one vss label in the top
+  cell, int1_part's three vss pieces met only through the substrate, which LVS refuses. Fix: a
+  Metal5 line with via stacks on each piece.
+- **The kit's MOS generator with `guard 1` fails the deck at every device** (pSD.i, pSD.j), and
+  `conn_gates 1` with gate vias leaves a Metal2 gate bar 0.15 um from the strips (M2.b). Fix:
+  `guard 0`, `conn_gates 1 viagate 0`, and a tap column of the script's own beside each device.
+- **rhigh read back as rppd in LVS** ("rhigh: 0 in the layout, 4 in the schematic"): Magic writes
+  rhigh without nSD. Fix: layout/fix_gds.py adds nSD and EXTBlock over rhigh too.
+- **Twins 4 to 6 fF apart** with the N devices drawn unmirrored. Fix: the N half as the mirror
+  image of the P half, wires included.
 
 ## Whole-converter and block benches
 
@@ -316,6 +339,27 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   deck also ran through (4097 x 3, 684), but the transition error at tt rose from 8.7e-5 to
   1.8e-4 (dac_step, scratch run): the edges need retuning for that load. The dummies stay on vrefp
   until then, since without them the NMOS-gate edges run ahead (6.6e-4 at tt before them). Open.
+
+- **The conversion deck's NaN stops: the DAC's dummy gate loads moved to vdd.** Fix: the three
+  dummies' drain, source and body on vdd; their gate C(V) there is not the vrefp switch's, so they
+  were cut to 360 um and the NMOS-gate final stages retuned (XPU3/XPD3 68/76 um, XPZ3 11/186 um):
+  dac_step worst 4.8e-5 / 7.9e-4 / 2.6e-4 level*T at tt / slow / fast (was 8.7e-5 / 9.1e-4 /
+  2.9e-4); dac_lin 3 sigma -58.4 / +53.2 ppm (30 samples, tt); schematic, scratch runs of this
+  issue. With the 480 um dummies on vdd and the old drivers the four-conversion deck ran the whole
+  21.6 us through at tt (4098 x 3, 685) and fast (4098 x 3, 686) with gear and ngspice's trtol
+  (scratch runs of this issue, schematic, 2895 and 2801 CPU-s), where the same deck had stopped
+  at both corners in CI of 1496a6d. Cost: the dummies' gate leakage with en low (their gates low,
+  well at vdd) raised power-down at fast from 1.854 to 1.979 uA (limit 2; 2.015 with 480 um). The
+  conversion decks now run in CI with these dummies and int1 extracted (README).
+- **int1_stb's operating point failed at tt/-40 C with int1 extracted** ("Transient op failed",
+  then "trouble with node vrefp" in every analysis, a NaN from the first Newton iteration with
+  ngdebug; the same bench's DC sweep had failed there on the schematic once C1 was split and the
+  wire loads dropped). Without the nodesets the AC analyses passed there but the swing sweep's
+  operating point failed. Fix: up to 1000 Newton iterations before gmin stepping (`itl1=1000`):
+  every operating point of int1_stb and int1_alone at tt, slow and fast converged with no
+  transient fallback (scratch runs of this issue). The NaN itself was not traced to a device: it
+  appears with the DAC, the quantizer or the SAR alone beside the bias cell, and not with the bias
+  cell alone.
 
 - **The logic's leakage stand-in was part of the IP's netlist** (a 500 kOhm rppd in
   `spice/loisa.sp`). Fix: the top level instantiates `loisa_logic_cells` between vdd and the
