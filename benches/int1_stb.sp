@@ -104,11 +104,11 @@ Ls2p s2p vg2p 1
 Vs2n w2p s2n dc {-0.0833*vdd}
 Ls2n s2n vg2n 1
 
-* operating-point aids: 1e12 ohm from every node to ground (1 pA/V, no effect on the figures), up to
-* 1000 Newton iterations before gmin stepping (with the default 100 the operating point of int1
-* extracted failed at tt/-40 C, every fallback too), and starting guesses (the cells' own nodes, as
-* in the schematic; the DAC latch at v = 0)
-.option rshunt=1e12 itl1=1000
+* operating-point aids: 1e10 ohm from every node to ground (10 pA/V: A0 and PM within 0.03 dB and
+* 0.01 deg of 1e12 ohm at tt/-40 C, where with 1e12 ohm the operating point of int1 extracted failed
+* in some analyses, every fallback too), up to 1000 Newton iterations before gmin stepping, and
+* starting guesses (the cells' own nodes, as in the schematic; the DAC latch at v = 0)
+.option rshunt=1e10 itl1=1000
 * the DAC's falling-edge latch is bistable with clk static, and a .nodeset does not survive the
 * operating point's gmin stepping: 10 kOhm on each flip-flop's master node m1 and slave node qb hold
 * the up and dn flip-flops at q = 0 and the zero flip-flop at q = 1 (v = 0, the V0 switches on); in

@@ -96,10 +96,12 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
      - high
      - stage 1 folded: the PMOS pair into NMOS sinks with NMOS cascodes and cascoded PMOS loads, a
        PMOS second stage; the stage-1 outputs sit at 0.58 to 0.95 V; long sinks and a 4 x 30u pair
-       for the offset (section 3). Schematic, scratch runs of this issue: A0 71.2 to 83.3 dB, loop
-       UGF 38.5 MHz at slow/105 C, PM 63.9 deg and CM PM 55.5 deg at worst (fast/105 C)
-     - rows ``opamp1_dc_gain``, ``opamp1_ugf``, ``opamp1_pm``, ``opamp1_cm_pm``; swing-end A0
-       printed by ``int1_stb``
+       (4 fingers of 7.5u each: a 30u finger's higher |Vth| cost the CM loop its margin at a
+       crossing) for the offset (section 3). int1 drawn and extracted (int1_stb, scratch run of
+       this issue): A0 71.7 to 84.0 dB, loop UGF 43.1 MHz at slow/105 C, PM 61.7 deg and CM PM
+       53.3 deg at worst (fast/105 C)
+     - rows ``opamp1_dc_gain``, ``opamp1_ugf``, ``opamp1_pm``, ``opamp1_cm_pm`` on int1 extracted;
+       ``int1_loop_pm`` (``signoff/int1.toml``); swing-end A0 printed by ``int1_stb``
    * - 1b
      - ``dac_lin`` measured the zero level with int1 in reset (346 ppm 3σ), a state the
        converter never uses; its operating point came from ngspice's transient fallback
@@ -130,7 +132,8 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
    * - 1e
      - ``int1_stb`` and ``int2_stb`` repeated an 80-line loop-gain block
      - low
-     - ``benches/loopgain.inc``, included by both benches; both rerun at every corner
+     - ``benches/loopgain.inc``, included by both benches and by ``int1_alone``; the DAC-state
+       check both stability benches make is ``benches/dac_v0.inc``; rerun at every corner
      - both benches at every corner
    * - 1f
      - sources read as notes: long headers, review codes in comments
@@ -146,8 +149,7 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
    * - 1h
      - the DAC loses about 1.4e-3 level·T of charge a transition at slow (10 LSB)
      - high
-     - one flip-flop a state, five driver chains with equal loads, final stages tuned at tt: 8.5e-5
-       level·T at tt, 9.1e-4 at slow, 2.9e-4 at fast against 1e-4 after three attempts; open
-       (``signoff/pending``), cause in ``doc/failures.md``
-     - DAC transition row; ``adc`` fourth conversion (~0.05 V, 19 transitions) row
-       ``code_transitions``
+     - one flip-flop a state, five driver chains with equal loads (dummy gate loads on vdd), final
+       stages tuned at tt: 4.8e-5 level·T at tt, 7.9e-4 at slow, 2.6e-4 at fast against 1e-4 after
+       four attempts; open (``signoff/pending``), cause in ``doc/failures.md``
+     - DAC transition row; ``adc_trans`` (~0.05 V, 19 transitions) row ``code_transitions``

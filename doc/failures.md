@@ -349,17 +349,24 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   21.6 us through at tt (4098 x 3, 685) and fast (4098 x 3, 686) with gear and ngspice's trtol
   (scratch runs of this issue, schematic, 2895 and 2801 CPU-s), where the same deck had stopped
   at both corners in CI of 1496a6d. Cost: the dummies' gate leakage with en low (their gates low,
-  well at vdd) raised power-down at fast from 1.854 to 1.979 uA (limit 2; 2.015 with 480 um). The
-  conversion decks now run in CI with these dummies and int1 extracted (README).
+  well at vdd) raised power-down at fast from 1.854 to 1.979 uA (limit 2; 2.015 with 480 um). In
+  the clean-clone CI run of 833681c, with these dummies and int1 extracted, the three-conversion
+  decks still stopped at tt (adc at 6.31 us, adc_wake05 at 9.56 us, "cause unrecorded", both on
+  the first step after a rising clock edge) and ran through at slow and fast: the dummies were not
+  the cause, or not the only one. Open (conv_timestep); next: 1e10 ohm from every node to ground
+  in the conversion deck (it cured int1_stb's operating points, below).
 - **int1_stb's operating point failed at tt/-40 C with int1 extracted** ("Transient op failed",
   then "trouble with node vrefp" in every analysis, a NaN from the first Newton iteration with
   ngdebug; the same bench's DC sweep had failed there on the schematic once C1 was split and the
   wire loads dropped). Without the nodesets the AC analyses passed there but the swing sweep's
-  operating point failed. Fix: up to 1000 Newton iterations before gmin stepping (`itl1=1000`):
-  every operating point of int1_stb and int1_alone at tt, slow and fast converged with no
-  transient fallback (scratch runs of this issue). The NaN itself was not traced to a device: it
-  appears with the DAC, the quantizer or the SAR alone beside the bias cell, and not with the bias
-  cell alone.
+  operating point failed; with up to 1000 Newton iterations before gmin stepping (`itl1=1000`)
+  scratch runs passed, but the clean-clone CI run of 833681c still lost the first swing sweep's
+  operating point there, so the run gave no figures. Fix: 1e10 ohm from every node to ground
+  (`rshunt`, 10 pA/V) with `itl1=1000`: every operating point of the bench at tt, slow and fast
+  converged by gmin stepping, with no transient fallback, and A0 and PM moved by under 0.03 dB and
+  0.01 deg against 1e12 ohm at tt/-40 C (scratch runs of this issue). The NaN itself was not
+  traced to a device: it appears with the DAC, the quantizer or the SAR alone beside the bias
+  cell, and not with the bias cell alone.
 
 - **The logic's leakage stand-in was part of the IP's netlist** (a 500 kOhm rppd in
   `spice/loisa.sp`). Fix: the top level instantiates `loisa_logic_cells` between vdd and the
