@@ -353,8 +353,11 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   the clean-clone CI run of 833681c, with these dummies and int1 extracted, the three-conversion
   decks still stopped at tt (adc at 6.31 us, adc_wake05 at 9.56 us, "cause unrecorded", both on
   the first step after a rising clock edge) and ran through at slow and fast: the dummies were not
-  the cause, or not the only one. Open (conv_timestep); next: 1e10 ohm from every node to ground
-  in the conversion deck (it cured int1_stb's operating points, below).
+  the cause, or not the only one. Open (conv_timestep). The same tt deck of that CI run with 1e10
+  ohm from every node to ground added (`rshunt`, which cured int1_stb's operating points, below)
+  ran the whole 16.6 us through: codes 4098 x 3, reset after 2 edges (scratch run of this issue,
+  int1 extracted, about 47 CPU-minutes); one run at one corner, so it is the next setting to try
+  in the conversion decks, not yet a fix.
 - **int1_stb's operating point failed at tt/-40 C with int1 extracted** ("Transient op failed",
   then "trouble with node vrefp" in every analysis, a NaN from the first Newton iteration with
   ngdebug; the same bench's DC sweep had failed there on the schematic once C1 was split and the
