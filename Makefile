@@ -54,8 +54,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 LAY     := $(BUILD)/lay
 
-gds: $(LAY)/int1.gds
-$(LAY)/int1.gds: layout/int1.tcl layout/fix_gds.py
+# Always redrawn (about 10 s): a planted layout fault patches layout/int1.tcl in a copy whose
+# build folder is copied too, so a file's age must not decide whether int1 is drawn again.
+gds:
 	@command -v $(MAGIC) >/dev/null || { echo "missing tool: $(MAGIC)"; exit 1; }
 	@mkdir -p $(LAY)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null >$(LAY)/magic.log 2>&1 || { tail -20 $(LAY)/magic.log; exit 1; }
