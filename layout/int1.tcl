@@ -465,7 +465,7 @@ set ROWS(1) {
     {P p 4 1 7 xm7p {vdda yp vbp vdda} xm7n {vdda yn vbp vdda}}
     {P p 4 0.5 7 xm6p {yp xp vcp yp} xm6n {yn xn vcp yn}}
     {P p 16 0.5 16 xm2p {vdda outp xp vdda} xm2n {vdda outn xn vdda}}
-    {L p 5 0.13 24 xmh {vdd vdda enb vdd}}
+    {L p 30 0.13 4 xmh {vdd vdda enb vdd}}
     {R n 10 5 2 xmf3 {vss fs vbf vss}}
     {R n 2 1 8 xmf5 {fs vbf vcn vss}}
 }

@@ -19,7 +19,7 @@ XM6 ib2 nx vdb vdb sg13_lv_pmos w=8u l=2u as=3.04p ad=3.04p ps=16.76u pd=16.76u 
 XCP1 ib1 vss cparasitic c=30f                                                                ; route to int1, ~150 um
 XCP2 ib2 vss cparasitic c=30f                                                                ; route to int2, ~150 um
 * --- power-down clamps (minimum length)
-XMCP nx ena vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u     ; PMOS gates to vdd when off
+XMCP nx ena vdb vdb sg13_lv_pmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u     ; PMOS gates to their sources when off (to vdd, it fed the off XM2 through Rs)
 XMCN ng enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u     ; NMOS gates to vss when off
 * --- start-up: while ng is low, sn is high and MST draws current from the PMOS gate
 XMPS sn enb vdb vdb sg13_lv_pmos w=0.15u l=4u as=0.057p ad=0.057p ps=1.06u pd=1.06u       ; weak pull-up, < 1 uA once started

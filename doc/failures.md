@@ -247,6 +247,21 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
 - **Twins 4 to 6 fF apart** with the N devices drawn unmirrored. Fix: the N half as the mirror
   image of the P half, wires included.
 
+- **Power-down 2.728 uA at fast/105 C with int1 extracted** (limit 2; 1.979 uA on the schematic;
+  clean-clone CI run of d8e00ea). Cause, found with a 0 V source on each block's and each int1
+  device's vdd terminal in the pd deck at fast (scratch runs of this issue): int1 drew 0.880 uA, of
+  which 0.763 uA went through the header XMH, drawn as 24 fingers of 5 um where the schematic had
+  one 120 um finger. The kit's sg13_lv_pmos leaks far more per um in narrow fingers: off at fast/105 C
+  and 1.32 V, 6.65 nA/um at 5 um, 4.99 at 16 um, 2.08 at 20 um, 0.43 at 30 um and 0.09 at 120 um
+  (L = 0.13 um; DC scan of this issue). Fix: XMH as 4 fingers of 30 um (row 1 of the op-amp grew by
+  14 um, area 91384 -> 95196 um^2), the schematic as drawn (ng=4); its drop at slow/-40 C is lower
+  than the single finger's (36 against 68 ohm at 10 mV). int1 then drew 0.162 uA. The same scan found
+  the bias cell's clamp XMCP holding nx at vdd, which fed the off XM2 (8u/2u, a long NMOS that leaks
+  more) through Rs: 0.194 uA. Fix: XMCP clamps nx to vdb, the mirrors' own source, as int1 and int2
+  do (bias 0.029 uA). pd at fast: 1.839 uA (int1 extracted, scratch run). Per block: DAC 0.744 uA and
+  clkbuf 0.248 uA are over the plan's 0.2 uA each, spread over many small gates (narrower NMOS
+  footer fingers gained only 70 nA in the DAC and were not taken).
+
 ## Whole-converter and block benches
 
 - **The converter's decks found no operating point** (singular matrix at int2's resistor
