@@ -165,7 +165,7 @@ def trim(hdr, netlist, work):
     return ctrim, gain, {"tau1_ns": vin / v["slope"] * 1e9, "tau1_code3_ns": tau3 * 1e9, "g2_v": g2}
 
 
-def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method, xtrtol, frames, maxstep, cshunt, rshunt, vin):
+def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method, xtrtol, frames, maxstep, cshunt, rshunt, reltol, vin):
     c = bits(ctrim, 3)
     g = bits(gain, 10)
     t_en = 100e-9
@@ -176,7 +176,7 @@ def adc_deck(hdr, netlist, ctrim, gain, wake, t_end, method, xtrtol, frames, max
     loisa = (ROOT / "spice" / "loisa.sp").read_text().replace("$ROOT", str(ROOT))
     loisa += (ROOT / "benches" / "logic_standin.sp").read_text()
     gsrc = "\n".join(f"Vg{k} g{k} 0 {{{g[k]}*vdd}}" for k in range(10))
-    xtrtol = f"set xtrtol={xtrtol}" if xtrtol else ""
+    xset = f"set xtrtol={xtrtol}" if xtrtol else ""
     return f"""LOISA adc: EN, {wake} us, conversions of {vin:.6g} V differential
 {hdr}
 .include {netlist}
@@ -206,16 +206,18 @@ Xadc vinp vinn vrefp vrefn clkin en start ct2 ct1 ct0 g9 g8 g7 g6 g5 g4 g3 g2 g1
 + {pins} drdy busy ovr vdd 0 loisa
 .save v(drdy) v(ovr) {' '.join(f'v(d{k})' for k in range(14))} i(vdd) v(en) v(xadc.clk) v(xadc.lrstn)
 .save v(xadc.vg1p) v(xadc.vg1n) v(xadc.rst1)
-* reltol 1e-3 and a 5 ns largest step; gear, with the trtol of 1 that ngspice sets when XSPICE
-* devices are present (trapezoidal integration, and gear with trtol kept at 7, stopped on "timestep
-* too small" at clock edges); cshunt: {cshunt * 1e15:g} fF from every node to ground, below any drawn
-* node's wiring (without it a node with no capacitance of its own stopped the run); rshunt:
-* {rshunt:g} ohm from every node to ground, so that no node floats at a NaN (a node left with no DC
-* path stopped the run at tt with int1 extracted); doc/failures.md
-.options reltol=1e-3 method={method}{' xmu=0.4' if method == 'trap' else ''} cshunt={cshunt} rshunt={rshunt}
+* {method} integration, trtol {xtrtol or 1} with the XSPICE devices (ngspice sets 1 unless xtrtol
+* keeps it), reltol {reltol:g}, a 5 ns largest step: gear, trtol 7 and reltol 2e-3 ran about 2.5x
+* the speed of trtol 1 and reltol 1e-3 with codes within 1 LSB (trapezoidal integration, and KLU,
+* stopped on "timestep too small" at clock edges);
+* cshunt: {cshunt * 1e15:g} fF from every node to ground, below any drawn node's wiring (without it a
+* node with no capacitance of its own stopped the run); rshunt: {rshunt:g} ohm from every node to
+* ground, so that no node floats at a NaN (a node left with no DC path stopped the run at tt with
+* int1 extracted); doc/failures.md
+.options reltol={reltol} method={method}{' xmu=0.4' if method == 'trap' else ''} cshunt={cshunt} rshunt={rshunt}
 .tran {maxstep} {t_end} 0 {maxstep} uic
 .control
-{xtrtol}
+{xset}
 run
 wrdata codes.txt v(drdy) v(ovr) {' '.join(f'v(d{k})' for k in range(14))} i(vdd) v(en) v(xadc.clk) v(xadc.lrstn)
 wrdata vg.txt v(xadc.vg1p) v(xadc.vg1n) v(xadc.rst1)
@@ -281,7 +283,8 @@ def main():
     ap = argparse.ArgumentParser(description="LOISA adc bench (run through signoff)")
     ap.add_argument("--wake", type=float, default=1.0, help="us from EN to START")
     ap.add_argument("--method", default="gear", choices=["trap", "gear"], help="integration method of the conversion run")
-    ap.add_argument("--xtrtol", type=int, default=0, help="trtol kept with XSPICE devices (0: ngspice's own, 1)")
+    ap.add_argument("--xtrtol", type=int, default=7, help="trtol kept with XSPICE devices (0: ngspice's own, 1)")
+    ap.add_argument("--reltol", type=float, default=2e-3, help="reltol of the conversion run")
     ap.add_argument("--cshunt", type=float, default=1e-15, help="capacitance from every node to ground in the conversion run (F)")
     ap.add_argument("--rshunt", type=float, default=1e10, help="resistance from every node to ground in the conversion run (ohm)")
     ap.add_argument("--maxstep", type=float, default=5e-9, help="largest time step of the conversion run (s)")
@@ -307,7 +310,7 @@ def main():
     t_end = 100e-9 + args.wake * 1e-6 + args.frames * 40 * T + 3 * T + 150e-9
     deck = work / "adc_run.sp"
     deck.write_text(adc_deck(hdr, netlist, ctrim, gain, args.wake, t_end, args.method, args.xtrtol, args.frames,
-                             args.maxstep, args.cshunt, args.rshunt, args.code * VREF / 8192))
+                             args.maxstep, args.cshunt, args.rshunt, args.reltol, args.code * VREF / 8192))
     out, cpu = ngspice(deck, work / "adc_run.log")
     codes, times, t, ivdd, wake = read_codes(work / "codes.txt", vdd)
     print(f"wake_reset_edges = {reset_edges(t, wake, vdd)}")

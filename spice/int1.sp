@@ -65,7 +65,7 @@ XOA vgp vgn outp outn fbp fbn ibias ena enb vdd vss int1_oa
 * offset (sigma(Vth)*gm_sink/gm_pair): long units of their own, fixed 10u/5u at 5 uA, CMFB 6u/3u at 6.25 uA.
 .subckt int1_oa vgp vgn outp outn fbp fbn ibias ena enb vdd vss
 * header: one minimum-length PMOS cuts every bias path, the divider and the CMFB when en = 0
-XMH vdda enb vdd vdd sg13_lv_pmos w=120u l=0.13u ng=4 as=22.8p ad=31.8p ps=121.52u pd=182.12u ; 4 fingers of 30 um (as drawn): ~8 mV drop at slow/-40 C; a finger under ~20 um leaks ~15x more per um at fast/105 C
+XMH vdda enb vdd vdd sg13_lv_pmos w=120u l=0.13u ng=4 as=22.8p ad=31.8p ps=121.52u pd=182.12u ; 4 fingers of 30 um (as drawn): 13 mV drop at ss/1.08 V/-40 C (crossings), 20 mV at 105 C; a finger under ~20 um leaks ~15x more per um at fast/105 C
 * bias: ibias -> NMOS diode (through a minimum-length switch), mirrored into a PMOS diode
 XMSB ibias ena vbn vss sg13_lv_nmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u         ; cuts the diode path with en low
 XMB0 vbn vbn vss vss sg13_lv_nmos w=2u l=1u m=2 as=0.76p ad=0.76p ps=4.76u pd=4.76u           ; 10 uA diode, NMOS unit 2u/1u at 5 uA (mirrors use equal units: Vth depends on width)

@@ -373,6 +373,22 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   ran the whole 16.6 us through: codes 4098 x 3, reset after 2 edges (scratch run of this issue,
   int1 extracted, about 47 CPU-minutes); one run at one corner, so it is the next setting to try
   in the conversion decks, not yet a fix.
+- **The conversion decks' stop at tt with int1 extracted, and their speed (review item 1d).**
+  1e10 ohm from every node to ground (`rshunt`) is now in the conversion deck. With it, the
+  three-conversion `adc` deck at tt (int1 extracted, the header as 24 fingers of 5 um) ran through
+  with every setting but two (scratch runs of this issue, one run each; CPU-seconds of the
+  conversion transient; gear with ngspice's trtol of 1 and reltol 1e-3 is the landed setting):
+  | setting | tt | slow | fast |
+  |---|---|---|---|
+  | gear, trtol 1, reltol 1e-3 (landed) | 4098 x 3, 2893 s | 4099 x 3 (CI of d8e00ea) | 4098 x 3 (CI of d8e00ea) |
+  | gear, trtol 7, reltol 1e-3 | 4098 x 3, 1649 s (1.75x) | 4099 x 3, 1390 s | not finished when this was written |
+  | trap (xmu 0.4), trtol 7, reltol 1e-3 | 4097 x 3, 1271 s (2.28x) | stopped at 14.19 us | 4098, 4098, 4100, 1344 s |
+  | gear, trtol 7, reltol 1e-3, KLU | stopped at 14.69 us | | |
+  | gear, trtol 7, reltol 2e-3 | 4098, 4099, 4098, 1164 s (2.48x) | | |
+  Trapezoidal integration stops again at slow and moves a code by 2 LSB at fast; KLU stops. Taken:
+  gear, trtol 7, reltol 2e-3 (the clean-clone CI run that follows this change checks it at every
+  corner and in all three conversion benches). `adc_trans` at tt with trap and trtol 7: 686, 473 s.
+
 - **int1_stb's operating point failed at tt/-40 C with int1 extracted** ("Transient op failed",
   then "trouble with node vrefp" in every analysis, a NaN from the first Newton iteration with
   ngdebug; the same bench's DC sweep had failed there on the schematic once C1 was split and the
