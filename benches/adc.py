@@ -207,9 +207,9 @@ Xadc vinp vinn vrefp vrefn clkin en start ct2 ct1 ct0 g9 g8 g7 g6 g5 g4 g3 g2 g1
 .save v(drdy) v(ovr) {' '.join(f'v(d{k})' for k in range(14))} i(vdd) v(en) v(xadc.clk) v(xadc.lrstn)
 .save v(xadc.vg1p) v(xadc.vg1n) v(xadc.rst1)
 * {method} integration, trtol {xtrtol or 1} with the XSPICE devices (ngspice sets 1 unless xtrtol
-* keeps it), reltol {reltol:g}, a 5 ns largest step: gear, trtol 7 and reltol 2e-3 ran about 2.5x
-* the speed of trtol 1 and reltol 1e-3 with codes within 1 LSB (trapezoidal integration, and KLU,
-* stopped on "timestep too small" at clock edges);
+* keeps it), reltol {reltol:g}, a 5 ns largest step: gear with trtol 7 ran 1.75x to 2x the speed of
+* trtol 1 with the same codes (reltol 2e-3 on top ran 2.8x but moved codes by up to 4 LSB at fast;
+* trapezoidal integration, and KLU, stopped on "timestep too small" at clock edges);
 * cshunt: {cshunt * 1e15:g} fF from every node to ground, below any drawn node's wiring (without it a
 * node with no capacitance of its own stopped the run); rshunt: {rshunt:g} ohm from every node to
 * ground, so that no node floats at a NaN (a node left with no DC path stopped the run at tt with
@@ -284,7 +284,7 @@ def main():
     ap.add_argument("--wake", type=float, default=1.0, help="us from EN to START")
     ap.add_argument("--method", default="gear", choices=["trap", "gear"], help="integration method of the conversion run")
     ap.add_argument("--xtrtol", type=int, default=7, help="trtol kept with XSPICE devices (0: ngspice's own, 1)")
-    ap.add_argument("--reltol", type=float, default=2e-3, help="reltol of the conversion run")
+    ap.add_argument("--reltol", type=float, default=1e-3, help="reltol of the conversion run")
     ap.add_argument("--cshunt", type=float, default=1e-15, help="capacitance from every node to ground in the conversion run (F)")
     ap.add_argument("--rshunt", type=float, default=1e10, help="resistance from every node to ground in the conversion run (ohm)")
     ap.add_argument("--maxstep", type=float, default=5e-9, help="largest time step of the conversion run (s)")

@@ -378,16 +378,27 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   three-conversion `adc` deck at tt (int1 extracted, the header as 24 fingers of 5 um) ran through
   with every setting but two (scratch runs of this issue, one run each; CPU-seconds of the
   conversion transient; gear with ngspice's trtol of 1 and reltol 1e-3 is the landed setting):
+
   | setting | tt | slow | fast |
   |---|---|---|---|
   | gear, trtol 1, reltol 1e-3 (landed) | 4098 x 3, 2893 s | 4099 x 3 (CI of d8e00ea) | 4098 x 3 (CI of d8e00ea) |
-  | gear, trtol 7, reltol 1e-3 | 4098 x 3, 1649 s (1.75x) | 4099 x 3, 1390 s | not finished when this was written |
+  | gear, trtol 7, reltol 1e-3 | 4098 x 3, 1649 s (1.75x) | 4099 x 3, 1390 s | 4098 x 3, 1503 s |
   | trap (xmu 0.4), trtol 7, reltol 1e-3 | 4097 x 3, 1271 s (2.28x) | stopped at 14.19 us | 4098, 4098, 4100, 1344 s |
   | gear, trtol 7, reltol 1e-3, KLU | stopped at 14.69 us | | |
   | gear, trtol 7, reltol 2e-3 | 4098, 4099, 4098, 1164 s (2.48x) | | |
-  Trapezoidal integration stops again at slow and moves a code by 2 LSB at fast; KLU stops. Taken:
-  gear, trtol 7, reltol 2e-3 (the clean-clone CI run that follows this change checks it at every
-  corner and in all three conversion benches). `adc_trans` at tt with trap and trtol 7: 686, 473 s.
+
+  Trapezoidal integration stops again at slow and moves a code by 2 LSB at fast; KLU stops. Taken
+  first: gear, trtol 7, reltol 2e-3. Its clean-clone CI run (06c5121, the header in wide fingers)
+  ran eight of the nine conversion decks through, 2.77x on the tt `adc` deck (1046 CPU-s), but
+  `adc` read 4098, 4100, 4100 at fast (4098 x 3 before), `adc_trans` 682 at fast (686 before) and
+  687 at slow (686), and `adc_wake05` stopped at fast (5.69 us, a rising clock edge): looser
+  reltol costs the bench up to 4 LSB. Fix: reltol back to 1e-3, trtol kept at 7 (`adc_trans` at fast
+  686 in 571 CPU-s, 2x; scratch run on the CI's deck). On the same CI deck `adc_wake05` at fast
+  still stopped, at 1.81 us, again 0.3 ns into a rising clock edge; int2's rppd resistors reported
+  voltages beyond their model's vmax during that step's Newton iterations, while every saved node
+  of int2 was in range at the accepted points (scratch runs). Open (`conv_timestep`): the deck
+  feeds only the stretch row `wake_fast_stretch`. `adc_trans` at tt with trap and trtol 7: 686,
+  473 s.
 
 - **int1_stb's operating point failed at tt/-40 C with int1 extracted** ("Transient op failed",
   then "trouble with node vrefp" in every analysis, a NaN from the first Newton iteration with
