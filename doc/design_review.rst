@@ -96,7 +96,7 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
      - high
      - stage 1 folded: the PMOS pair into NMOS sinks with NMOS cascodes and cascoded PMOS loads, a
        PMOS second stage; the stage-1 outputs sit at 0.58 to 0.95 V; long sinks and a 4 x 30u pair
-       (4 fingers of 7.5u each: a 30u finger's higher |Vth| cost the CM loop its margin at a
+       (4 fingers of 7.5u each: a 30u finger's higher threshold cost the CM loop its margin at a
        crossing) for the offset (section 3). int1 drawn and extracted (int1_stb, scratch run of
        this issue): A0 71.7 to 84.0 dB, loop UGF 43.1 MHz at slow/105 C, PM 61.7 deg and CM PM
        53.3 deg at worst (fast/105 C)
@@ -121,14 +121,12 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
    * - 1d
      - the converter transient at 0.56 to 0.59 µs a CPU-minute, too slow for CI
      - medium
-     - trapezoidal integration (damped, xmu 0.4) with trtol kept at 7 (``xtrtol``) gave 1.7x to
-       2.3x with codes within 1 LSB, but with this issue's blocks it stopped on the timestep at
-       clock edges; the sign-off voids a run with an ngspice error, so retries could not count.
-       The deck is back on gear with ngspice's trtol, plus 1 fF from every node to ground
-       (``cshunt``), at the old speed; it still stops on the four-conversion deck at tt and fast
-       (a device evaluation returns NaN at a clock edge). Open (``conv_timestep``,
-       ``conv_speed`` in ``signoff/pending``)
-     - ``adc`` figure ``sim_us_per_cpu_min``; CI's minutes (README)
+     - 1e10 Ω from every node to ground (``rshunt``) ended the tt stops with int1 extracted; gear
+       with trtol kept at 7 (``xtrtol``) runs 1.75x (tt) to 2x (fast) with the same codes;
+       reltol 2e-3 on top ran 2.77x but moved codes by up to 4 LSB at fast and was dropped;
+       trapezoidal integration and KLU stopped. ``adc_wake05`` still stops at fast; CI over its
+       30- and 100-minute aims. Open (``conv_timestep``, ``conv_speed`` in ``signoff/pending``)
+     - ``adc`` figures ``sim_us_per_cpu_min``, ``sim_cpu_s``; CI's minutes (README)
    * - 1e
      - ``int1_stb`` and ``int2_stb`` repeated an 80-line loop-gain block
      - low

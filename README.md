@@ -99,8 +99,8 @@ Other figures (printed by the benches, not rows; scratch runs of this issue):
 - Op-amp 1 (`int1_stb` at each corner, -40 / 105 C, int1 extracted): A0 at the two ends of the
   full-scale swing (w1 = +-0.36 V) 69.0 dB at worst (fast/105 C); quiescent current 364 uA at
   tt/-40 C and 559 uA at tt/105 C (the bias current rises with temperature), 292 to 683 uA over
-  the corners. Extraction put 1871 fF of wiring on int1 (`signoff run signoff/int1.toml`, pex):
-  fbp/fbn 196/193 fF, vgp/vgn 130/126 fF, outp/outn 83/80 fF, xp/xn 60/59 fF; the loop PM fell
+  the corners. Extraction put 1871 fF of wiring on int1 (`signoff run signoff/int1.toml`, pex, run
+  of d8e00ea; 1905 fF with the header in wide fingers, CI run of 06c5121): fbp/fbn 196/193 fF, vgp/vgn 130/126 fF, outp/outn 83/80 fF, xp/xn 60/59 fF; the loop PM fell
   about 1.5 deg against the schematic (61.7 deg at fast/105 C).
 - Converter offset, untrimmed (`opamp_os`, 30 samples, tt, schematic, with the input pair in
   fingers): op-amp 1 0.84 mV sigma; converter 3 sigma -99 LSB.

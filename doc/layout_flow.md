@@ -100,7 +100,7 @@ likewise). Devices with `m` are fingers of one generator device (netgen merges t
 fingers match w = 30 um). Four rows, top to bottom:
 
     row 1  XM1PA XM1NA | XM1NB XM1PB (common-centroid quad, one tail), outwards XM0 halves, XM7, XM6,
-           XM2 (16 fingers of 16 um); XMH (P half), XMF3 and XMF5 (N half)
+           XM2 (16 fingers of 16 um); XMH (P half, 4 fingers of 30 um: narrow fingers leak), XMF3 and XMF5 (N half)
     row 2  XM5, XM8 (6 fingers of 10u/5u), XM3, XM4 (28 fingers)
     row 3  XMC1 | XMC2, XMC5 | XMC6, XMC3 | XMC4, XMC0 halves, XMOP | XMON; NMOS bias, clamps (P
            half), PMOS bias (N half)
@@ -123,7 +123,8 @@ reset switches' Metal5 landing, ena, enb and vdd on via stacks on the gate rows'
 switches' tap). outp, outn and ibias are labelled on a Metal3 via pad of their tracks.
 
 Extracted (C only, `signoff extract signoff/int1.toml int1 --to build/ext`; `--only pex` gives
-int1.wiring_fF = 1871 fF): outp 83 fF, outn 80 fF (37 fF of it to vdda, 22 fF to vss, 8 fF to
+int1.wiring_fF = 1871 fF on d8e00ea; 1905 fF on 06c5121, with the header XMH in 4 fingers of 30
+um): outp 83 fF, outn 80 fF (37 fF of it to vdda, 22 fF to vss, 8 fF to
 xp/xn); fbp 196 fF, fbn 193 fF (131 fF to vss: C1's bottom plates and the fb tracks down to the
 CMFB's sense; 48.5 fF to the other virtual ground, C1's edge); vgp 130 fF, vgn 126 fF; stage-1
 outputs xp 60 fF, xn 59 fF; fold nodes x3p 50 fF, x3n 48 fF. The N half is drawn as the mirror
