@@ -122,7 +122,8 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
      - the converter transient at 0.56 to 0.59 µs a CPU-minute, too slow for CI
      - medium
      - 1e10 Ω from every node to ground (``rshunt``) ended the tt stops with int1 extracted; gear
-       with trtol kept at 7 (``xtrtol``) runs 1.75x (tt) to 2x (fast) with the same codes;
+       with trtol kept at 7 (``xtrtol``) runs 2.0x on the tt ``adc`` deck and 1.7x to 1.9x on
+       ``adc_trans`` (CI of 4f6c50b), codes as before at tt and slow;
        reltol 2e-3 on top ran 2.77x but moved codes by up to 4 LSB at fast and was dropped;
        trapezoidal integration and KLU stopped. ``adc_wake05`` still stops at fast; CI over its
        30- and 100-minute aims. Open (``conv_timestep``, ``conv_speed`` in ``signoff/pending``)

@@ -394,9 +394,15 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   687 at slow (686), and `adc_wake05` stopped at fast (5.69 us, a rising clock edge): looser
   reltol costs the bench up to 4 LSB. Fix: reltol back to 1e-3, trtol kept at 7 (`adc_trans` at fast
   686 in 571 CPU-s, 2x; scratch run on the CI's deck). On the same CI deck `adc_wake05` at fast
-  still stopped, at 1.81 us, again 0.3 ns into a rising clock edge; int2's rppd resistors reported
-  voltages beyond their model's vmax during that step's Newton iterations, while every saved node
-  of int2 was in range at the accepted points (scratch runs). Open (`conv_timestep`): the deck
+  still stopped, at 1.81 us, again 0.3 ns into a rising clock edge; during that step every rppd
+  resistor of the circuit reported voltages beyond its model's vmax (the NaN spreading through the
+  solve), while every saved node of int2 was in range at the accepted points up to it (scratch
+  runs; the same stop at the same instant in the clean-clone CI run of 4f6c50b). The same deck
+  with ngspice's trtol of 1 (the landed setting, with rshunt) ran through: 4098 x 3, reset after 2
+  edges, 2394 CPU-s (scratch run). The clean-clone CI run of 4f6c50b (gear, trtol 7, reltol 1e-3):
+  `adc` 4098 x 3 / 4099 x 3 / 4098, 4100, 4098 at tt / slow / fast in 1439 / 1461 / 1654 CPU-s,
+  `adc_wake05` 4098 x 3 / 4099 x 3 and stopped at fast, `adc_trans` 685 / 686 / 686 in 594 to
+  654 CPU-s; CI 55.5 minutes of wall time, 346.1 CPU-minutes on 8 cores. Open (`conv_timestep`): the deck
   feeds only the stretch row `wake_fast_stretch`. `adc_trans` at tt with trap and trtol 7: 686,
   473 s.
 
