@@ -94,7 +94,8 @@ corners) and `layout_gate` (a cascode gate on the wrong bias in the script: LVS 
 converged only by ngspice's transient fallback (its AC figures are in line with the other
 corners; not traced).
 
-Other figures (printed by the benches, not rows; scratch runs of this issue):
+Other figures (printed by the benches, not rows; scratch runs of this issue unless a bullet names
+another run; the first three bullets come from runs before the header change of f2db832):
 
 - Op-amp 1 (`int1_stb` at each corner, -40 / 105 C, int1 extracted): A0 at the two ends of the
   full-scale swing (w1 = +-0.36 V) 69.0 dB at worst (fast/105 C); quiescent current 364 uA at
@@ -112,7 +113,8 @@ Other figures (printed by the benches, not rows; scratch runs of this issue):
   SAR 0.146, DAC 0.744, clkbuf 0.248, wake 0.076, output clamps 0.103 and the logic's footer
   0.084 uA, 1.839 uA in all. The DAC and clkbuf are over the plan's 0.2 uA a block (many small
   gates, each leaking 10 to 70 nA), which int1, int2 and the bias cell make up.
-- Trim range: C1 and C2 step 0.805 to 1.26 of nominal (`ctrim` 0 to 7, 0.065 a step); the
+- Trim range (the `adc` bench's trim search in the CI run of 4f6c50b, schematic with int1
+  extracted): C1 and C2 step 0.805 to 1.26 of nominal (`ctrim` 0 to 7, 0.065 a step); the
   search picks 0 at slow (R_in*C1 at code 3 is 431 ns, 1.21x the nominal 357 ns) and 6 at fast
   (290 ns, 0.81x), leaving 349 and 345 ns (-2.3 % and -3.4 %). The kit's resistor and capacitor
   corners are the range's reason; the range reaches 3 % past slow's need and 2 % past fast's,
