@@ -3,11 +3,12 @@ sar_cmp: the SAR comparator's threshold (offset referred to w2) and decision tim
 * of wire a side), smp and the bits from the logic through 5 kOhm with 0.2 ns edges 0.4 ns after
 * the clock's rising edge, the clock through 50 ohm with 0.5 ns edges, references through 10 ohm;
 * sar_q into 5 fF (the logic's input bridge and wire).
-* Each trial is one transient of the frame's first two SAR cycles: smp high until 145.4 ns; in
-* the cycle from 20 ns the comparator decides at its falling edge, 82.5 ns, on w2 plus a pre-set
-* step of -100 mV, so the previous decision is low as in a slow ramp; the step is removed at
-* 100 ns, the array samples w2 when smp falls (145.4 ns); b5 is set (trial D = 32, threshold
-* 0 V) and the comparator decides at 207.5 ns. A bisection on w2 (7 halvings of +-40 mV:
+* Each trial is one transient of the cycle before sampling and the frame's first two SAR cycles:
+* smp high until 20.4 ns (the top plates need it for the operating point), so the top plates hold
+* w2 plus a pre-set step of -100 mV and the comparator decides low (trial D = 32) at the falling edge of 82.5 ns,
+* as in a slow ramp; the step is removed at 100 ns; smp high from 145.4 to 270.4 ns, one cycle (the
+* comparator rests in reset while sampling), the array samples w2 when smp falls; b5 is set
+* (trial D = 32, threshold 0 V) and the comparator decides at 332.5 ns. A bisection on w2 (7 halvings of +-40 mV:
 * 0.63 mV, against a 9.4 mV row) finds the threshold.
 * sar_offset_mv: the w2 threshold of the D = 32 trial (ideal 0), i.e. the comparator's offset with
 *   the sampling switches' charge injection; sar_offset_lsb: its effect on the code,
@@ -19,14 +20,14 @@ Vrp vrp0 0 0.6
 Rrp vrp0 vrefp 10
 Vrn vrn0 0 0
 Rrn vrn0 vrefn 10
-* clock 8 MHz: rising edges start at 20, 145, 270 ns; falling at 82.5, 207.5 ns
+* clock 8 MHz: rising edges start at 20, 145, 270, 395 ns; falling at 82.5, 207.5, 332.5 ns
 Vck ck0 0 pulse(0 {vdd} 20n 0.5n 0.5n 62n 125n)
 Rck ck0 clk 50
-* logic outputs: smp until 145.4 ns (from t = 0: the top plates need it for the operating point),
-* b5 from 145.4 ns, the other bits low
-Vsm smp0 0 pwl(0 {vdd} 145.4n {vdd} 145.6n 0)
+* logic outputs: smp until 20.4 ns and from 145.4 to 270.4 ns, b5 from 20.4 ns (the D = 32 trial, the
+* sampling state of the MSB), the other bits low
+Vsm smp0 0 pwl(0 {vdd} 20.4n {vdd} 20.6n 0 145.4n 0 145.6n {vdd} 270.4n {vdd} 270.6n 0)
 Rsm smp0 smp 5k
-Vb5 b50 0 pwl(0 0 145.4n 0 145.6n {vdd})
+Vb5 b50 0 pwl(0 0 20.4n 0 20.6n {vdd})
 Rb5 b50 b5 5k
 Vlo lo0 0 0
 Rb4 lo0 b4 5k
@@ -72,8 +73,8 @@ while it lt 7
   alter vtp dc = vt
   let vt = -wm/2
   alter vtn dc = vt
-  tran 1n 266n
-  meas tran qv find v(sar_q) at=265n
+  tran 1n 391n
+  meas tran qv find v(sar_q) at=390n
   let qb = qv gt vh
   if qb
     let const.whi = wm
@@ -91,9 +92,9 @@ let vt = (thr + 0.001)/2
 alter vtp dc = vt
 let vt = -(thr + 0.001)/2
 alter vtn dc = vt
-tran 0.1n 266n
-meas tran tck when v(clk)=$&vh fall=2
-meas tran tq when v(sar_q)=$&vh rise=1 td=200n
+tran 0.1n 391n
+meas tran tck when v(clk)=$&vh fall=3
+meas tran tq when v(sar_q)=$&vh rise=1 td=300n
 let td = (tq - tck)*1e9
 let const.tds = td
 destroy all

@@ -64,8 +64,10 @@ XDN0 e0 e0c bn0 vrefn vrefp vdd vss sar_bsw
 * ---- comparator clock: evaluates while clk is low (decision at its falling edge), held in reset with en low
 XCK1 clk ckb1 vdd vss ldinv                    ; input gate of clk
 XCK2 ckb1 ckrst vdd vss ldinv                  ; ckrst = clk: high = reset phase
-XEN ena enrst vdd vss ldinv                    ; enrst = 1 with en low
-XRO ckrst enrst ev vdd vss ldnor2              ; ev = 1: evaluate (clk low and en high)
+XEN ena smpgb enrst vdd vss ldnand2            ; enrst = 1 with en low or while sampling: the comparator rests in reset over the whole
+*                                                sampling cycle, so the top plates open on a settled input pair (evaluating in c33, its
+*                                                reset edge at c34 raced the switch's opening and left signal-dependent gate charge on them)
+XRO ckrst enrst ev vdd vss ldnor2              ; ev = 1: evaluate (clk low, en high, not sampling)
 XRI ev rs vdd vss ldinv                        ; rs = 1: reset phase (tail off, outputs low)
 * ---- StrongARM, PMOS input (top-plate CM 0.45 V)
 XMT t rs vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.28p ad=2.28p ps=12.76u pd=12.76u     ; tail switch, on while evaluating; sized to the pair's current
