@@ -1,4 +1,4 @@
-# LOISA: make tt | corners | crossings | test | rtl | gds | signoff | core | model | datasheet
+# LOISA: make tt | corners | crossings | test | rtl | gds | signoff | core | model | model-long | linearity | datasheet
 # Every target installs what it needs (Python packages from PyPI; the EDA tools and the
 # `signoff` command come with the machine, and a missing one stops with its name).
 PY      ?= python3
@@ -7,7 +7,11 @@ CONFIG  := signoff/loisa.toml
 BUILD   := build
 CORNERS := tt slow fast
 
-.PHONY: tt corners crossings test rtl deps tools signoff model gds core datasheet clean
+.PHONY: tt corners crossings test rtl deps tools signoff model model-long linearity gds core datasheet clean
+
+# CORNER = tt, ss (the sign-off's slow corner) or ff (fast); slow and fast are taken too.
+CORNER ?= tt
+SO_CORNER = $(or $(if $(filter ss slow,$(CORNER)),slow),$(if $(filter ff fast,$(CORNER)),fast),$(if $(filter tt,$(CORNER)),tt),$(error CORNER must be tt, ss or ff))
 
 tools:
 	@for t in ngspice iverilog vvp $(SIGNOFF); do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
@@ -67,7 +71,25 @@ core: tools gds
 	$(PYTHON_EXE) layout/png.py $(LAY)/int1.gds $(LAY)/int1.png 800 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 	$(SIGNOFF) run signoff/int1.toml
 
-model datasheet:
+# The real-number model at one corner: the trim, the block simulations that set its parameters, the
+# -4 dBFS tone; prints the SNDR and its budget list (each mechanism off in turn) and the spectrum's path.
+model: tools deps rtl gds
+	$(SIGNOFF) sim $(CONFIG) model --corner $(SO_CORNER) --out $(BUILD)/model_$(SO_CORNER)
+	@grep -E "^(sndr_db|sndr_off_|gain =|ctrim =|noise_uv|# spectrum)" $(BUILD)/model_$(SO_CORNER)/spec/model/$(SO_CORNER)/command.log
+
+# The model's long records (INL/DNL over a slow ramp, SNDR against level and against the gain word's
+# error) on the parameters of that corner's model bench run; recorded in doc/model_long.md, failures too.
+model-long: model
+	$(PY) model/model.py --params $(BUILD)/model_$(SO_CORNER)/spec/model/$(SO_CORNER)/model_params.json --out $(BUILD)/model_long_$(SO_CORNER) --jobs 2 --long; \
+	  rc=$$?; $(PY) benches/record.py model-long $(SO_CORNER) $(BUILD)/model_long_$(SO_CORNER) $(BUILD)/model_$(SO_CORNER) && exit $$rc
+
+# The transistors' DC linearity over +-0.58 V (outside CI: 16 conversions side by side, ~45 minutes on 8
+# cores), with the model's code at each input; recorded in doc/linearity.md, failures too.
+linearity: tools deps rtl gds
+	$(SIGNOFF) sim benches/linearity.toml linearity --corner $(SO_CORNER) --out $(BUILD)/linearity_$(SO_CORNER); \
+	  rc=$$?; $(PY) benches/record.py linearity $(SO_CORNER) $(BUILD)/linearity_$(SO_CORNER) && exit $$rc
+
+datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
 
 clean:

@@ -27,6 +27,18 @@ int1_stb: op-amp 1 DC gain with loads, differential and CM loop gain by Tian inj
 * References: vrefp 0.6 V and vrefn 0 V from the bench through 10 ohm.
 * Bias: the real bias cell.
 * A crossing that is not found prints nothing, so the row fails rather than keep a stale value.
+* noise_nv, noise_uv: the converter's input-referred noise, an estimate from .noise (ngspice has no
+*   periodic noise analysis, and its devices are silent in transient): every noisy device of the bench
+*   (op-amp 1, R_in, R_dac, the DAC's V0 path, the bias cell, the loads) referred to the differential
+*   input, weighted by the incremental conversion's own transfer |H(f)|^2, H = the (W - t) weighting
+*   of the window W = 31.5 T over G = W^2/2 (noise bandwidth (2/3)/W = 169 kHz), from 195 Hz (one bin
+*   of the 1024-conversion tone record; what is slower reads as offset) to 2 MHz (beyond it |H|^2 is
+*   under 2e-3, and the input referral through int1's 1/(s R_in C1) grows with the op-amp's output
+*   noise, which int2 averages rather than int1 integrates). noise_uv is that rms;
+*   noise_nv the white density with the same rms (noise_uv over sqrt(169 kHz)), which the model takes;
+*   noise_1k_nv, noise_100k_nv: the density at 1 and 100 kHz (op-amp 1's flicker, the white floor).
+* rppd_noise_ratio: a lone rppd unit's noise against 4kTR at its own resistance (1 for a resistor that
+*   makes its thermal noise; the kit's rppd is an OSDI model with its own noise).
 
 Vdd vdd 0 {vdd}
 Vdd1 vdd1 0 {vdd}
@@ -57,6 +69,13 @@ Rsp sp vinp 10
 Rsn sn vinn 10
 
 X1 vinp vinn vgp vgn op on fp fn rst1 ct2 ct1 ct0 en ib1 vdd1 0 int1
+
+* a lone rppd unit (the R_in unit), to check that the kit's resistor makes thermal noise: 1 uA sets
+* its resistance at the operating point, 1 fF couples the noise run's (noiseless) input
+Itst 0 rt dc 1u
+Vtst tsx 0 dc 0 ac 0
+Ctst tsx rt 1f
+XRtst rt 0 0 rppd w=1u l=32.16u b=0
 
 * Tian injection at the break (y = fp/fn, C1 side; x = op/on, op-amp side)
 Vtp fp op dc 0 ac 0
@@ -147,28 +166,49 @@ echo "vdda_v = $&vddav"
 .include $ROOT/benches/dac_v0.inc
 .include $ROOT/benches/loopgain.inc
 .control
-* A0 at the ends of the full-scale swing (w1 = outp - outn = +-0.36 V): DC sweeps of the servo's target
-* v(vsw) from 0, each point starting from the last (operating points computed afresh away from 0 did
-* not converge at slow/-40 C), and A0 = dw1/d(vgp - vgn) by central difference at +-0.36 V (at w1 = 0
-* this matched the AC a0_db within 0.01 dB, slow/-40 C). A figure whose w1 missed +-0.36 V by 5 mV is
-* not printed.
-dc vsw 0 0.365 0.005
-let w1 = v(op) - v(on)
-let vgd = v(vgp) - v(vgn)
-let n = length(w1)
-let w1e = w1[n-2]
-let a0s = db((w1[n-1]-w1[n-3])/(vgd[n-1]-vgd[n-3]))
-if abs(w1e - 0.36) lt 0.005
-  echo "a0_swing_hi_db = $&a0s"
+* input-referred noise, vip alone as the input (its CM half is rejected)
+alter vip acmag = 1
+noise v(op,on) vip dec 20 100 2meg
+* the current plot holds the integrated noise; without it, the spectrum's plot is current
+destroy $curplot
+let fr = real(frequency)
+let sn = inoise_spectrum^2
+let ww = 31.5 * 125e-9
+let om = 2 * pi * fr
+* H = integral over the window of (W - t) exp(-j om t) dt / G = (W/(j om) + (1 - exp(-j om W))/om^2) / G
+let hre = (1 - cos(om * ww)) / om^2
+let him = sin(om * ww) / om^2 - ww / om
+let h2 = (hre^2 + him^2) / (ww^2 / 2)^2
+let n = length(fr)
+let acc = 0
+let k = 1
+while k lt n
+  if fr[k-1] ge 195
+    let acc = acc + 0.5 * (sn[k] * h2[k] + sn[k-1] * h2[k-1]) * (fr[k] - fr[k-1])
+  end
+  let k = k + 1
 end
-dc vsw 0 -0.365 -0.005
-let w1 = v(op) - v(on)
-let vgd = v(vgp) - v(vgn)
-let n = length(w1)
-let w1e = w1[n-2]
-let a0s = db((w1[n-1]-w1[n-3])/(vgd[n-1]-vgd[n-3]))
-if abs(w1e + 0.36) lt 0.005
-  echo "a0_swing_lo_db = $&a0s"
-end
+let noise_uv = sqrt(acc) * 1e6
+let noise_nv = sqrt(acc / (2 / 3 / ww)) * 1e9
+let n1k = inoise_spectrum[20] * 1e9
+let n100k = inoise_spectrum[60] * 1e9
+echo "noise_uv = $&noise_uv"
+echo "noise_nv = $&noise_nv"
+echo "noise_1k_nv = $&n1k"
+echo "noise_100k_nv = $&n100k"
+alter vip acmag = 0
+alter vtst acmag = 1
+noise v(rt) vtst lin 3 10k 100k
+let kb = 1.380649e-23
+let tk = $temp + 273.15
+let rtst = op1.v(rt) / 1e-6
+let ratio = onoise_total^2 / 90e3 / (4 * kb * tk * rtst)
+echo "rppd_noise_ratio = $&ratio"
+alter vtst acmag = 0
 .endc
+.control
+* A0 at the ends of the full-scale swing (w1 = outp - outn = +-0.36 V): benches/swing_a0.inc
+set swing = 0.36
+.endc
+.include $ROOT/benches/swing_a0.inc
 .end

@@ -1,5 +1,6 @@
 int2_stb: op-amp 2 DC gain with loads, differential and CM loop gain by Tian injection
-* Prints a0_db, ugf_mhz, pm_deg, cm_pm_deg, (cm_ugf_mhz), iop_ua, vocm_v, vgcm_v.
+* Prints a0_db, ugf_mhz, pm_deg, cm_pm_deg, (cm_ugf_mhz), iop_ua, vocm_v, vgcm_v, and A0 at the ends
+* of the residue's swing (a0_swing_hi_db, a0_swing_lo_db at w2 = +-0.45 V).
 * As benches/int1_stb.sp, for int2: a0_db = |v(outp,outn)/v(vgp,vgn)| at 1 Hz with every real load
 * (a ratio that the feedback around it does not change); ugf_mhz, pm_deg, cm_pm_deg at the upper
 * 0 dB crossing of the loop gain by Tian's injection at the break outp-fbp / outn-fbn (x = op-amp
@@ -79,7 +80,9 @@ XCW6 dsn 0 cparasitic c=20f
 * output CM, as in operation). At 1 Hz the servo is 1.6e-10 of its DC strength. (An
 * inductor across each C2, as in the first cut, tied the virtual ground to the output CM, 0.45 V,
 * the reset state's level, which starved the PMOS input pair at slow.)
-Gdm 0 dmf fp fn 1
+* Vsw offsets the servo's target: outp - outn = v(vsw) at DC (0, then +-0.45 V for the swing ends).
+Gdm 0 dmf fp fsw 1
+Vsw fsw fn dc 0
 Rdm dmf 0 1
 Cdm dmf 0 1e9
 Gsvp vgp 0 dmf 0 1m
@@ -114,4 +117,10 @@ echo "vgcm_v = $&vgcm"
 .endc
 .include $ROOT/benches/dac_v0.inc
 .include $ROOT/benches/loopgain.inc
+.control
+* A0 at the ends of the residue's swing as the SAR reads it (w2 = +-0.45 V: +-1.2 level*T^2, the
+* design's largest residue; the T6 row of the review of the drawn core): benches/swing_a0.inc
+set swing = 0.45
+.endc
+.include $ROOT/benches/swing_a0.inc
 .end

@@ -88,6 +88,13 @@ def table(folders, configs, run):
             if worst is None or m < worst[0]:
                 worst = (m, r["where"])
             src.add(r["netlist"])
+        # the sign-off labels a command bench by its cells' netlists; the figure's own source is the
+        # real-number model (model bench) or the model set against the transistors (agree)
+        bench = s["figure"].split(".")[0]
+        if bench == "model":
+            src = {"model (parameters from " + ", ".join(sorted(src)) + " blocks)"}
+        elif bench == "agree":
+            src = {"model against " + ", ".join(sorted(src))}
         lim_abs = min(abs(s[k]) for k in ("min", "max") if k in s)
         pct = f" ({100 * worst[0] / lim_abs:.0f} %)" if lim_abs else ""
         state = "met" if worst[0] >= 0 else ("missed, pending" if name in pend else "missed")
