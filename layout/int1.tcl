@@ -435,18 +435,21 @@ set CS_W 10.0    ;# XCSP/XCSN: CMFB sense caps, cap_cmim w = l (um)
 set RS_L 135.0   ;# XRSP/XRSN: CMFB sense resistors, rhigh w = 0.5 um, total l (um) ...
 set RS_N 5       ;# ... drawn as RS_N series units of RS_L/RS_N (series resistors merge in LVS)
 set CR_W 10.0    ;# XCR: CM reference filter cap, cap_cmim w = l (um)
-set CC_W 24.8    ;# XCCP/XCCN: Miller caps, cap_cmim w = l (um)
-set RZ_L 6.0     ;# XRZP/XRZN: nulling resistors, rppd w = 1 um, l (um)
+set CC_W 38.0    ;# XCCP/XCCN: Miller caps, cap_cmim w = l (um)
+set RZ_L 4.0     ;# XRZP/XRZN: nulling resistors, rppd w = 1 um, l (um)
 #
 # Floorplan (x = 0 the axis: P half at x < 0, the N half its mirror image, wires included; devices
 # with m as fingers of one generator device, gates joined by the generator, each with a tap column of
 # its own). Four rows, top (under int1_part) to bottom, with a routing channel above each row:
 #   row 1  input quad XM1PA XM1NA | XM1NB XM1PB (common centroid, one tail), then outwards the tail
-#          halves XM0, loads XM7, PMOS cascodes XM6, stage 2 XM2; header XMH (P half), the fixed sinks'
+#          halves XM0 (7 + 7 fingers) and the loads XM7 (4 + 3 fingers: each n-well tap within 20 um,
+#          LU.a), stage 2 XM2; header XMH and the loads' diode XMBL/XMBK (P half), the fixed sinks'
 #          diode XMF3/XMF5 (N half)
-#   row 2  NMOS: fold cascodes XM5, fixed sinks XM8, CMFB sinks XM3, stage-2 sinks XM4
-#   row 3  CMFB pair XMC1 | XMC2, its diodes and cascodes XMC3/XMC5 | XMC4/XMC6, tail halves XMC0,
-#          safe-state pull-downs XMOP/XMON; bias (NMOS side P half, PMOS side N half), clamps
+#   row 2  NMOS: fold cascodes XM5, fixed sinks XM8, CMFB sinks XM3, stage-2 sinks XM4; then the PMOS
+#          cascodes XM6 (moved from row 1 when the loads grew)
+#   row 3  CMFB pair XMC1 | XMC2, its diodes and cascodes XMC3/XMC5 | XMC4/XMC6, safe-state pull-downs
+#          XMOP/XMON (beside XMC3/XMC4's substrate taps, LU.b), tail halves XMC0; bias (NMOS side P
+#          half, PMOS side N half), clamps
 #   row 4  passives: Cc, Rz, the CMFB's sense caps and rhigh sense resistors; XCR, XRR1, XRR2 (N half)
 # Wiring: a device's drain and gate go up on Metal3 to the channel above its row, its source and tap
 # (bulk) down on Metal2 to the channel below; each net a Metal4 track in a channel (a P/N pair of side
@@ -459,33 +462,38 @@ box values 0um 0um 0um 0um
 # {L|R type w l nf name nets} (one half only, after the pairs). MOS nets {S D G B}; resistor {A B sub}
 # (a chain of nf series units); cap {top bottom}.
 set ROWS(1) {
-    {P p 7.5 1 4 xm1na {tail x3n vgn tail} xm1nb {tail x3n vgn tail}}
-    {P p 7.5 1 4 xm1pa {tail x3p vgp tail} xm1pb {tail x3p vgp tail}}
-    {P p 4 1 10 xm0a {vdda tail vbp vdda} xm0b {vdda tail vbp vdda}}
-    {P p 4 1 7 xm7p {vdda yp vbp vdda} xm7n {vdda yn vbp vdda}}
-    {P p 4 0.5 7 xm6p {yp xp vcp yp} xm6n {yn xn vcp yn}}
+    {P p 13.5 0.75 9 xm1na {tail x3n vgn tail} xm1nb {tail x3n vgn tail}}
+    {P p 13.5 0.75 9 xm1pa {tail x3p vgp tail} xm1pb {tail x3p vgp tail}}
+    {P p 4 1 7 xm0a {vdda tail vbp vdda} xm0b {vdda tail vbp vdda}}
+    {P p 4 1 7 xm0c {vdda tail vbp vdda} xm0d {vdda tail vbp vdda}}
+    {P p 16 4 4 xm7p {vdda yp vbl vdda} xm7n {vdda yn vbl vdda}}
+    {P p 16 4 3 xm7pb {vdda yp vbl vdda} xm7nb {vdda yn vbl vdda}}
     {P p 16 0.5 16 xm2p {vdda outp xp vdda} xm2n {vdda outn xn vdda}}
     {L p 30 0.13 4 xmh {vdd vdda enb vdd}}
+    {L p 16 4 2 xmbl {vdda bl1 vbl vdda}}
+    {L p 4 0.5 2 xmbk {bl1 vbl vcp bl1}}
     {R n 10 5 2 xmf3 {vss fs vbf vss}}
     {R n 2 1 8 xmf5 {fs vbf vcn vss}}
 }
 set ROWS(2) {
-    {P n 2 1 14 xm5p {x3p xp vcn vss} xm5n {x3n xn vcn vss}}
+    {P n 2 0.5 14 xm5p {x3p xp vcn vss} xm5n {x3n xn vcn vss}}
     {P n 10 5 6 xm8p {vss x3p vbf vss} xm8n {vss x3n vbf vss}}
-    {P n 6 3 2 xm3p {vss x3p vcmfb vss} xm3n {vss x3n vcmfb vss}}
+    {P n 6 3 4 xm3p {vss x3p vcmfb vss} xm3n {vss x3n vcmfb vss}}
     {P n 2 1 28 xm4p {vss outp vbn vss} xm4n {vss outn vbn vss}}
+    {P p 4 0.5 7 xm6p {yp xp vcp yp} xm6n {yn xn vcp yn}}
 }
 set ROWS(3) {
-    {P p 4 1 4 xmc1 {ctail vcmfb vcms ctail} xmc2 {ctail dc2 vref ctail}}
-    {P n 2 1 10 xmc5 {c3s vcmfb vcn vss} xmc6 {c4s dc2 vcn vss}}
-    {P n 6 3 2 xmc3 {vss c3s vcmfb vss} xmc4 {vss c4s dc2 vss}}
-    {P p 4 1 5 xmc0a {vdda ctail vbp vdda} xmc0b {vdda ctail vbp vdda}}
+    {P p 4 1 8 xmc1 {ctail vcmfb vcms ctail} xmc2 {ctail dc2 vref ctail}}
+    {P n 2 1 18 xmc5 {c3s vcmfb vcn vss} xmc6 {c4s dc2 vcn vss}}
+    {P n 6 3 4 xmc3 {vss c3s vcmfb vss} xmc4 {vss c4s dc2 vss}}
     {P ns 0.5 0.13 1 xmop {vss outp enb vss} xmon {vss outn enb vss}}
+    {P p 4 1 9 xmc0a {vdda ctail vbp vdda} xmc0b {vdda ctail vbp vdda}}
     {L n 2 1 2 xmb0 {vss vbn vbn vss}}
     {L n 2 1 2 xmb1 {vss vbp vbn vss}}
     {L n 2 0.13 1 xmsb {vbn ibias ena vss}}
     {L n 2 1 1 xmb3 {vss vcp vbn vss}}
     {L n 1 1 1 xmbn {vss vcn vcn vss}}
+    {L n 2 1 1 xmb6 {vss vbl vbn vss}}
     {L ns 0.3 0.13 1 xmcn {vss vbn enb vss}}
     {L ns 0.3 0.13 1 xmcc {vss vcn enb vss}}
     {L ns 0.3 0.13 1 xmcb {vss vbf enb vss}}
@@ -496,6 +504,7 @@ set ROWS(3) {
     {R p 4 0.5 4 xmb5 {b4d vbf vcp b4d}}
     {R p 1 0.5 1 xmbc {vdda vcp vcp vdda}}
     {R ps 0.3 0.13 1 xmcp {vdda vbp ena vdda}}
+    {R ps 0.3 0.13 1 xmcl {vdda vbl ena vdda}}
 }
 set ROWS(4) [list \
     [list P c $CC_W 0 1 xccp {outp ccp} xccn {outn ccn}] \

@@ -34,7 +34,16 @@ XFF3 r2rg ckr enb q2 vdd vss lddffs                                             
 * --- outputs
 XW1 qf qr wcb vdd vss ldnand2
 XW2 wcb ena w1 vdd vss ldnand2                                                                 ; w1 = wc OR NOT en
-XW3 w1 w1b vdd vss ldinv
+* the window's edges, delayed to meet the DAC's: the DAC's switches move ~4.4 ns after the clock pin's
+* falling edge, the window's switches ~3.3 ns after its rising edge (tt), so the DAC lagged its window by
+* ~1.1 ns (2.2 ns at slow), a delay the loop's count does not weigh (model bench). Two unit inverters
+* each into a ~40 fF cmim: minimum-length devices as in the DAC's own driver chain, so the delay follows
+* the DAC's over the corners; it shifts both edges of the window (the hold's cancels to first order).
+XWD1 w1 wd1 vdd vss ldinv
+XCD1 wd1 vss cap_cmim w=5.2u l=5.2u              ; ~40 fF: with the unit inverter, ~0.5 ns a stage at tt
+XWD2 wd1 w1d vdd vss ldinv
+XCD2 w1d vss cap_cmim w=5.2u l=5.2u              ; as XCD1
+XW3 w1d w1b vdd vss ldinv
 XW4 w1b rst1 vdd vss ldinv                                                                     ; to int1's reset gate
 XW5 w1b hold2 vdd vss ldinv                                                                    ; to int2's hold gate
 XR1 q2 q2b vdd vss ldinv
@@ -45,3 +54,4 @@ XCP1 rst1 vss cparasitic c=20f                                                  
 XCP2 hold2 vss cparasitic c=20f                                                                ; ~100 um to int2
 XCP3 rst2 vss cparasitic c=20f                                                                 ; ~100 um to int2
 .ends clkbuf
+
