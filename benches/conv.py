@@ -198,8 +198,9 @@ def at(t, v, when):
 def frames_read(t, s, vdd, gain):
     """Every completed frame: the logic's readout and the analog states around the SAR.
 
-    Frame start e0: the rising clock edge just before busy rises. e_k = e0 + k T (the clock is a
-    pulse source: its edges are exact; the gated clock's delay is taken from the edge found).
+    Frame start e0: the rising clock edge just before busy rises; while START is held, the next
+    frame follows at once (busy stays high, drdy pulses), its e0 being the clock edge at e0 + 40 T.
+    e_k = e0 + k T (the clock's period is exact; the gated clock's delay is taken from the edge found).
     v[i] = the DAC latch's applied state at e_(i+2), i = 0..30 (what the logic reads);
     D = the trial bits in c39 with b0 = sar_q at the end of c39; 2S and D rebuild the code,
     which must equal the code that the logic put on dout at drdy."""
@@ -207,12 +208,21 @@ def frames_read(t, s, vdd, gain):
     clk_up = rising(t, s["v(xadc.clk)"], thr)
     busy_up = rising(t, s["v(busy)"], thr)
     drdy_up = rising(t, s["v(drdy)"], thr)
-    out = []
+    busy_dn = rising(t, -s["v(busy)"], -thr)
+    starts = []
     for b in busy_up:
         e0c = clk_up[clk_up < b]
         if len(e0c) == 0:
             continue
         e0 = e0c[-1]
+        while e0 < t[-1]:
+            starts.append(e0)
+            nxt = e0 + 40 * T
+            if np.any((busy_dn > e0) & (busy_dn < nxt + T / 2)) or nxt + T / 2 > t[-1]:
+                break                                       # busy fell: no frame follows at once
+            e0 = clk_up[np.argmin(np.abs(clk_up - nxt))]
+    out = []
+    for e0 in starts:
         if e0 + 40 * T + 20e-9 > t[-1]:
             break                                           # frame not finished
         e = lambda k: e0 + k * T                            # noqa: E731

@@ -1,8 +1,9 @@
 LOISA design review
 ===================
 
-One line per finding of the plan's reviews (F1 to F11, R1 to R3) and per repair from the
-review of the first cut (1a to 1h). Severity: *high* breaks a locked row or the main
+One line per finding of the plan's reviews (F1 to F11, R1 to R3), per repair from the
+review of the first cut (1a to 1h), per finding of the review of the drawn core (T1 to T9) and per
+finding of this project's own runs while repairing them (2a, 2b). Severity: *high* breaks a locked row or the main
 function, *medium* breaks a budget or hides a fault, *low* costs time or clarity. "Covered
 by" names the test or run that shows the fix; the state of each row is the one of the last
 sign-off run named in README.md. Figures are from the schematic unless said otherwise.
@@ -152,3 +153,96 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
        stages tuned at tt: 4.8e-5 level·T at tt, 7.9e-4 at slow, 2.6e-4 at fast against 1e-4 after
        four attempts; open (``signoff/pending``), cause in ``doc/failures.md``
      - DAC transition row; ``adc_trans`` (~0.05 V, 19 transitions) row ``code_transitions``
+   * - T1
+     - tt, DC inputs across ±0.58 V: 0.82 LSB rms after a best-fit line with the trim's gain 272
+       (16 inputs, ``make linearity``'s first cut on the landed circuit, scratch run): the residue
+       weighted about 14 % heavy
+     - high
+     - the trim reads the residue's weight as a frame does: the integrators' gain from a +u/−u
+       pattern inside a window, read as the SAR samples it; the SAR's step from its own comparator's
+       decisions at trial codes 11 and 53 (bisection of the last trial of a search path in the
+       frame's timing); gain = 256 (step/g2)/0.05. On the landed SAR it sets 236 (read step 16.44 mV
+       against 17.44 static). The SAR's comparator also rests in reset while sampling (2a), so at tt
+       the read step is 18.23 mV and the gain 262; causes in ``doc/failures.md``
+     - every converter bench prints ``gain``, ``residue_weight``, ``sar_step_read_mv`` and
+       ``sar_step_static_mv`` at every corner; ``make linearity`` (``doc/linearity.md``); the model's
+       budget (``sar_step``, ``gain``)
+   * - T2
+     - slow: the DAC's transition charge 7.9e-4 level·T against 1e-4
+     - high
+     - not in this issue (the DAC issue rebuilds the DAC); the model's budget gives its cost at each
+       corner (``sndr_off_dac_transitions_db``)
+     - ``dac_transition_error``; ``model`` at slow (open, ``signoff/pending``)
+   * - T3
+     - power-down counted VDD alone; the inputs and VREFP draw through R_in, int1's reset switches
+       and the quantizer's R_t
+     - high
+     - the row counts every pin (lock: ``pd.ipd_ua``); ``pd`` prints each pin's current with the inputs
+       at +full scale. The paths are opened in the DAC issue
+     - ``pd`` at fast/105 C: 31.8 µA (VINP 27.2, VREFP 2.1, VDD 1.84, VREFN 0.34, VINN 0.38; open,
+       ``signoff/pending``)
+   * - T4
+     - no row sees the static error where it peaks
+     - medium
+     - ``make linearity CORNER=tt|slow``: 16 DC inputs across ±0.58 V at unrelated points of the
+       residue's range, transistors and the model side by side (outside CI)
+     - ``doc/linearity.md``
+   * - T5
+     - int1's offset pairs drawn as mirror pairs, no dummies, C1 not interleaved
+     - medium
+     - not in this issue (the DAC issue redraws int1)
+     - open
+   * - T6
+     - op-amp 2's gain at the residue's swing had no figure
+     - medium
+     - ``int2_stb`` prints ``a0_swing_hi_db``/``a0_swing_lo_db`` at w2 = ±0.45 V (the design's largest
+       residue); the model takes the drop as ``opamp2_swing_drop_db``; the budget gives its cost
+     - ``int2_stb``; ``model`` (``sndr_off_opamp2_swing_db``)
+   * - T7
+     - ``int1_loop_pm`` biases op-amp 1 from an ideal source
+     - medium
+     - not in this issue (the DAC issue)
+     - open
+   * - T8
+     - V0's kick is in no figure; ``quant_dec`` drives a stale copy of the V0 path
+     - medium
+     - not in this issue (the DAC issue)
+     - open
+   * - T9
+     - the model's ideal check aimed at 80.2 dB, which no 14-bit word reaches
+     - medium
+     - the ideal check aims at 78.0 dB: √(ΔU² + LSB²)/√12 = 33.6 µV; the model with every mechanism
+       ideal reads 77.63 dB, the 0.37 dB being the (W − t) weighting's attenuation of the 50.2 kHz
+       tone (0.958); the 80 dB stretch stays printed as out of reach
+     - ``tests/test_model.py`` (within 1 dB of 78.0); ``sndr_stretch``
+   * - 2a
+     - the SAR's comparator evaluated while sampling, and its reset edge at c34 raced the top
+       plates' opening: the first trial saw 1.117 × w2, a weight that moves with the logic's and the
+       clock's delays
+     - high
+     - the comparator rests in reset while ``smp`` is high (one gate in ``spice/sar.sp``); ``sar_cmp``
+       samples for one cycle as the frame does
+     - the trim's ``sar_step_read_mv``; ``make linearity``; ``sar_cmp``
+   * - 2b
+     - input-referred noise 114 nV/√Hz (46.9 µV rms) at tt against a 27.7 µV budget: op-amp 1's
+       flicker noise, times the noise gain 2.5 of R_in ∥ R_dac; the model read 72.6 dB at tt
+     - high
+     - op-amp 1 redesigned for noise (loads 16u/4u units on their own diode, pair 4 × 121.5u/0.75u
+       at 70 µA, Cc 2.2 pF, sinks and CMFB rescaled): 65.9 nV/√Hz at tt/27 C, 54 to 79 over the
+       corners; the model takes the weighted ``.noise`` figure of ``int1_stb``
+     - ``int1_stb`` (``noise_nv``, ``noise_uv``, ``rppd_noise_ratio``); ``model``; the int1 rows
+   * - 2c
+     - the DAC lagged its window by 1.1 ns (tt) to 2.2 ns (slow), which the model lacked: the model
+       and the transistors 11 LSB apart at slow, an S-shaped error on the transistors
+     - high
+     - clkbuf delays the window's edges to meet the DAC's (0.32 / −0.10 / 0.29 ns left at tt / slow
+       / fast); the model takes the lag that is left from a timing bench of int1, the DAC and clkbuf
+     - ``model`` (``t_rel_ns``, ``t_dac_ns``, ``sndr_off_dac_delay_db``); ``agree``; ``make linearity``
+   * - 2d
+     - the conversion decks stopped on "timestep too small" on some inputs (review: 2 of 16 at tt, 4
+       of 16 at slow; ``adc_wake05`` at fast in CI)
+     - medium
+     - the cause traced to the device: one Newton solve across a whole clock edge ran PSP103 to 1e5 V
+       and NaN in the quantizer's q_lo latch, and ngspice retried from the NaN; the decks' clock and
+       supply ramps now have a corner every 0.1 ns and 1 ns (``doc/failures.md``)
+     - every conversion deck (``adc``, ``adc_wake05``, ``adc_trans``, ``agree``, ``make linearity``)

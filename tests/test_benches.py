@@ -72,3 +72,30 @@ def test_stop_pattern():
     assert conv.STOP.search("doAnalyses: TRAN:  Timestep too small; time = 3.94e-06")
     assert conv.STOP.search("Error: no such vector")
     assert not conv.STOP.search("Circuit: loisa dac_step: the dac's charge error at each kind")
+
+
+def _synthetic_frames(n_frames, gap_cycles, t_end_cycles):
+    """Clock, busy and drdy of frames of 40 cycles with `gap_cycles` idle cycles between them
+    (0: START held, back to back with busy staying high); every other probe at 0 V."""
+    T, dt = conv.T, 1e-9
+    t = np.arange(0, t_end_cycles * T, dt)
+    ph = (t / T) % 1.0
+    s = {k: np.zeros_like(t) for k in conv.PROBES}
+    s["v(xadc.clk)"] = np.where((ph >= 0.5), 1.2, 0.0)
+    busy, drdy = np.zeros_like(t), np.zeros_like(t)
+    e0 = 2.5 * T                                             # a clock edge
+    for _ in range(n_frames):
+        busy[(t > e0 + 2e-9) & (t < e0 + 40 * T + 2e-9)] = 1.2
+        drdy[(t > e0 + 40 * T + 2e-9) & (t < e0 + 41 * T)] = 1.2
+        e0 += (40 + gap_cycles) * T
+    s["v(busy)"], s["v(drdy)"] = busy, drdy
+    return t, s
+
+
+@pytest.mark.parametrize("gap, t_end, want", [(0, 130, 3), (2, 140, 3), (0, 110, 2), (3, 60, 1)])
+def test_frames_read_counts_back_to_back_frames(gap, t_end, want):
+    t, s = _synthetic_frames(3, gap, t_end)
+    frames = conv.frames_read(t, s, 1.2, 262)
+    assert len(frames) == want
+    e0 = [f["e0_us"] for f in frames]
+    assert np.allclose(np.diff(e0), (40 + gap) * conv.T * 1e6, atol=2e-3)

@@ -262,6 +262,69 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   clkbuf 0.248 uA are over the plan's 0.2 uA each, spread over many small gates (narrower NMOS
   footer fingers gained only 70 nA in the DAC and were not taken).
 
+## The residue's weight (review of the drawn core, T1)
+
+- **The trim weighted the residue about 14 % heavy** (tt, 16 DC inputs across +-0.58 V, one
+  conversion each, `make linearity`'s first cut on the landed circuit: 0.818 LSB rms after a best-fit
+  line, -4.4 ... +4.3 LSB, with the trim's gain word 272; rebuilt from the same transients, gain words
+  209 to 236 gave 0.43 to 0.48 LSB rms). Decomposed from the same transients (the top plates'
+  difference before each trial, the held w2, the loop's count): three causes, none in the loop.
+  (1) *The sampling race*: the SAR's comparator evaluated in the sampling cycle c33 too, and its reset
+  edge at c34 came with smp's fall, so the top plates opened while its 20u/0.5u input pair was turning
+  off; the pair's signal-dependent gate charge stayed on them and the first trial saw 1.117 x w2
+  (1.106 to 1.117 over the inputs). (2) *The top plates' parasitics*: the array's code step on
+  tp - tn is 17.24 mV in a frame (17.43 mV with the SAR alone), not the drawn 18.75. (3) *Kickback
+  through unequal bottom plates*: at each decision the comparator kicks both top plates; the
+  bottom-plate switches at vrefp (0.6 V, a transmission gate with 0.1 V of overdrive) are far weaker
+  than at vrefn, and a trial code D leaves D units at vrefn on one side and at vrefp on the other, so
+  the kick's common mode turns differential in proportion to D - 32: the threshold of trial D moves
+  by about 0.85 mV a code (17 mV at D = 11 and 53), linear in D, so a step change. Together the SAR
+  read 16.2 mV of w2 a code. Besides, the trim measured the integrators' gain over a 4 T window with
+  the input stepping at the release and the hold at its end, whose edges cost 1 % of w2 (0.3533 V per
+  level*T^2 against 0.3568 with the pattern inside the window). The hold step (-7 mV at +320 mV) is
+  in both and is not the cause. Fix: (a) the trim (benches/conv.py) reads the weight as a frame does:
+  the integrators' gain from a +u/-u pattern inside a window, read as the SAR samples it; the SAR's
+  step from its own comparator's decisions at trial codes 11 and 53, each a bisection of the last
+  trial of a search path in the frame's timing; gain = 256 (step/g2)/0.05. On the landed SAR it reads
+  16.44 mV a code (static 17.44) and sets gain 236 (scratch run, tt). (b) The SAR's comparator rests
+  in reset while smp is high (spice/sar.sp, one gate): the race is gone, the first trial sees w2
+  (1.001 x), the read step is 18.23 mV (static 17.43 plus the kick's 0.8 mV a code), and the trim
+  sets 262 at tt; `make linearity`'s first cut on it (tt, scratch run): 0.556 LSB rms, -2.2 ... +1.8 LSB, the least rms
+  at 260 when rebuilt (doc/linearity.md). The SAR's static bench (sar_cmp) now samples for one cycle
+  as the frame does, with its pre-set decision in the cycle before.
+- **The SAR's trim deck was 3x slower with the DAC and the quantizer on its references**, which moved
+  its thresholds by 0.07 % (tt): they are left out; a 2 ns largest step in place of 0.2 ns gave the
+  same thresholds in a third of the time.
+
+## Noise and timing (the model's budget)
+
+- **Input-referred noise 114 nV/sqrt(Hz), 46.9 uV rms, at tt/27 C** (int1_stb's new `.noise` figure,
+  weighted by the conversion's own (W - t) transfer from 195 Hz; model bench at tt: SNDR 72.6 dB, 76.9
+  with the noise off), against a budget of 27.7 uV. Cause: op-amp 1's flicker noise, referred to the
+  input with the noise gain 1 + R_in/R_dac = 2.5: 426 nV/sqrt(Hz) at 1 kHz, 67 at 100 kHz (tt/-40 C);
+  by `.noise` contributions the input pair (4 x 30u/1u) and the PMOS loads' 4u/1u units gave about
+  70 % of the noise power, the NMOS sinks most of the rest. The resistors make their thermal noise (a
+  lone rppd unit reads 1.000 of 4kTR). Fix, in two rounds (scratch runs of this issue, int1 extracted):
+  (1) the loads as 16u/4u units on their own cascoded diode, a wider pair, fold cascodes 2u/0.5u: 85.3
+  nV at tt/27 C; a pair with still more gate area alone lost the loop at fast (PM 15 deg at tt/105 C
+  with 4 x 120u/2u: transcapacitance lag and fold-node capacitance, Cc kept). (2) The pair's current
+  raised (tail 70 uA) so that the sinks' and loads' noise divides by a larger gm, the pair 4 x
+  121.5u/0.75u, Cc 2.2 pF and Rz 1.07 kOhm for the same UGF, fixed sinks 30 uA, CMFB 45 uA: 65.9 nV at
+  tt/27 C, 54 to 79 over the corners, PM >= 65.4 deg, UGF >= 39.6 MHz, op-amp 1 at 499 uA (tt/27 C;
+  R_in and R_dac are now 47 % of the noise power). The first round's op-amp latched with its outputs
+  near vdd during reset at slow/-40 C (dac_step's int1 at 1.05 V in reset, the DAC's V0 at -0.15 V
+  after release; dac_step then read 2.1e-3 level*T): its loads' diode, fed 5 uA, charged ~9 pF of
+  gate; the second round's op-amp sits at 0.42 V in reset and settles by 0.8 us (dac_step at slow
+  back to 7.8e-4).
+- **The DAC lagged its window by 1.1 ns at tt and 2.2 ns at slow** (a bench of int1, the DAC and the
+  real clkbuf: the window's switches move 3.3 ns after the clock pin's rising edge, the DAC's 4.4 ns
+  after its falling edge). The loop's count weighs the pulses from the window's own edges, so the
+  lag is a transition charge (a - b) d at each transition: with it the model met the transistors at
+  slow within 5 LSB (11 LSB without) and its rms after a line came to 1.26 LSB against the
+  transistors' 1.32 (it had read 0.99: the model lacked the mechanism). Fix: two unit inverters, each
+  into a 40 fF cmim, delay the window's edges in clkbuf (the hold's delay cancels to first order):
+  the lag is now 0.32 / -0.10 / 0.29 ns at tt / slow / fast; `make linearity` at slow went from 1.32
+  to 0.78 LSB rms on the transistors. The model keeps the lag that is left (`dac_delay`).
 ## Whole-converter and block benches
 
 - **The converter's decks found no operating point** (singular matrix at int2's resistor
@@ -405,6 +468,32 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   654 CPU-s; CI 55.5 minutes of wall time, 346.1 CPU-minutes on 8 cores. Open (`conv_timestep`): the deck
   feeds only the stretch row `wake_fast_stretch`. `adc_trans` at tt with trap and trtol 7: 686,
   473 s.
+
+- **What stops the conversion deck, found** (`adc_wake05` at fast, 1.81 us; the review's stops at
+  3.94 us at tt and at 10 ns at slow; in this issue's `make linearity` at slow, two of 16 inputs at
+  3.9375 us, a rising clock edge, and at 8.07 ns, on the supply ramp). One Newton solve spanned a whole
+  edge: at fast 185 ps up to the clock source's corner, across which the clock tree, the quantizer's
+  q_lo latch and the DAC's input gates all switch. PSP103 limits no voltages, so the iterates reached
+  1e5 V in `xq.xll.xn1.xmna` (an NMOS of the q_lo SR latch; a gate current of 4e100 A), then NaN in
+  every model; ngspice retries from that failed iterate, so every smaller step also started from NaN:
+  "timestep too small, cause unrecorded" ("node vrefp is nan" only names the first node not pinned by
+  a source; "every rppd beyond vmax" is the same NaN). Found with copies of the kit's psp103 and r3_cmc
+  Verilog-A compiled with prints of their biases (scratch runs of this issue, on the landed circuits).
+  It explains why the stops moved with the DAC's dummies, rshunt and trtol. Fix, in the deck: the
+  clock is a PWL of the same trapezoid with a corner every 0.1 ns on each edge, and the supply and
+  reference ramps a corner every 1 ns (benches/conv.py), so no step spans an edge. On the landed
+  circuits at fast: `adc_wake05` ran through (4098 x 3, 841 CPU-s against a stop), `adc` read 4098 x 3
+  (4098, 4100, 4098 before; ngspice's trtol of 1 gives 4098 x 3) in 762 CPU-s against 899.
+
+- **CI read one conversion where there were three** (clean-clone CI run of 0bb7d65: `adc` and
+  `adc_wake05` failed at every corner with "only 1 conversions finished by 16.62 us"). The shared
+  readout written for `agree` and `make linearity` (one frame a deck) found frames by busy's rising
+  edges; `adc` holds START over three frames, which the logic runs back to back with busy high
+  throughout, so only the first was read. The deck itself had run through (tt: 4095 x 3, dout equal
+  to the rebuilt code in each frame). Fix: the readout follows a frame that starts at once at the
+  clock edge 40 T on while busy stays high (benches/conv.py); `tests/test_benches.py` reads
+  synthetic records of frames back to back, with gaps and cut short. The refactor had been checked
+  on single-frame decks only.
 
 - **int1_stb's operating point failed at tt/-40 C with int1 extracted** ("Transient op failed",
   then "trouble with node vrefp" in every analysis, a NaN from the first Newton iteration with
