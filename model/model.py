@@ -255,7 +255,7 @@ def _start(job: Job, tmp_root: Path, index: int):
         raise ModelError("n_conv must be at least 1")
     p = check_params(job.params)
     stim = _stimulus(job.stimulus)
-    wd = Path(job.workdir) if job.workdir is not None else tmp_root / f"run{index}"
+    wd = (Path(job.workdir) if job.workdir is not None else tmp_root / f"run{index}").resolve()  # vvp runs in wd
     wd.mkdir(parents=True, exist_ok=True)
     out = wd / "codes.txt"
     if out.exists():

@@ -332,3 +332,11 @@ def test_cli_fails_on_a_bad_parameter(tmp_path, capsys):
     pf.write_text('{"k1": "fast"}')
     assert m.main(["--params", str(pf), "--out", str(tmp_path / "out")]) == 1
     assert "model_failed = 1" in capsys.readouterr().out
+
+
+def test_relative_workdir_runs(tmp_path, monkeypatch):
+    """A run folder given relative to the caller (make model-long's --out) still gets its record:
+    vvp runs inside the folder, so the path it writes to must not be relative."""
+    monkeypatch.chdir(tmp_path)
+    rec = m.run_record(m.ideal_params(), {"dc_v": [0.1, -0.2]}, 2, workdir="rel/run")
+    assert len(rec.codes) == 2 and (tmp_path / "rel" / "run" / "codes.txt").exists()

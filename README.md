@@ -147,27 +147,40 @@ on 8 cores, alone on the machine but for one scratch conversion deck in its firs
 on 8 cores and 100 on 2 (`signoff/pending`, `conv_speed`). The conversion transients took 594 to
 1654 CPU-seconds each where they ended, 154 CPU-minutes in all.
 
+The clean-clone CI run of 0bb7d65 (red: the readout fault above) took 56.6 minutes of wall time
+and 426.0 CPU-minutes on 8 cores; CPU minutes by bench (`.ci/cpu_by_bench.py`, a lower bound):
+agree 98.4, adc_wake05 56.0, adc 55.8, model under its fault 43.1, model 42.0, adc_trans 26.2,
+dac_lin 21.4, int1_stb under its fault 18.8, int1_stb 15.5, sar_cmp 13.0, quant_dec 9.7, dac_step
+7.0, startup 3.5, sleep 3.0, int1_alone 2.1, int2_stb 1.8, opamp_os 1.4, pd 1.2, drc 0.2.
+
 ## Set-up
 
     make tt      # the main job: trim search, EN, 1 us, three conversions of 0.3 V at typical; prints the codes (~45 min)
-    make test    # the tests (pytest: the loop design script, the logic in Icarus)
+    make test    # the tests (pytest: the loop design script, the logic in Icarus, the model, the benches' readout)
 
 Each installs the Python packages it needs (numpy, scipy, pytest, matplotlib) on a fresh
 machine. Both need the EDA tools of this machine kind (ngspice 45 with OSDI and d_cosim,
 Icarus Verilog 13) and the sign-off command `signoff`, a tool the project needs: `make tt` runs
 the adc bench through `signoff sim`, and CI runs `signoff run` on `signoff/int1.toml` and
 `signoff/loisa.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Today's verdicts:
-SIGNOFF PASS for int1 alone; for the converter SIGNOFF OPEN in the run of 4f6c50b (everything that
-failed is on `signoff/pending`: the rows that wait for the model and the logic's flow, and the DAC
-transition row), with `adc_wake05` stopped at fast (`conv_timestep`): the converter is not signed
-off.
+SIGNOFF PASS for int1 alone; for the converter SIGNOFF FAIL in the clean-clone CI run of 0bb7d65
+(`adc` and `adc_wake05` read one of their three conversions: a readout fault in the benches, fixed
+in 571d53a, `doc/failures.md`), and SIGNOFF OPEN expected once that lands, with `sndr` at slow and
+fast, power-down, the DAC's transition row and the logic's flow on `signoff/pending`: the
+converter is not signed off. The table below is still that of the CI run of 4f6c50b; no full CI run
+of this issue's last commit was made here.
 
-Other targets: `make corners` (the converter, stability, start-up and DAC benches at every
-corner), `make crossings` (the shortest benches at the crossings, into `doc/crossings.md`),
-`make signoff`, `make rtl`, `make gds` (int1's layout, which every bench simulates extracted),
-`make core` (that, and `signoff run signoff/int1.toml`: DRC, LVS, extraction and int1's row;
-`doc/layout_flow.md`). `make model` and `make datasheet` are not
-built yet (see `signoff/pending`).
+Other targets: `make model CORNER=tt|ss|ff|slow|fast` (the model bench at one corner: block
+simulations, trim, the model on the -4 dBFS tone; prints the SNDR, the budget list and the
+spectrum PNG's path; ~12 CPU-minutes), `make model-long CORNER=...` (the model's long records:
+INL/DNL over a slow ramp, SNDR against level and against the gain word's error, into
+`doc/model_long.md`), `make linearity CORNER=tt|slow` (16 transistor conversions across +-0.58 V
+beside the model, into `doc/linearity.md`; ~45 minutes on 8 cores, `LOISA_JOBS` runs side by
+side), `make corners` (the converter, stability, start-up and DAC benches at every corner),
+`make crossings` (the shortest benches at the crossings, into `doc/crossings.md`), `make signoff`,
+`make rtl`, `make gds` (int1's layout, which every bench simulates extracted), `make core` (that,
+and `signoff run signoff/int1.toml`: DRC, LVS, extraction and int1's row; `doc/layout_flow.md`).
+`make datasheet` is not built yet (see `signoff/pending`).
 
 ![int1 (make core): C1 arrays with dummies, trim caps, R_in at the top centre, switches and gates under them; op-amp 1 below, in three rows of devices and a row of passives](doc/int1_layout.png)
 
@@ -177,12 +190,12 @@ built yet (see `signoff/pending`).
 |---|---|
 | `spice/` | one hand-written subcircuit a block: int1, int2, quant, dac, sar, bias, clkbuf, wake, oclamp; `digital.sp` (shared gates); `loisa.sp` (top level, the logic in d_cosim, the footer; the logic's cells are the instance `loisa_logic_cells`) |
 | `rtl/` | `loisa_ctrl.sv` (control logic), `loisa_cosim.sv` (d_cosim wrapper) |
-| `benches/` | ngspice decks, the adc command bench (`adc.py`), the shared loop-gain script (`loopgain.inc`) and DAC-state check (`dac_v0.inc`), int1 alone (`int1_alone.sp`), the logic's leakage stand-in, `crossings.py` and `crossings.toml` (make crossings), `results.py` (the table above) |
-| `model/` | `design.py` (the loop's design script: exact CT integration, coefficients, residue range), `ctrl_ref.py` (reference of the logic) |
+| `benches/` | ngspice decks; the converter's command benches: `adc.py` (trim, three conversions), `agree.py` (six conversions against the model), `linearity.py` (make linearity), `model_bench.py` (the model's parameters from block simulations, its SNDR and budget), with `conv.py` (the conversion deck, the trim search and the frame readout shared by them), `blocks.py` (the block simulations that set the model's parameters) and `record.py` (doc/linearity.md, doc/model_long.md); the shared loop-gain script (`loopgain.inc`), DAC-state check (`dac_v0.inc`) and op-amp gain at the swing (`swing_a0.inc`), int1 alone (`int1_alone.sp`), the logic's leakage stand-in, `crossings.py` and `crossings.toml` (make crossings), `results.py` (the table above) |
+| `model/` | `loisa_model.sv` (the real-number model of the analog loop, around the real `rtl/loisa_ctrl.sv`), `loisa_model_tb.sv` (its tone and DC records), `model.py` (runs it in Icarus, measures SNDR, INL/DNL), `params_ideal.json` (every mechanism ideal), `design.py` (the loop's design script: exact CT integration, coefficients, residue range), `ctrl_ref.py` (reference of the logic) |
 | `signoff/` | `loisa.limits.toml` (copy of the lock), `loisa.toml`, `int1.toml` (int1 drawn: DRC, LVS, extraction, its row alone), `pending` |
 | `layout/` | `int1.tcl` (Magic script that draws int1: sub-cells int1_part and int1_oa), `fix_gds.py` (EXTBlock over rppd and rhigh, nSD over rhigh), `png.py` |
 | `tests/` | pytest tests, Icarus benches, cases, `faults/` (planted faults: deliberate test bugs the sign-off applies to a copy) |
-| `doc/` | `interfaces.md` (block contract), `design_review.rst` (review table), `failures.md`, `crossings.md`, `layout_flow.md` |
+| `doc/` | `interfaces.md` (block contract), `design_review.rst` (review table), `failures.md`, `linearity.md` (generated by `benches/record.py`), `crossings.md`, `layout_flow.md` |
 
 ## Changes from the published design
 
@@ -198,6 +211,36 @@ Using it: read `dout` when `drdy` rises and before EN falls; while EN is low, an
 edges after it rises, every output pin is held low by the always-on output clamps.
 
 Offset is reported untrimmed (row `converter_offset_untrimmed`: op-amp 1's input offset times
-2.68 at the input, op-amp 2's times 0.18). No noise figure is given yet: noise will be an
-estimate from `.noise` (ngspice has no periodic noise analysis and its devices are silent in
-transient), and `.noise` has not been run.
+2.68 at the input, op-amp 2's times 0.18). Noise is an estimate from `.noise` (ngspice has no
+periodic noise analysis and its devices are silent in transient): `int1_stb` weights int1's
+input-referred `.noise` density over the conversion's window; 65.9 nV/sqrt(Hz) at tt/27 C (scratch
+run of the model issue, int1 extracted), which the model adds as white noise with a fixed seed.
+
+## The model, its agreement and the converter's DC linearity
+
+`model/loisa_model.sv` integrates the continuous-time loop exactly over each half period around
+the real `rtl/loisa_ctrl.sv`; every mechanism is a parameter that the `model` bench takes from its
+own block simulations at the corner (trim, op-amp gain and bandwidth, op-amp 2 at the residue's
+swing, the DAC's levels and transition charges with its delay against the window, the
+quantizer's and the SAR's thresholds, the residue's weight as the trim reads it, the gain word's
+drift with temperature, `.noise`). Figures below are the model's on the corner's block
+simulations (schematic blocks, int1 extracted), scratch runs of the model issue:
+
+- SNDR at -4 dBFS, 50.2 kHz: 74.97 dB at tt (met), 72.22 dB at slow (the DAC's transition charge
+  costs 2.2 dB, op-amp 1's bandwidth 1.1, noise 1.1), 73.95 dB at fast (noise 1.6, the frozen gain
+  word's drift 0.3); the budget lists are printed by `make model`. The ideal model reads 77.63 dB
+  against the design's own limit of 78.0 dB, so the 80 dB stretch row is out of reach with a 6-bit
+  SAR and a 14-bit word.
+- The residue's weight (review T1): the trim reads it as a frame does and sets the gain word from
+  it: 262 at tt (read step 18.23 mV against 17.43 static), 256 at slow, 240 at fast.
+- `agree` (model against the transistors, five inputs across +-0.45 V and one over range): 2 LSB at
+  tt and at slow, against 12.
+- `make linearity` (`doc/linearity.md`, 16 DC inputs across +-0.58 V): at tt (run on 0bb7d65)
+  0.467 LSB rms after a line and 2.37 LSB worst on the transistors, 0.489 and 1.77 on the model; at
+  slow (run on 571d53a) 0.953 rms and 2.40 worst on the transistors, 0.808 and 2.77 on the model.
+  The 16 points understate the model's rms at slow: on 300 inputs (scratch run) it reads 1.00 LSB
+  rms with the same gain word, so the transistors' 1.2 dB shortfall against the model's 16-point
+  figure is the small sample, not a missing mechanism. Both show the S-shaped error of the DAC's
+  transitions at slow (about 4 LSB of cubic at full scale), which the DAC issue rebuilds.
+- `make model-long CORNER=tt` (`doc/model_long.md`, run with the relative-path fix of the model's
+  run folders, which is committed with it): INL 1.49 LSB worst, 0.45 rms; DNL 1.75 LSB worst.
