@@ -495,6 +495,13 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   synthetic records of frames back to back, with gaps and cut short. The refactor had been checked
   on single-frame decks only.
 
+- **`make model-long` wrote no record** (all three long records failed: "cannot open
+  build/model_long_tt/long_ramp/ramp0/codes.txt"). The Makefile passes a relative `--out`, and
+  vvp runs inside each run folder, so the record's path, relative to the caller, pointed nowhere.
+  The model bench had never met it: signoff hands it absolute folders. Fix: the model resolves each
+  run folder before it starts vvp (model/model.py); `tests/test_model.py` runs the model in a
+  relative folder.
+
 - **int1_stb's operating point failed at tt/-40 C with int1 extracted** ("Transient op failed",
   then "trouble with node vrefp" in every analysis, a NaN from the first Newton iteration with
   ngdebug; the same bench's DC sweep had failed there on the schematic once C1 was split and the
