@@ -4,22 +4,28 @@ LOISA dac_step: the DAC's charge error at each kind of transition, INT1 integrat
 * loop); a slow differential-only servo outside the IP (fixture) holds its DC point. The DAC latch is
 * driven through its own inputs (q_hi, q_lo through 5 kOhm, set at the clock's rising edges as the
 * quantizer does; clock through 50 ohm with 0.5 ns edges; dac_zero low) through the states
-*   v = 0 0 +1 0 0 -1 0 0 +1 -1 -1 +1 0 0 (one a period from the falling edge at 1.0625 us),
-* which hold every kind of transition and keep int1's output within +-1 level*T.
+*   v = 0 0 0 0 +1 0 0 0 0 -1 0 0 0 0 +1 -1 -1 +1 0 0 0 0 -1 +1 +1 -1 0 0 0 0
+* (one a period from the falling edge at 1062.5 ns), which hold every kind of transition twice and keep
+* int1's output within +-1 level*T. Every zero is held for four periods (500 ns), so that V0's recovery
+* after its kick is over within the hold and the zero level at a hold's end is a steady state.
 * The differential current into vgp/vgn is read through 0 V sources in series between dac.vgp/vgn and
 * int1.vgp/vgn and referred to an ideal differential virtual ground (each side's current corrected by
 * (v(vg) - vg CM)/R_dac: int1's own finite gain and bandwidth, linear and the same for R_in, are not
-* the DAC's). For the transition at falling edge t_k from state a to b, over [t_k - T/2, t_k + T/2]:
-*   e_ab = (Q - I_a (T/2 + t_d) - I_b (T/2 - t_d)) / (level * T)
-* with I_a, I_b the steady currents of the two states (the last 20 ns of each half-window) and
-* level = (I(+1) - I(-1))/2. t_d is one delay common to every transition, fitted by least squares:
-* a delay shared by all transitions shifts the DAC's waveform in time (it adds to the loop's excess
-* delay) and moves no charge between pulses; what differs between kinds of transition does.
-* Prints e_0p e_0m e_p0 e_m0 e_pm e_mp (level*T; 0 -> +1 etc., mean where a kind occurs twice),
-* trans_err_max (largest |e|), dac_delay_ps (t_d after the clock source's falling edge), skew_ps
-* (largest |t(dsp) - t(dsn)| at the switch nodes' mid-swing crossings), v0_kick_mv (largest
-* excursion of V0 from its value before the sequence), idd_ua and irefp_ua (the DAC's mean VDD and
-* VREFP current over the sequence). A wrong latch state prints nothing.
+* the DAC's). The steady currents I(+1), I(-1), I(0) are the means over the last 20 ns of every
+* period of that state that ends a hold (one value a level, for the whole sequence), and
+* level = (I(+1) - I(-1))/2. The whole sequence is cut at its transitions: the transition at falling
+* edge t_k from state a to b owns everything up to the next transition t_n (the whole hold of b, so
+* its tail, and after a transition to zero V0's recovery, is counted in it):
+*   e_ab = (Q[t_k, t_n] - I_a t_d - I_b (t_n - t_k - t_d)) / (level * T)
+* t_d is one delay common to every transition, fitted by least squares: a delay shared by all
+* transitions shifts the DAC's waveform in time (it adds to the loop's excess delay) and moves no
+* charge between pulses; what differs between kinds of transition does.
+* Prints e_0p e_0m e_p0 e_m0 e_pm e_mp (level*T; 0 -> +1 etc., the mean of the kind's two),
+* trans_err_max (largest |e| of any single transition), dac_delay_ps (t_d after the clock source's
+* falling edge), skew_ps (largest |t(dsp) - t(dsn)| at the switch nodes' mid-swing crossings),
+* v0_kick_mv (largest excursion of V0 over the sequence from its steady value before it), idd_ua
+* and irefp_ua (the DAC's mean VDD and VREFP current over the sequence). A wrong latch state prints
+* nothing.
 Vdd vdd 0 pwl(0 0 20n {vdd})
 * the DAC's own supply, to read its current
 Vddd vddd 0 pwl(0 0 20n {vdd})
@@ -34,9 +40,9 @@ Rin vinx vinn 10
 * 8 MHz clock from 125 ns, falling edges at 62.5 ns + k * 125 ns
 Vck ckx 0 pulse(0 {vdd} 125n 0.5n 0.5n 62n 125n)
 Rck ckx clk 50
-Vqh qhx 0 pwl(0 0 1250.0000n 0 1250.5000n {vdd} 1375.0000n {vdd} 1375.5000n 0 2000.0000n 0 2000.5000n {vdd} 2125.0000n {vdd} 2125.5000n 0 2375.0000n 0 2375.5000n {vdd} 2500.0000n {vdd} 2500.5000n 0)
+Vqh qhx 0 pwl(0 0 1500.0000n 0 1500.5000n {vdd} 1625.0000n {vdd} 1625.5000n 0 2750.0000n 0 2750.5000n {vdd} 2875.0000n {vdd} 2875.5000n 0 3125.0000n 0 3125.5000n {vdd} 3250.0000n {vdd} 3250.5000n 0 3875.0000n 0 3875.5000n {vdd} 4125.0000n {vdd} 4125.5000n 0)
 Rqh qhx q_hi 5k
-Vql qlx 0 pwl(0 0 1625.0000n 0 1625.5000n {vdd} 1750.0000n {vdd} 1750.5000n 0 2125.0000n 0 2125.5000n {vdd} 2375.0000n {vdd} 2375.5000n 0)
+Vql qlx 0 pwl(0 0 2125.0000n 0 2125.5000n {vdd} 2250.0000n {vdd} 2250.5000n 0 2875.0000n 0 2875.5000n {vdd} 3125.0000n {vdd} 3125.5000n 0 3750.0000n 0 3750.5000n {vdd} 3875.0000n {vdd} 3875.5000n 0 4125.0000n 0 4125.5000n {vdd} 4250.0000n {vdd} 4250.5000n 0)
 Rql qlx q_lo 5k
 Vdz dzx 0 0
 Rdz dzx dz 5k
@@ -60,15 +66,15 @@ XCW6 dsn 0 cparasitic c=20f
 * on only while rst is low; with C1 it acts in ~0.7 us, slow against a period
 Bsvp vgp 0 i = {20u} * v(outp, outn) * (v(rst) < 0.5 ? 1 : 0)
 Bsvn 0 vgn i = {20u} * v(outp, outn) * (v(rst) < 0.5 ? 1 : 0)
-.tran 0.1n 2812.5000n 0 0.2n uic
+.tran 0.1n 4812.5000n 0 0.2n uic
 .control
 set num_threads=1
 run
 let vgc = (v(vgp) + v(vgn)) / 2
 let rpv = (v(dsp) - v(vgp)) / i(vmp)
 let rnv = (v(dsn) - v(vgn)) / i(vmn)
-meas tran rpp avg rpv from=1417.5000n to=1437.5000n
-meas tran rnn avg rnv from=1417.5000n to=1437.5000n
+meas tran rpp avg rpv from=1667.5000n to=1687.5000n
+meas tran rnn avg rnv from=1667.5000n to=1687.5000n
 let ist = (i(vmp) + (v(vgp) - vgc) / rpp) - (i(vmn) + (v(vgn) - vgc) / rnn)
 let ok = 1
 meas tran u0 find v(up) at=1125.0000n
@@ -89,7 +95,7 @@ if d1 gt 0.5
 end
 meas tran u2 find v(up) at=1375.0000n
 meas tran d2 find v(dn) at=1375.0000n
-if u2 lt 0.5
+if u2 gt 0.5
   let ok = 0
 end
 if d2 gt 0.5
@@ -105,7 +111,7 @@ if d3 gt 0.5
 end
 meas tran u4 find v(up) at=1625.0000n
 meas tran d4 find v(dn) at=1625.0000n
-if u4 gt 0.5
+if u4 lt 0.5
   let ok = 0
 end
 if d4 gt 0.5
@@ -116,7 +122,7 @@ meas tran d5 find v(dn) at=1750.0000n
 if u5 gt 0.5
   let ok = 0
 end
-if d5 lt 0.5
+if d5 gt 0.5
   let ok = 0
 end
 meas tran u6 find v(up) at=1875.0000n
@@ -137,7 +143,7 @@ if d7 gt 0.5
 end
 meas tran u8 find v(up) at=2125.0000n
 meas tran d8 find v(dn) at=2125.0000n
-if u8 lt 0.5
+if u8 gt 0.5
   let ok = 0
 end
 if d8 gt 0.5
@@ -156,12 +162,12 @@ meas tran d10 find v(dn) at=2375.0000n
 if u10 gt 0.5
   let ok = 0
 end
-if d10 lt 0.5
+if d10 gt 0.5
   let ok = 0
 end
 meas tran u11 find v(up) at=2500.0000n
 meas tran d11 find v(dn) at=2500.0000n
-if u11 lt 0.5
+if u11 gt 0.5
   let ok = 0
 end
 if d11 gt 0.5
@@ -183,51 +189,189 @@ end
 if d13 gt 0.5
   let ok = 0
 end
-meas tran ilp avg ist from=1417.5000n to=1437.5000n
-meas tran ilm avg ist from=2417.5000n to=2437.5000n
-let lev = (ilp - ilm) / 2
+meas tran u14 find v(up) at=2875.0000n
+meas tran d14 find v(dn) at=2875.0000n
+if u14 lt 0.5
+  let ok = 0
+end
+if d14 gt 0.5
+  let ok = 0
+end
+meas tran u15 find v(up) at=3000.0000n
+meas tran d15 find v(dn) at=3000.0000n
+if u15 gt 0.5
+  let ok = 0
+end
+if d15 lt 0.5
+  let ok = 0
+end
+meas tran u16 find v(up) at=3125.0000n
+meas tran d16 find v(dn) at=3125.0000n
+if u16 gt 0.5
+  let ok = 0
+end
+if d16 lt 0.5
+  let ok = 0
+end
+meas tran u17 find v(up) at=3250.0000n
+meas tran d17 find v(dn) at=3250.0000n
+if u17 lt 0.5
+  let ok = 0
+end
+if d17 gt 0.5
+  let ok = 0
+end
+meas tran u18 find v(up) at=3375.0000n
+meas tran d18 find v(dn) at=3375.0000n
+if u18 gt 0.5
+  let ok = 0
+end
+if d18 gt 0.5
+  let ok = 0
+end
+meas tran u19 find v(up) at=3500.0000n
+meas tran d19 find v(dn) at=3500.0000n
+if u19 gt 0.5
+  let ok = 0
+end
+if d19 gt 0.5
+  let ok = 0
+end
+meas tran u20 find v(up) at=3625.0000n
+meas tran d20 find v(dn) at=3625.0000n
+if u20 gt 0.5
+  let ok = 0
+end
+if d20 gt 0.5
+  let ok = 0
+end
+meas tran u21 find v(up) at=3750.0000n
+meas tran d21 find v(dn) at=3750.0000n
+if u21 gt 0.5
+  let ok = 0
+end
+if d21 gt 0.5
+  let ok = 0
+end
+meas tran u22 find v(up) at=3875.0000n
+meas tran d22 find v(dn) at=3875.0000n
+if u22 gt 0.5
+  let ok = 0
+end
+if d22 lt 0.5
+  let ok = 0
+end
+meas tran u23 find v(up) at=4000.0000n
+meas tran d23 find v(dn) at=4000.0000n
+if u23 lt 0.5
+  let ok = 0
+end
+if d23 gt 0.5
+  let ok = 0
+end
+meas tran u24 find v(up) at=4125.0000n
+meas tran d24 find v(dn) at=4125.0000n
+if u24 lt 0.5
+  let ok = 0
+end
+if d24 gt 0.5
+  let ok = 0
+end
+meas tran u25 find v(up) at=4250.0000n
+meas tran d25 find v(dn) at=4250.0000n
+if u25 gt 0.5
+  let ok = 0
+end
+if d25 lt 0.5
+  let ok = 0
+end
+meas tran u26 find v(up) at=4375.0000n
+meas tran d26 find v(dn) at=4375.0000n
+if u26 gt 0.5
+  let ok = 0
+end
+if d26 gt 0.5
+  let ok = 0
+end
+meas tran u27 find v(up) at=4500.0000n
+meas tran d27 find v(dn) at=4500.0000n
+if u27 gt 0.5
+  let ok = 0
+end
+if d27 gt 0.5
+  let ok = 0
+end
+meas tran u28 find v(up) at=4625.0000n
+meas tran d28 find v(dn) at=4625.0000n
+if u28 gt 0.5
+  let ok = 0
+end
+if d28 gt 0.5
+  let ok = 0
+end
+meas tran u29 find v(up) at=4750.0000n
+meas tran d29 find v(dn) at=4750.0000n
+if u29 gt 0.5
+  let ok = 0
+end
+if d29 gt 0.5
+  let ok = 0
+end
+meas tran ip0 avg ist from=1667.5000n to=1687.5000n
+meas tran ip1 avg ist from=2917.5000n to=2937.5000n
+meas tran ip2 avg ist from=3292.5000n to=3312.5000n
+meas tran ip3 avg ist from=4167.5000n to=4187.5000n
+let ips = (ip0 + ip1 + ip2 + ip3) / 4
+meas tran im0 avg ist from=2292.5000n to=2312.5000n
+meas tran im1 avg ist from=3167.5000n to=3187.5000n
+meas tran im2 avg ist from=3917.5000n to=3937.5000n
+meas tran im3 avg ist from=4292.5000n to=4312.5000n
+let ims = (im0 + im1 + im2 + im3) / 4
+meas tran iz0 avg ist from=1542.5000n to=1562.5000n
+meas tran iz1 avg ist from=2167.5000n to=2187.5000n
+meas tran iz2 avg ist from=2792.5000n to=2812.5000n
+meas tran iz3 avg ist from=3792.5000n to=3812.5000n
+meas tran iz4 avg ist from=4792.5000n to=4812.5000n
+let izs = (iz0 + iz1 + iz2 + iz3 + iz4) / 5
+let lev = (ips - ims) / 2
 let tt = 125e-9
-meas tran q0 integ ist from=1250.0000n to=1375.0000n
-meas tran ia0 avg ist from=1292.5000n to=1312.5000n
-meas tran ib0 avg ist from=1355.0000n to=1375.0000n
-let z0 = (q0 - (ia0 + ib0) * tt / 2) / (lev * tt)
-meas tran q1 integ ist from=1375.0000n to=1500.0000n
-meas tran ia1 avg ist from=1417.5000n to=1437.5000n
-meas tran ib1 avg ist from=1480.0000n to=1500.0000n
-let z1 = (q1 - (ia1 + ib1) * tt / 2) / (lev * tt)
-meas tran q2 integ ist from=1625.0000n to=1750.0000n
-meas tran ia2 avg ist from=1667.5000n to=1687.5000n
-meas tran ib2 avg ist from=1730.0000n to=1750.0000n
-let z2 = (q2 - (ia2 + ib2) * tt / 2) / (lev * tt)
-meas tran q3 integ ist from=1750.0000n to=1875.0000n
-meas tran ia3 avg ist from=1792.5000n to=1812.5000n
-meas tran ib3 avg ist from=1855.0000n to=1875.0000n
-let z3 = (q3 - (ia3 + ib3) * tt / 2) / (lev * tt)
-meas tran q4 integ ist from=2000.0000n to=2125.0000n
-meas tran ia4 avg ist from=2042.5000n to=2062.5000n
-meas tran ib4 avg ist from=2105.0000n to=2125.0000n
-let z4 = (q4 - (ia4 + ib4) * tt / 2) / (lev * tt)
-meas tran q5 integ ist from=2125.0000n to=2250.0000n
-meas tran ia5 avg ist from=2167.5000n to=2187.5000n
-meas tran ib5 avg ist from=2230.0000n to=2250.0000n
-let z5 = (q5 - (ia5 + ib5) * tt / 2) / (lev * tt)
-meas tran q6 integ ist from=2375.0000n to=2500.0000n
-meas tran ia6 avg ist from=2417.5000n to=2437.5000n
-meas tran ib6 avg ist from=2480.0000n to=2500.0000n
-let z6 = (q6 - (ia6 + ib6) * tt / 2) / (lev * tt)
-meas tran q7 integ ist from=2500.0000n to=2625.0000n
-meas tran ia7 avg ist from=2542.5000n to=2562.5000n
-meas tran ib7 avg ist from=2605.0000n to=2625.0000n
-let z7 = (q7 - (ia7 + ib7) * tt / 2) / (lev * tt)
-let g0 = (ib0 - ia0) / lev
-let g1 = (ib1 - ia1) / lev
-let g2 = (ib2 - ia2) / lev
-let g3 = (ib3 - ia3) / lev
-let g4 = (ib4 - ia4) / lev
-let g5 = (ib5 - ia5) / lev
-let g6 = (ib6 - ia6) / lev
-let g7 = (ib7 - ia7) / lev
-let tdn = -(z0 * g0 + z1 * g1 + z2 * g2 + z3 * g3 + z4 * g4 + z5 * g5 + z6 * g6 + z7 * g7) / (g0 * g0 + g1 * g1 + g2 * g2 + g3 * g3 + g4 * g4 + g5 * g5 + g6 * g6 + g7 * g7)
+meas tran q0 integ ist from=1562.5000n to=1687.5000n
+let z0 = (q0 - ips * 1.250000e-07) / (lev * tt)
+let g0 = (ips - izs) / lev
+meas tran q1 integ ist from=1687.5000n to=2187.5000n
+let z1 = (q1 - izs * 5.000000e-07) / (lev * tt)
+let g1 = (izs - ips) / lev
+meas tran q2 integ ist from=2187.5000n to=2312.5000n
+let z2 = (q2 - ims * 1.250000e-07) / (lev * tt)
+let g2 = (ims - izs) / lev
+meas tran q3 integ ist from=2312.5000n to=2812.5000n
+let z3 = (q3 - izs * 5.000000e-07) / (lev * tt)
+let g3 = (izs - ims) / lev
+meas tran q4 integ ist from=2812.5000n to=2937.5000n
+let z4 = (q4 - ips * 1.250000e-07) / (lev * tt)
+let g4 = (ips - izs) / lev
+meas tran q5 integ ist from=2937.5000n to=3187.5000n
+let z5 = (q5 - ims * 2.500000e-07) / (lev * tt)
+let g5 = (ims - ips) / lev
+meas tran q6 integ ist from=3187.5000n to=3312.5000n
+let z6 = (q6 - ips * 1.250000e-07) / (lev * tt)
+let g6 = (ips - ims) / lev
+meas tran q7 integ ist from=3312.5000n to=3812.5000n
+let z7 = (q7 - izs * 5.000000e-07) / (lev * tt)
+let g7 = (izs - ips) / lev
+meas tran q8 integ ist from=3812.5000n to=3937.5000n
+let z8 = (q8 - ims * 1.250000e-07) / (lev * tt)
+let g8 = (ims - izs) / lev
+meas tran q9 integ ist from=3937.5000n to=4187.5000n
+let z9 = (q9 - ips * 2.500000e-07) / (lev * tt)
+let g9 = (ips - ims) / lev
+meas tran q10 integ ist from=4187.5000n to=4312.5000n
+let z10 = (q10 - ims * 1.250000e-07) / (lev * tt)
+let g10 = (ims - ips) / lev
+meas tran q11 integ ist from=4312.5000n to=4812.5000n
+let z11 = (q11 - izs * 5.000000e-07) / (lev * tt)
+let g11 = (izs - ims) / lev
+let tdn = -(z0 * g0 + z1 * g1 + z2 * g2 + z3 * g3 + z4 * g4 + z5 * g5 + z6 * g6 + z7 * g7 + z8 * g8 + z9 * g9 + z10 * g10 + z11 * g11) / (g0 * g0 + g1 * g1 + g2 * g2 + g3 * g3 + g4 * g4 + g5 * g5 + g6 * g6 + g7 * g7 + g8 * g8 + g9 * g9 + g10 * g10 + g11 * g11)
 let e0 = z0 + g0 * tdn
 let e1 = z1 + g1 * tdn
 let e2 = z2 + g2 * tdn
@@ -236,12 +380,16 @@ let e4 = z4 + g4 * tdn
 let e5 = z5 + g5 * tdn
 let e6 = z6 + g6 * tdn
 let e7 = z7 + g7 * tdn
+let e8 = z8 + g8 * tdn
+let e9 = z9 + g9 * tdn
+let e10 = z10 + g10 * tdn
+let e11 = z11 + g11 * tdn
 let e_0p = (e0 + e4) / 2
-let e_0m = (e2) / 1
+let e_0m = (e2 + e8) / 2
 let e_p0 = (e1 + e7) / 2
-let e_m0 = (e3) / 1
-let e_pm = (e5) / 1
-let e_mp = (e6) / 1
+let e_m0 = (e3 + e11) / 2
+let e_pm = (e5 + e10) / 2
+let e_mp = (e6 + e9) / 2
 let emax = 0
 if abs(e0) gt emax
   let emax = abs(e0)
@@ -267,66 +415,102 @@ end
 if abs(e7) gt emax
   let emax = abs(e7)
 end
+if abs(e8) gt emax
+  let emax = abs(e8)
+end
+if abs(e9) gt emax
+  let emax = abs(e9)
+end
+if abs(e10) gt emax
+  let emax = abs(e10)
+end
+if abs(e11) gt emax
+  let emax = abs(e11)
+end
 let dly = tdn * tt * 1e12
 let skmax = 0
-meas tran tp0 when v(dsp)=0.150 fall=1 td=1310.5000n
-meas tran tn0 when v(dsn)=0.450 rise=1 td=1310.5000n
+meas tran tp0 when v(dsp)=0.150 fall=1 td=1563.0000n
+meas tran tn0 when v(dsn)=0.450 rise=1 td=1563.0000n
 let sk0 = abs(tp0 - tn0) * 1e12
 if sk0 gt skmax
   let skmax = sk0
 end
-meas tran tp1 when v(dsp)=0.150 rise=1 td=1435.5000n
-meas tran tn1 when v(dsn)=0.450 fall=1 td=1435.5000n
+meas tran tp1 when v(dsp)=0.150 rise=1 td=1688.0000n
+meas tran tn1 when v(dsn)=0.450 fall=1 td=1688.0000n
 let sk1 = abs(tp1 - tn1) * 1e12
 if sk1 gt skmax
   let skmax = sk1
 end
-meas tran tp2 when v(dsp)=0.450 rise=1 td=1685.5000n
-meas tran tn2 when v(dsn)=0.150 fall=1 td=1685.5000n
+meas tran tp2 when v(dsp)=0.450 rise=1 td=2188.0000n
+meas tran tn2 when v(dsn)=0.150 fall=1 td=2188.0000n
 let sk2 = abs(tp2 - tn2) * 1e12
 if sk2 gt skmax
   let skmax = sk2
 end
-meas tran tp3 when v(dsp)=0.450 fall=1 td=1810.5000n
-meas tran tn3 when v(dsn)=0.150 rise=1 td=1810.5000n
+meas tran tp3 when v(dsp)=0.450 fall=1 td=2313.0000n
+meas tran tn3 when v(dsn)=0.150 rise=1 td=2313.0000n
 let sk3 = abs(tp3 - tn3) * 1e12
 if sk3 gt skmax
   let skmax = sk3
 end
-meas tran tp4 when v(dsp)=0.150 fall=1 td=2060.5000n
-meas tran tn4 when v(dsn)=0.450 rise=1 td=2060.5000n
+meas tran tp4 when v(dsp)=0.150 fall=1 td=2813.0000n
+meas tran tn4 when v(dsn)=0.450 rise=1 td=2813.0000n
 let sk4 = abs(tp4 - tn4) * 1e12
 if sk4 gt skmax
   let skmax = sk4
 end
-meas tran tp5 when v(dsp)=0.300 rise=1 td=2185.5000n
-meas tran tn5 when v(dsn)=0.300 fall=1 td=2185.5000n
+meas tran tp5 when v(dsp)=0.300 rise=1 td=2938.0000n
+meas tran tn5 when v(dsn)=0.300 fall=1 td=2938.0000n
 let sk5 = abs(tp5 - tn5) * 1e12
 if sk5 gt skmax
   let skmax = sk5
 end
-meas tran tp6 when v(dsp)=0.300 fall=1 td=2435.5000n
-meas tran tn6 when v(dsn)=0.300 rise=1 td=2435.5000n
+meas tran tp6 when v(dsp)=0.300 fall=1 td=3188.0000n
+meas tran tn6 when v(dsn)=0.300 rise=1 td=3188.0000n
 let sk6 = abs(tp6 - tn6) * 1e12
 if sk6 gt skmax
   let skmax = sk6
 end
-meas tran tp7 when v(dsp)=0.150 rise=1 td=2560.5000n
-meas tran tn7 when v(dsn)=0.450 fall=1 td=2560.5000n
+meas tran tp7 when v(dsp)=0.150 rise=1 td=3313.0000n
+meas tran tn7 when v(dsn)=0.450 fall=1 td=3313.0000n
 let sk7 = abs(tp7 - tn7) * 1e12
 if sk7 gt skmax
   let skmax = sk7
 end
-meas tran v0r avg v(xd.v0) from=900n to=1000n
-meas tran v0hi max v(xd.v0) from=1000n to=2812.5000n
-meas tran v0lo min v(xd.v0) from=1000n to=2812.5000n
+meas tran tp8 when v(dsp)=0.450 rise=1 td=3813.0000n
+meas tran tn8 when v(dsn)=0.150 fall=1 td=3813.0000n
+let sk8 = abs(tp8 - tn8) * 1e12
+if sk8 gt skmax
+  let skmax = sk8
+end
+meas tran tp9 when v(dsp)=0.300 fall=1 td=3938.0000n
+meas tran tn9 when v(dsn)=0.300 rise=1 td=3938.0000n
+let sk9 = abs(tp9 - tn9) * 1e12
+if sk9 gt skmax
+  let skmax = sk9
+end
+meas tran tp10 when v(dsp)=0.300 rise=1 td=4188.0000n
+meas tran tn10 when v(dsn)=0.300 fall=1 td=4188.0000n
+let sk10 = abs(tp10 - tn10) * 1e12
+if sk10 gt skmax
+  let skmax = sk10
+end
+meas tran tp11 when v(dsp)=0.450 fall=1 td=4313.0000n
+meas tran tn11 when v(dsn)=0.150 rise=1 td=4313.0000n
+let sk11 = abs(tp11 - tn11) * 1e12
+if sk11 gt skmax
+  let skmax = sk11
+end
+meas tran v0r avg v(xd.v0) from=962.5000n to=1062.5000n
+meas tran v0hi max v(xd.v0) from=1062.5000n to=4812.5000n
+meas tran v0lo min v(xd.v0) from=1062.5000n to=4812.5000n
 let kick = v0hi - v0r
 if v0r - v0lo gt kick
   let kick = v0r - v0lo
 end
 let kickmv = kick * 1000
-meas tran iddm avg i(vddd) from=1062.5000n to=2812.5000n
-meas tran irpm avg i(vrp) from=1062.5000n to=2812.5000n
+meas tran iddm avg i(vddd) from=1062.5000n to=4812.5000n
+meas tran irpm avg i(vrp) from=1062.5000n to=4812.5000n
 let idd = -iddm * 1e6
 let irp = -irpm * 1e6
 if ok gt 0.5

@@ -9,7 +9,9 @@ int1_alone: the first integrator alone (signoff/int1.toml), its differential loo
 *   - w1's loads: int2's R2 (100 kOhm) and the two quantizer sums' R_w1 (100 kOhm each) a side, as
 *     one 33.3 kOhm fixture resistor to 0.35 V (int1's output CM, where they carry no DC
 *     current), plus the top level's 30 fF of wire;
-*   - bias: 10 uA into ibias (the bias cell's ib1).
+*   - bias: the real bias cell (spice/bias.sp, its schematic included here as a fixture part, as
+*     int1_stb takes it): its ib1 into ibias. (Listed as a [[cell]] of signoff/int1.toml with no
+*     layout, it made the row a schematic one, which kind "analog" fails.)
 * A differential-only DC servo outside the IP sets outp = outn at DC (as int1_stb, open above 1e-9 Hz).
 
 Vdd vdd 0 {vdd}
@@ -20,7 +22,9 @@ Vr1 rst1 0 0
 Vt2 ct2 0 0
 Vt1 ct1 0 {vdd}
 Vt0 ct0 0 {vdd}
-Ib vdd ib1 10u
+.include $ROOT/spice/bias.sp
+Xb en ib1 ib2 vdd 0 bias
+Rib2 ib2 0 30k            ; ib2 (int2's bias in the converter) into ~0.3 V, fixture
 
 * input: 0.3 V CM through 10 ohm (AC only in the a0 run)
 Vip sp 0 dc 0.3 ac 0

@@ -18,7 +18,7 @@ int1_stb: op-amp 1 DC gain with loads, differential and CM loop gain by Tian inj
 *     checked after the operating point (up or dn high: nothing is printed);
 *   - quant (real cell), clk held low (comparators in reset), en high: its resistor sums load w1,
 *     w2, the input, dsp/dsn and the references;
-*   - int2 (real cell, ctrim 3, integrating; a 1 H servo across C2 keeps its virtual ground a
+*   - int2 (real cell, ctrim 3, integrating; a differential 1 H servo across C2 keeps its virtual ground a
 *     virtual ground at 1 Hz and opens above ~1 kHz), whose R2 loads w1;
 *   - sar (real cell) on w2 with smp = 1 (its sampling array on w2), bits 0, its comparator's
 *     clock held high (reset phase: a defined operating point; the quantizer's clock is a
@@ -114,14 +114,20 @@ Rdm dmf 0 1
 Cdm dmf 0 1e9
 Gsvp vgp 0 dmf 0 1m
 Gsvn 0 vgn dmf 0 1m
-* - int2 (load): 1 H across each C2 (6 ohm at 1 Hz: int2 integrating, its virtual ground a virtual
-*   ground, so R2 loads w1 as in band; open above ~1 kHz), each with a DC source that puts int2's
-*   virtual-ground CM 0.0833*vdd below its output CM (0.375*vdd), i.e. at int1's output CM
-*   (0.2917*vdd) as in operation, where R2 carries no DC current.
-Vs2p w2n s2p dc {-0.0833*vdd}
-Ls2p s2p vg2p 1
-Vs2n w2p s2n dc {-0.0833*vdd}
-Ls2n s2n vg2n 1
+* - int2 (load): a differential-only 1 H across C2 (6 ohm at 1 Hz: int2 integrating, its virtual
+*   ground a virtual ground, so R2 loads w1 as in band; open above ~1 kHz): the differential part of
+*   w2n - vg2p drives 1 H, whose current goes into vg2p and out of vg2n. Its common mode is left to
+*   the real DC paths: R2 from w1 puts int2's virtual-ground CM at int1's output CM, as in
+*   operation, where R2 carries no DC current, and int2's CMFB sets w2's. (Two plain inductors from
+*   w2n to vg2p and w2p to vg2n, with a DC source each meant to put vg2's CM 0.0833*vdd under w2's,
+*   closed int2's common mode on itself, the sources' sign put vg2 above w2, and the operating
+*   point was int2 latched with w2 at 0.88-1.30 V at every corner, R2 feeding ~9 uA into each of
+*   int1's outputs; at slow/105 C it took source stepping.)
+B2dm e2d 0 v = (v(w2n) - v(w2p) - v(vg2p) + v(vg2n)) / 2
+L2dm e2d e2l 1
+V2dm e2l 0 0
+F2p 0 vg2p V2dm 1
+F2n vg2n 0 V2dm 1
 
 * operating-point aids: 1e10 ohm from every node to ground (10 pA/V: A0 and PM within 0.03 dB and
 * 0.01 deg of 1e12 ohm at tt/-40 C, where with 1e12 ohm the operating point of int1 extracted failed

@@ -1,8 +1,10 @@
 quant_dec: quantizer thresholds (offset at the sum), decision time and kickback residual
 * The quantizer as the converter uses it: u through 10 ohm; w1 and w2 from op-amp-like sources
-* (1 kOhm, the top level's wire loads); dsp/dsn from the DAC's v = 0 path (its V0 divider, 1 pF
-* and zero switches, copied from spice/dac.sp); q_hi/q_lo into the DAC's input gates (the same
-* NAND2 size); the clock through 50 ohm with 0.5 ns edges; references through 10 ohm.
+* (1 kOhm, the top level's wire loads); dsp/dsn from the real DAC (spice/dac.sp's subckt, with its
+* V0 divider, buffer and switches) held at v = 0 (dac_zero high; its R_dac ends on a 0.3 V source
+* that stands in for int1's virtual grounds), so q_hi/q_lo load the DAC's own input gates and the
+* sum sees the DAC's own switch nodes; the clock through 50 ohm with 0.5 ns edges; references
+* through 10 ohm.
 * Each trial is one transient: the clock edge at 20 ns decides on the input plus a pre-set step
 * of -0.6 level (hi) or +0.6 level (lo), so the previous decision is low as in a slow ramp; the step
 * is removed at 50 ns and the edge at 145 ns decides on the test input. A bisection on u
@@ -44,20 +46,18 @@ XCW3 w2p 0 cparasitic c=40f
 XCW4 w2n 0 cparasitic c=40f
 XCW5 dsp 0 cparasitic c=20f
 XCW6 dsn 0 cparasitic c=20f
-* the DAC's v = 0 path (spice/dac.sp): V0 divider 2 + 2 units, 1 pF to vrefn, zero switches on
-XRV1 vrefp v1a 0 rppd w=1u l=32.16u b=0
-XRV2 v1a v0 0 rppd w=1u l=32.16u b=0
-XRV3 v0 v1b 0 rppd w=1u l=32.16u b=0
-XRV4 v1b v0s 0 rppd w=1u l=32.16u b=0
-XMV0 v0s en vrefn 0 sg13_lv_nmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u
-XCV0 v0 vrefn cap_cmim w=25.8u l=25.8u
-XSPZ dsp vdd v0 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3.8p ad=3.8p ps=24u pd=24u
-XSNZ dsn vdd v0 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=3.8p ad=3.8p ps=24u pd=24u
-XCP1 dsp 0 cparasitic c=20f
-XCP2 dsn 0 cparasitic c=20f
-* the DAC's input gates on q_hi and q_lo (NAND2 with en, 1u/1u)
-XLH q_hi en lh vdd 0 qnt_nand2
-XLL q_lo en ll vdd 0 qnt_nand2
+* the real DAC held at v = 0: dac_zero high makes every latched state zero; R_dac's ends on 0.3 V
+Vvg vgd 0 0.3
+Xd q_hi q_lo vdd clk vrefp vrefn vgd vgd dsp dsn up dn en vdd 0 dac
+* the DAC's falling-edge latch as the operating point finds it is either state: 10 kOhm on each
+* flip-flop's master node m1 and slave node qb hold up and dn at q = 0 and zero at q = 1 (v = 0), the
+* state that the clocked inputs also give, so they carry no current (fixture, as in int1_stb)
+Rfxu xd.upqb vdd 10k
+Rfxd xd.dnqb vdd 10k
+Rfmu xd.xfu.m1 0 10k
+Rfmd xd.xfd.m1 0 10k
+Rfxz xd.zqb 0 10k
+Rfmz xd.xfz.m1 vdd 10k
 Xq vinp vinn w1p w1n w2p w2n dsp dsn clk q_hi q_lo en vrefp vrefn vdd 0 quant
 
 .control

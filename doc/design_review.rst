@@ -3,7 +3,7 @@ LOISA design review
 
 One line per finding of the plan's reviews (F1 to F11, R1 to R3), per repair from the
 review of the first cut (1a to 1h), per finding of the review of the drawn core (T1 to T9) and per
-finding of this project's own runs while repairing them (2a, 2b). Severity: *high* breaks a locked row or the main
+finding of this project's own runs while repairing them (2a to 2e). Severity: *high* breaks a locked row or the main
 function, *medium* breaks a budget or hides a fault, *low* costs time or clarity. "Covered
 by" names the test or run that shows the fix; the state of each row is the one of the last
 sign-off run named in README.md. Figures are from the schematic unless said otherwise.
@@ -170,17 +170,25 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
    * - T2
      - slow: the DAC's transition charge 7.9e-4 level·T against 1e-4
      - high
-     - not in this issue (the DAC issue rebuilds the DAC); the model's budget gives its cost at each
-       corner (``sndr_off_dac_transitions_db``)
-     - ``dac_transition_error``; ``model`` at slow (open, ``signoff/pending``)
+     - open. Five more recorded attempts (5 to 9, ``doc/failures.md``) found a second cause: the 480 µm
+       VREFP switch's gate edge couples into the floating switch node during break-before-make, which
+       cancels between transition types only at the tuned corner. A feedthrough-cancelling PMOS on each
+       node with V0's gate load lightened gave the best worst corner (1.41e-4 / 3.91e-4 / 1.59e-4 at
+       tt / slow / fast) but misses tt, which the landed DAC meets: not adopted. The DAC, its switching as landed, reads
+       7.3e-5 / 8.0e-4 / 2.9e-4 with the bench of T8; the model's budget gives its cost (1.75 dB at slow)
+     - ``dac_transition_error``; ``model`` (``sndr_off_dac_transitions_db``); ``signoff/pending``
    * - T3
      - power-down counted VDD alone; the inputs and VREFP draw through R_in, int1's reset switches
        and the quantizer's R_t
      - high
-     - the row counts every pin (lock: ``pd.ipd_ua``); ``pd`` prints each pin's current with the inputs
-       at +full scale. The paths are opened in the DAC issue
-     - ``pd`` at fast/105 C: 31.8 µA (VINP 27.2, VREFP 2.1, VDD 1.84, VREFN 0.34, VINN 0.38; open,
-       ``signoff/pending``)
+     - the row counts every pin (lock: ``pd.ipd_ua``). The paths are opened, not clamped: int1's reset
+       switches open with EN low (two 36 µm in series a side, so their own leak is cut); the
+       quantizer's sums open at every driving node (a transmission gate at each R_u and R_d, a PMOS on
+       VREFP at each R_t); the V0 divider is cut at VREFP as well as at VREFN; a header on clkbuf's
+       last pull-up. Still over 2 µA at fast/105 C after three recorded attempts: what is left is
+       mostly the DAC's driver chains and gate-load dummies, whose sizes set T2's timing (open,
+       ``signoff/pending``). Planted fault ``pd`` (one input switch left closed) must fail the row
+     - ``pd`` at fast/105 C (figures in ``README.md``); ``[[fault]]`` ``pd`` (open until the row is met)
    * - T4
      - no row sees the static error where it peaks
      - medium
@@ -190,24 +198,35 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
    * - T5
      - int1's offset pairs drawn as mirror pairs, no dummies, C1 not interleaved
      - medium
-     - not in this issue (the DAC issue redraws int1)
-     - open
+     - XM8, XM3, XM7 and XM5 in interdigitated rows written as pattern strings, the A and B
+       centroids of each pair on one point, dummies (every terminal on the rail) at the row ends; the
+       input quad stays ABBA; C1 a common-centroid 2 × 4 array (P N N P / N P P N). The wiring of the
+       interleaved rows costs 4.0 to 4.4 deg of op-amp 1's PM (worst 61.98 deg at fast/105 C); the
+       mismatch run has no gradient term, so it shows no change of the untrimmed offset
+     - ``signoff/int1.toml`` (DRC, LVS, extraction, ``int1_loop_pm``); ``int1_stb`` at every corner;
+       ``opamp_os``
    * - T6
      - op-amp 2's gain at the residue's swing had no figure
      - medium
      - ``int2_stb`` prints ``a0_swing_hi_db``/``a0_swing_lo_db`` at w2 = ±0.45 V (the design's largest
-       residue); the model takes the drop as ``opamp2_swing_drop_db``; the budget gives its cost
+       residue); the model takes the drop as ``opamp2_swing_drop_db``; its cost in the budget is under
+       0.06 dB at every corner (model runs of the DAC issue), so op-amp 2's output stage is not changed
      - ``int2_stb``; ``model`` (``sndr_off_opamp2_swing_db``)
    * - T7
      - ``int1_loop_pm`` biases op-amp 1 from an ideal source
      - medium
-     - not in this issue (the DAC issue)
-     - open
+     - ``int1_alone`` takes op-amp 1's bias from the real bias cell (its schematic in the deck as a
+       fixture part): 64.2 deg at worst (fast/-40 C), within 2.2 deg of ``int1_stb``
+     - ``int1_loop_pm`` (``signoff/int1.toml``)
    * - T8
      - V0's kick is in no figure; ``quant_dec`` drives a stale copy of the V0 path
      - medium
-     - not in this issue (the DAC issue)
-     - open
+     - ``dac_step`` holds every zero four periods and gives each transition all the charge up to the
+       next one, V0's recovery included, against levels read at the ends of holds; it prints each
+       type's error and ``v0_kick_mv``. ``quant_dec``'s fixture is the real DAC held at v = 0; its
+       offset rows rose to 15-20 mV 3 sigma (cause not found); the StrongARM pair grew to 12u/0.5u:
+       11.6 / 16.5 mV at tt
+     - ``dac_step``; ``quant_dec``
    * - T9
      - the model's ideal check aimed at 80.2 dB, which no 14-bit word reaches
      - medium
@@ -246,3 +265,11 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
        and NaN in the quantizer's q_lo latch, and ngspice retried from the NaN; the decks' clock and
        supply ramps now have a corner every 0.1 ns and 1 ns (``doc/failures.md``)
      - every conversion deck (``adc``, ``adc_wake05``, ``adc_trans``, ``agree``, ``make linearity``)
+   * - 2e
+     - ``int1_stb`` held int2 latched (w2 at 0.88-1.30 V, 9 µA of R2 into each of int1's outputs); its
+       operating point at slow/105 C needed source stepping (the sign-off's 'transient fallback')
+     - medium
+     - a differential-only servo in place of two inductors that closed int2's common mode on itself;
+       every corner converges by Newton or dynamic gmin; A0, UGF and PM moved by at most +0.54 dB,
+       +1.4 MHz, +1.0 deg on the landed int1
+     - ``int1_stb``

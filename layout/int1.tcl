@@ -3,25 +3,21 @@
 # Writes build/lay/mag/*.mag and build/lay/int1_raw.gds (layout/fix_gds.py adds EXTBlock and
 # rhigh's nSD after).
 # Floorplan (um, x = 0 is the axis of symmetry; P side at x < 0, N side its mirror):
-#   R_in      8 rppd units in a row above the C1 arrays: dummy, RI3, RI2, RI1 | RI1, RI2, RI3, dummy
-#   C1        4 parallel units of 43.18 um a side (one MIM is at most 5625 um^2, 75 x 75 um), a
-#             2x2 array a side with MIM dummies on its outer side and top; Metal5 bottom plate (fb),
-#             TopMetal1 top plate (vg) in one sheet
-#   trim      B2, B1, B0 below C1, bottom plates joined to C1's; each top plate on a TopMetal1 tab
-#             down to its switch
+#   R_in      8 rppd units in a row above C1: dummy, RI3, RI2, RI1 | RI1, RI2, RI3, dummy
+#   C1        8 units of 43.18 um a side (one MIM is at most 5625 um^2), P and N interleaved in a
+#             common-centroid 2x4 array, MIM dummies at its ends and top; plates on bars in the gaps
+#   trim      B2, B1, B0 below C1; each top plate on a TopMetal1 tab down to its switch
 #   switches  row at the bottom: RS, S2, S1, S0 a side, sources on one Metal3 vg line; gates on
 #             Metal4 lines across both sides
 #   gates     enable and trim gates in two rows in the centre, under and over the gate lines
 #   op-amp 1 the cell int1_oa under all that (y < 0): floorplan at its section below
 # Cells: int1_part (all but op-amp 1), int1_oa; the top cell int1 holds both, the wires between them
 # and int1's port labels. Checked as a whole against spice/int1.sp (signoff/int1.toml).
-
 set root [file normalize [file dirname [info script]]/..]
 set out  $root/build/lay
 file delete -force $out/mag
 file mkdir $out/mag
 cd $out/mag
-
 proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 set MIR 0
 proc R {layer x0 y0 x1 y1} {
@@ -34,7 +30,6 @@ proc R {layer x0 y0 x1 y1} {
 }
 # paint on the P side and its mirror on the N side
 proc RM {layer x0 y0 x1 y1} { R $layer $x0 $y0 $x1 $y1; R $layer [expr {-$x0}] $y0 [expr {-$x1}] $y1 }
-
 # one via centred at (x, y): contact c and landing pads p on both metals (enclosure rules V*.c1, M*.c1)
 array set VIA {1 {via1 metal1 metal2 0.26 0.40} 2 {via2 metal2 metal3 0.26 0.40}
                3 {via3 metal3 metal4 0.26 0.40} 4 {via4 metal4 metal5 0.26 0.40}
@@ -50,7 +45,13 @@ proc via {k x y} {
 # a via stack from metal `from` up to metal `to` (1..6) at (x, y)
 proc stack {x y from to} { for {set k $from} {$k < $to} {incr k} { via $k $x $y } }
 proc stackM {x y from to} { stack $x $y $from $to; stack [expr {-$x}] $y $from $to }
-
+# Magic's DRC of the cell in hand (the Makefile greps its count), then save it
+proc finish {cell} {
+    select top cell ; drc check ; drc catchup
+    puts "$cell: Magic DRC errors: [drc listall count total]"
+    foreach {why boxes} [drc listall why] { puts "  DRC: $why: [llength $boxes] e.g. [lindex $boxes 0]" }
+    save $cell
+}
 set PINS {}
 proc pin {name layer x y} {
     global PINS
@@ -64,7 +65,6 @@ proc pin {name layer x y} {
 proc place {x y} { box values [g $x]um [g $y]um [g $x]um [g $y]um }
 proc cap {name w x y} { place $x $y; magic::gencell sg13g2::cap_cmim $name w $w l $w nx 1 ny 1 wmax 75 lmax 75 }
 proc res {name w l x y} { place $x $y; magic::gencell sg13g2::rppd $name w $w l $l m 1 nx 1 bar 0 }
-
 # NMOS of nf fingers (w per finger), gate contacts on top only, at lower-left (x, y). Wires:
 # sources (odd strips) to a Metal3 bar low on the strips, drains (even strips) to one high on
 # them, gates joined by Metal1 and Metal2 bars over their pads. Returns {xl xr ys yd yg}: the bars' ends
@@ -97,50 +97,63 @@ proc nfet {name w l nf x y} {
 load int1_part -silent
 box values 0um 0um 0um 0um
 
-# ---- C1: 2x2 units of 43.18 um a side (11.2 pF in parallel), gap 2.4 um
-set cw 43.18 ; set cc [expr {$cw + 1.2}] ; set cg 2.4
-set c1x1 -16.0 ; set c1x0 [expr {$c1x1 - 2*$cc - $cg}]
-set c1y0 80.0  ; set c1y1 [expr {$c1y0 + 2*$cc + $cg}]
-foreach {s sx} {P 1 N -1} {
-    foreach i {0 1} {
-        foreach j {0 1} {
-            set x [expr {$c1x0 + $i * ($cc + $cg)}]
-            if {$sx < 0} { set x [expr {-$x - $cc}] }
-            cap xc1$s$i$j $cw $x [expr {$c1y0 + $j * ($cc + $cg)}]
+# ---- C1: a common-centroid 2x4 array of 43.18 um units, P (vgp-fbn) and N (vgn-fbp) interleaved:
+#   row 1 (top)  P N N P      P units' plates reach bars in the gap above row 1 and under row 2,
+#   row 2        N P P N      N units' in the gap between the rows
+# each gap: a Metal5 bar (fb) low in it, a TopMetal1 bar (vg) high in it, a tab from each unit to both;
+# P's two gaps joined on the left (Metal5, TopMetal1), fbp down on the right to the N trim caps
+set cw 43.18 ; set cc [expr {$cw + 1.2}] ; set cg 2.4 ; set gh 8.0
+set c1x0 [expr {-2 * $cc - 1.5 * $cg}] ; set c1x1 [expr {-$c1x0}] ; set c1y0 80.0
+set yrow(2) [expr {$c1y0 + $gh}] ; set yrow(1) [expr {$yrow(2) + $cc + $gh}]
+set c1y1 [expr {$yrow(1) + $cc + $gh}]
+set gap(P1) [expr {$yrow(1) + $cc}] ; set gap(N1) [expr {$yrow(2) + $cc}] ; set gap(N2) $gap(N1) ; set gap(P2) $c1y0
+set xlc [expr {$c1x0 - $cg - 3.0}]
+foreach j {1 2} row {PNNP NPPN} {
+    foreach i {0 1 2 3} {
+        set s [string index $row $i] ; set x [expr {$c1x0 + $i * ($cc + $cg)}] ; set y $yrow($j)
+        cap xc1$s$i$j $cw $x $y
+        set g $gap($s$j) ; set xm [expr {$x + $cc / 2.0}]
+        if {$g > $y} {
+            R metal5 [expr {$xm - 3}] $g [expr {$xm + 3}] [expr {$g + 2.8}]
+            R metal6 [expr {$xm - 3}] [expr {$g - 0.8}] [expr {$xm + 3}] [expr {$g + 7.0}]
+        } else {
+            R metal5 [expr {$xm - 3}] [expr {$g + 0.8}] [expr {$xm + 3}] [expr {$g + $gh}]
+            R metal6 [expr {$xm - 3}] [expr {$g + 4.0}] [expr {$xm + 3}] [expr {$g + $gh + 0.8}]
         }
     }
 }
-# bottom plate (fb) in one Metal5 piece, top plate (vg) in one TopMetal1 sheet, flush with the plates
-RM metal5 $c1x0 $c1y0 $c1x1 $c1y1
-RM metal6 [expr {$c1x0 + 0.8}] [expr {$c1y0 + 0.8}] [expr {$c1x1 - 0.8}] [expr {$c1y1 - 0.8}]
-
-# dummies: a unit-long MIM strip (8 um) beside each outer edge unit (outer side and top), its top
-# plate shorted to its bottom plate through a TopVia1 outside the MIM, all on vss (on fb, as first
-# drawn, they put 27.5 fF more on each op-amp output)
+# bars: P's from the left connector to the last P tab, N's from the first N tab to the right connector
+set xt1 [expr {$c1x0 + $cc / 2.0 - 3}] ; set xt3 [expr {-$xt1}]
+foreach {g x0 x1} [list $gap(P1) $xlc $xt3 $gap(P2) $xlc [expr {$cc / 2.0 + $cg / 2.0 + 3}] $gap(N1) $xt1 [expr {$c1x1 + $cg + 3}]] {
+    R metal5 $x0 [expr {$g + 0.8}] $x1 [expr {$g + 2.8}]
+    R metal6 $x0 [expr {$g + 4.0}] $x1 [expr {$g + 7.0}]
+}
+# the connectors, alike a side: P's joins its two gaps and its trim strip, N's its gap and its trim strip
+RM metal5 $xlc [expr {$c1y0 - 5.0}] [expr {$xlc + 3}] [expr {$gap(P1) + 2.8}]
+RM metal6 $xlc [expr {$gap(P2) + 4.0}] [expr {$xlc + 3}] [expr {$gap(P1) + 7.0}]
+# dummies: a unit-long MIM strip (8 um) beside each row's ends and over each column, past the bars, its
+# top plate shorted to its bottom plate through a TopVia1 outside the MIM, all on vss
 set dw 8.0 ; set dc [expr {$dw + 1.2}]
 proc capwl {name w l x y} { place $x $y; magic::gencell sg13g2::cap_cmim $name w $w l $l nx 1 ny 1 wmax 75 lmax 75 }
-set dx0 [expr {$c1x0 - $cg - $dc}]
-set dy0 [expr {$c1y1 + $cg}]
-set dy1 [expr {$dy0 + $dc}]
-foreach j {0 1} {
-    set y [expr {$c1y0 + $j * ($cc + $cg)}]
+set dx0 [expr {$xlc - $cg - $dc}] ; set dy0 [expr {$c1y1 + $cg}] ; set dy1 [expr {$dy0 + $dc}]
+foreach j {1 2} {
+    set y $yrow($j)
     capwl xd1P$j $dw $cw $dx0 $y
     capwl xd1N$j $dw $cw [expr {-$dx0 - $dc}] $y
     RM metal6 [expr {$dx0 - 3.0}] [expr {$y + 0.8}] [expr {$dx0 + 0.8}] [expr {$y + $cc - 0.8}]
     RM metal5 [expr {$dx0 - 3.0}] $y $dx0 [expr {$y + $cc}]
     stackM [expr {$dx0 - 1.5}] [expr {$y + $cc / 2.0}] 5 6
 }
-foreach i {0 1} {
+foreach i {0 1 2 3} {
     set x [expr {$c1x0 + $i * ($cc + $cg)}]
-    capwl xd2P$i $cw $dw $x $dy0
-    capwl xd2N$i $cw $dw [expr {-$x - $cc}] $dy0
-    RM metal6 [expr {$x + 0.8}] [expr {$dy1 - 0.8}] [expr {$x + $cc - 0.8}] [expr {$dy1 + 3.0}]
-    RM metal5 $x $dy1 [expr {$x + $cc}] [expr {$dy1 + 3.0}]
-    stackM [expr {$x + $cc / 2.0}] [expr {$dy1 + 1.5}] 5 6
+    capwl xd2$i $cw $dw $x $dy0
+    R metal6 [expr {$x + 0.8}] [expr {$dy1 - 0.8}] [expr {$x + $cc - 0.8}] [expr {$dy1 + 3.0}]
+    R metal5 $x $dy1 [expr {$x + $cc}] [expr {$dy1 + 3.0}]
+    stack [expr {$x + $cc / 2.0}] [expr {$dy1 + 1.5}] 5 6
 }
-# their Metal5 joined round the array's outer corner, down to the switches' vss tap on Metal2
+# their Metal5 joined round the array (left, top, right), down to the switches' vss tap on Metal2
 RM metal5 [expr {$dx0 - 3.0}] $c1y0 $dx0 [expr {$dy1 + 3.0}]
-RM metal5 [expr {$dx0 - 3.0}] $dy1 $c1x1 [expr {$dy1 + 3.0}]
+R metal5 [expr {$dx0 - 3.0}] $dy1 [expr {-$dx0 + 3.0}] [expr {$dy1 + 3.0}]
 set xdv [expr {$dx0 - 1.5}]
 stackM $xdv [expr {$c1y0 + 1.0}] 1 5
 RM metal2 [expr {$xdv - 0.15}] 2.2 [expr {$xdv + 0.15}] [expr {$c1y0 + 1.0}]
@@ -148,7 +161,7 @@ stackM $xdv 2.2 1 2
 
 # ---- trim caps B2, B1, B0 (0.91 pF per LSB), top edges aligned 4 um under C1, gap 4 um
 set ty1 [expr {$c1y0 - 4.0}]
-set tx $c1x1
+set tx -16.0
 foreach {b w} {0 24.58 1 34.78 2 49.21} {
     set c [expr {$w + 1.2}]
     set x0 [expr {$tx - $c}]
@@ -158,12 +171,11 @@ foreach {b w} {0 24.58 1 34.78 2 49.21} {
     set tx [expr {$x0 - 4.0}]
 }
 set tx0 [lindex $TB(2) 0]
-# join the trim caps' bottom plates to C1's (under C1 only: the dummies beside it are on vss)
-RM metal5 $c1x0 [expr {$ty1 - 1.0}] $c1x1 $c1y0
+# the trim caps' bottom plates: a Metal5 strip a side over their top edges, up to the side's connector
+RM metal5 $tx0 [expr {$ty1 - 1.0}] -16.0 [expr {$ty1 + 1.0}]
 
 # ---- switches: RS (reset, 36u), S2 (40u), S1 (20u), S0 (10u); fingers of 5u (4.5u for RS)
-set sy 4.0
-set ytab 19.0
+set sy 4.0 ; set ytab 19.0
 # S_b sits under its cap's top-plate tab (the plate's inner edge), the tab comes down to ytab
 foreach {b nf} {0 2 1 4 2 8} {
     lassign $TB($b) x0 x1 y0
@@ -178,56 +190,49 @@ foreach {b nf} {0 2 1 4 2 8} {
     lassign $SW($b) xl xr ys yd yg
     RM metal3 [expr {$xt - 0.15}] $yd [expr {$xt + 0.15}] $ytab
 }
-
-# reset switch RS (vg to fb), under B2's outer half; its drain reaches the bottom plate on Metal5
-set xrs [expr {$tx0 + 4.0}]
-set RSW [nfet xrsP 4.5 0.13 8 $xrs $sy]
-nfet xrsN 4.5 0.13 8 [expr {-$xrs - 0.30 - 8 * 0.51}] $sy
-lassign $RSW xl xr ys yd yg
-set yrsd $yd
-set xfb [expr {($xl + $xr) / 2.0 + 0.255}]
-set yb2 [lindex $TB(2) 2]
+# reset switch RS, two in series (vg - A - rs - B - fb) under B2's outer half: B's drain reaches the bottom
+# plate on Metal5, A's drain bar meets B's source bar on Metal3 between them
+foreach {k x} [list b [expr {$tx0 + 4.0}] a [expr {$tx0 + 11.38}]] {
+    set RS$k [nfet xrs${k}P 4.5 0.13 8 $x $sy]
+    nfet xrs${k}N 4.5 0.13 8 [expr {-$x - 0.30 - 8 * 0.51}] $sy
+}
+lassign $RSb bl br bs
+lassign $RSa xl xr ys yd yg
+set xmid [expr {$xl - 2.2}]
+RM metal3 $br [expr {$bs - 0.15}] [expr {$xmid + 0.15}] [expr {$bs + 0.15}]
+RM metal3 [expr {$xmid - 0.15}] [expr {$bs - 0.15}] [expr {$xmid + 0.15}] [expr {$yd + 0.15}]
+RM metal3 [expr {$xmid - 0.15}] [expr {$yd - 0.15}] $xl [expr {$yd + 0.15}]
+set yrsd $yd ; set xfb [expr {($bl + $br) / 2.0 + 0.255}] ; set yb2 [lindex $TB(2) 2]
 RM metal3 [expr {$xfb - 0.15}] $yd [expr {$xfb + 0.15}] [expr {$yb2 - 2.0}]
 stackM $xfb [expr {$yb2 - 2.0}] 3 5
 RM metal5 [expr {$xfb - 0.55}] [expr {$yb2 - 2.5}] [expr {$xfb + 0.55}] [expr {$yb2 + 0.5}]
-
 # vg: one Metal3 line under the switches' sources, up the inner side (x = -14) to C1's sheet and R_in
 set xvg -14.0
 RM metal3 [expr {$xl - 0.1}] [expr {$ys - 0.15}] [expr {$xvg + 0.15}] [expr {$ys + 0.15}]
-
 # gates: each gate bar runs 1 um out of its device, up on Metal2 to a Metal4 line across both sides
 set gy 12.0
-foreach {sw net} {0 ct0 1 ct1 2 ct2 rs rstg} {
-    if {$sw eq "rs"} { set d $RSW } else { set d $SW($sw) }
+foreach {d net} [list $SW(0) ct0 $SW(1) ct1 $SW(2) ct2 $RSa rstg $RSb rstg] {
     lassign $d xl xr ys yd yg
-    set xg [expr {$xl - 1.0}]
+    if {![info exists BUS($net)]} { set BUS($net) $gy ; set gy [expr {$gy + 1.0}] }
+    set y $BUS($net) ; set xg [expr {$xl - 1.0}]
     RM metal2 $xg [expr {$yg - 0.145}] [expr {$xl + 0.4}] [expr {$yg + 0.145}]
-    RM metal2 [expr {$xg - 0.1}] [expr {$yg - 0.145}] [expr {$xg + 0.1}] $gy
-    stackM $xg $gy 2 4
-    R metal4 $xg [expr {$gy - 0.15}] [expr {-$xg}] [expr {$gy + 0.15}]
-    set BUS($net) $gy
-    set gy [expr {$gy + 1.0}]
+    RM metal2 [expr {$xg - 0.1}] [expr {$yg - 0.145}] [expr {$xg + 0.1}] $y
+    stackM $xg $y 2 4
+    R metal4 $xg [expr {$y - 0.15}] [expr {-$xg}] [expr {$y + 0.15}]
 }
 
-# ---- C1's top plate (vg): a tab inwards from the sheet's top corner, flush with its top edge, a stack down to Metal3
-set yct [expr {$c1y1 - 1.8}]
-set xct -14.3
-RM metal6 [expr {$c1x1 - 0.8}] [expr {$yct - 1.0}] [expr {$xct + 1.0}] [expr {$yct + 1.0}]
-stackM $xct $yct 3 6
-RM metal3 $xct [expr {$yct - 0.15}] $xvg [expr {$yct + 0.15}]
+# ---- C1's top plates (vg): a stack from each side's TopMetal1 bar down to its Metal3 vg line
+stack $xvg [expr {$gap(P2) + 5.5}] 3 6
+stack [expr {-$xvg}] [expr {$gap(N1) + 5.5}] 3 6
 
 # ---- R_in: 8 rppd units at a 3.04 um pitch, centred on the axis; each unit's guard ring is vss
-set rp 3.04
-set ry 177.0
-set rl 32.16
+set rp 3.04 ; set ry [expr {$dy1 + 6.0}] ; set rl 32.16
 for {set i 0} {$i < 8} {incr i} {
     set cx [expr {($i - 3.5) * $rp}]
     res xr$i 1 $rl [expr {$cx - 1.06}] $ry
     set RX($i) $cx
 }
-set cy [expr {$ry + 17.07}]
-set yr1 [expr {$cy + 16.36}]
-set yr2 [expr {$cy - 16.36}]
+set cy [expr {$ry + 17.07}] ; set yr1 [expr {$cy + 16.36}] ; set yr2 [expr {$cy - 16.36}]
 # rings joined by Metal1 along their top edge (vss)
 R metal1 [expr {$RX(0) - 1.21}] [expr {$cy + 16.99}] [expr {$RX(7) + 1.21}] [expr {$cy + 17.30}]
 pin vss metal1 0 [expr {$cy + 17.15}]
@@ -241,7 +246,7 @@ RM metal2 $RX(1) [expr {$yr1 - 0.185}] $RX(2) [expr {$yr1 + 0.185}]
 RM metal2 $RX(2) [expr {$yr2 - 0.185}] $RX(3) [expr {$yr2 + 0.185}]
 stackM $RX(1) $yr2 2 3
 RM metal3 $xvg [expr {$yr2 - 0.15}] $RX(1) [expr {$yr2 + 0.15}]
-RM metal3 [expr {$xvg - 0.15}] [expr {[lindex $RSW 2] - 0.15}] [expr {$xvg + 0.15}] [expr {$yr2 + 0.15}]
+RM metal3 [expr {$xvg - 0.15}] [expr {[lindex $RSa 2] - 0.15}] [expr {$xvg + 0.15}] [expr {$yr2 + 0.15}]
 pin vinp metal2 $RX(3) $yr1
 pin vinn metal2 $RX(4) $yr1
 pin vgp metal3 $xvg [expr {$c1y0 - 10.0}]
@@ -260,14 +265,8 @@ pin vss metal1 0 2.2
 # the gate bus (on the switches' vss tap), row A above it. A column is an NMOS (gate contact on top)
 # under a PMOS (gate contact below) with their gates joined by Metal1; its output runs on a Metal2
 # lane 1.2 um right of the column; nets between columns on Metal3 tracks between the N and P rows.
-proc ndev {name w x y} {
-    place $x $y
-    magic::gencell sg13g2::sg13_lv_nmos $name w $w l 0.13 nf 1 m 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
-}
-proc pdev {name w x y} {
-    place [expr {$x - 0.31}] $y
-    magic::gencell sg13g2::sg13_lv_pmos $name w $w l 0.13 nf 1 m 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
-}
+proc ndev {name w x y} { place $x $y ; magic::gencell sg13g2::sg13_lv_nmos $name w $w l 0.13 nf 1 m 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 }
+proc pdev {name w x y} { place [expr {$x - 0.31}] $y ; magic::gencell sg13g2::sg13_lv_pmos $name w $w l 0.13 nf 1 m 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 }
 set PITCH 2.5
 # one column at x in the row at y0: devices, joined gates; returns {xl xr yn yp} (strips, contact heights)
 proc column {name wn wp x y0} {
@@ -310,23 +309,24 @@ proc inv {name wn wp x y0} {
     lane $xo [expr {$yn - 0.2}] [expr {$yp + 0.2}]
     return $xo
 }
-# NOR2: column A (input a) and B (input b) one pitch apart; NMOS in parallel, PMOS in series
-# (A's PMOS from vdd, B's PMOS to the output)
-proc nor2 {name x y0 yjog} {
+# NOR2 (NAND2 with nand 1): column A (input a) and B (input b) one pitch apart; the parallel pair (NOR: NMOS,
+# NAND: PMOS) to the rail from both outer strips, the series pair from the rail through A, B to the output
+proc nor2 {name x y0 yjog {nand 0}} {
     global PITCH
     set xb [expr {$x + $PITCH}]
     lassign [column ${name}_a 0.3 1.2 $x $y0] al ar yn yp
     lassign [column ${name}_b 0.3 1.2 $xb $y0] bl br yn yp
-    tovss $al $yn $y0 ; tovss $br $yn $y0 ; tovdd $al $yp $y0
+    if {$nand} { lassign [list $yp $yn tovdd tovss] yq ys tq ts } else { lassign [list $yn $yp tovss tovdd] yq ys tq ts }
+    $tq $al $yq $y0 ; $tq $br $yq $y0 ; $ts $al $ys $y0
     R metal1 $ar [expr {$yp - 0.1}] $bl [expr {$yp + 0.1}]
     R metal1 $ar [expr {$yn - 0.1}] $bl [expr {$yn + 0.1}]
     set xm [expr {($ar + $bl) / 2.0}]
-    via 1 $xm $yn
+    via 1 $xm $yq
     set xo [expr {$xb + 1.2}]
-    lane $xm [expr {$yn - 0.2}] [expr {$yjog + 0.15}]
+    lane $xm [expr {min($yq, $yjog) - 0.2}] [expr {max($yq, $yjog) + 0.2}]
     R metal2 [expr {$xm - 0.1}] [expr {$yjog - 0.15}] [expr {$xo + 0.1}] [expr {$yjog + 0.15}]
-    tolane $br $xo $yp
-    lane $xo [expr {$yjog - 0.15}] [expr {$yp + 0.2}]
+    tolane $br $xo $ys
+    lane $xo [expr {min($ys, $yjog) - 0.2}] [expr {max($ys, $yjog) + 0.2}]
     return $xo
 }
 # a Metal3 track from x0 to x1 at y, with via2 on Metal2 lanes where asked
@@ -341,21 +341,14 @@ proc hop {o c t y} {
 }
 # output lane down (or up) to a gate bus line (Metal4)
 proc tobus {xo yfrom ybus} { lane $xo $ybus $yfrom; via 2 $xo $ybus; via 3 $xo $ybus }
-
 # row A (y0 = 16.4): GE1, GE2, GR1 (2 columns), GR2 (invx), GT0 (2 columns), GT0B
-set yA 16.4
-set xA -10.5
+set yA 16.4 ; set xA -10.5
 rails [expr {$xA - 0.6}] [expr {$xA + 8 * $PITCH}] $yA
 set tA [list [expr {$yA + 2.4}] [expr {$yA + 3.0}] [expr {$yA + 3.6}] [expr {$yA + 4.2}]]
-set c0 $xA
-set c1 [expr {$xA + 1 * $PITCH}]
-set c2 [expr {$xA + 2 * $PITCH}]
-set c4 [expr {$xA + 4 * $PITCH}]
-set c5 [expr {$xA + 5 * $PITCH}]
-set c7 [expr {$xA + 7 * $PITCH}]
+foreach k {0 1 2 4 5 7} { set c$k [expr {$xA + $k * $PITCH}] }
 set oE1 [inv xge1 0.3 0.6 $c0 $yA]
 set oE2 [inv xge2 0.3 0.6 $c1 $yA]
-set oR1 [nor2 xgr1 $c2 $yA [expr {$yA + 4.4}]]
+set oR1 [nor2 xgr1 $c2 $yA [expr {$yA + 4.4}] 1]
 set oR2 [inv xgr2 2.0 4.0 $c4 $yA]
 set oT0 [nor2 xgt0 $c5 $yA [expr {$yA + 4.4}]]
 set oT0B [inv xgt0b 0.3 0.6 $c7 $yA]
@@ -364,28 +357,24 @@ set xenb -12.4
 track $xenb [expr {$c5 + $PITCH + 0.405}] [lindex $tA 0]
 lanevia $oE1 [lindex $tA 0]
 input $c1 [lindex $tA 0]
-input [expr {$c2 + $PITCH}] [lindex $tA 0]
 input [expr {$c5 + $PITCH}] [lindex $tA 0]
+# ena (track 1, left of ct0b's): GE2's lane to GR1's b input (rstg = rst AND en)
+track $oE2 [expr {$c2 + $PITCH + 0.405}] [lindex $tA 1]
+lanevia $oE2 [lindex $tA 1]
+input [expr {$c2 + $PITCH}] [lindex $tA 1]
 # rstb (track 3): GR1's lane to GR2's input; ct0b (track 1): GT0's lane to GT0B's input
 hop $oR1 $c4 [lindex $tA 3] $yA
 hop $oT0 $c7 [lindex $tA 1] $yA
 # outside inputs on their own via (track 2): en, rst, ctrim0
-input $c0 [lindex $tA 2]
-input $c2 [lindex $tA 2]
-input $c5 [lindex $tA 2]
+foreach c [list $c0 $c2 $c5] { input $c [lindex $tA 2] }
 # outputs rstg and ct0 down to the gate bus
 tobus $oR2 [expr {$yA + 2.5}] $BUS(rstg)
 tobus $oT0B [expr {$yA + 2.0}] $BUS(ct0)
-
 # row B (y0 = 1.8, on the switches' tap): GT1 (2 columns), GT1B, GT2 (2 columns), GT2B
-set yB 1.8
-set xB -7.5
+set yB 1.8 ; set xB -7.5
 rails [expr {$xB - 0.6}] [expr {$xB + 6 * $PITCH}] $yB
 set tB [list [expr {$yB + 2.4}] [expr {$yB + 3.0}] [expr {$yB + 3.6}]]
-set d0 $xB
-set d2 [expr {$xB + 2 * $PITCH}]
-set d3 [expr {$xB + 3 * $PITCH}]
-set d5 [expr {$xB + 5 * $PITCH}]
+foreach k {0 2 3 5} { set d$k [expr {$xB + $k * $PITCH}] }
 set oT1 [nor2 xgt1 $d0 $yB [expr {$yB + 4.4}]]
 set oT1B [inv xgt1b 0.3 0.6 $d2 $yB]
 set oT2 [nor2 xgt2 $d3 $yB [expr {$yB + 4.4}]]
@@ -398,16 +387,12 @@ input [expr {$d0 + $PITCH}] [lindex $tB 0]
 input [expr {$d3 + $PITCH}] [lindex $tB 0]
 hop $oT1 $d2 [lindex $tB 1] $yB
 hop $oT2 $d5 [lindex $tB 1] $yB
-input $d0 [lindex $tB 2]
-input $d3 [lindex $tB 2]
+foreach c [list $d0 $d3] { input $c [lindex $tB 2] }
 tobus $oT1B [expr {$yB + 6.0}] $BUS(ct1)
 tobus $oT2B [expr {$yB + 6.0}] $BUS(ct2)
-
-pin en metal3 [expr {$c0 + 0.405}] [lindex $tA 2]
-pin rst metal3 [expr {$c2 + 0.405}] [lindex $tA 2]
-pin ctrim0 metal3 [expr {$c5 + 0.405}] [lindex $tA 2]
-pin ctrim1 metal3 [expr {$d0 + 0.405}] [lindex $tB 2]
-pin ctrim2 metal3 [expr {$d3 + 0.405}] [lindex $tB 2]
+foreach {n c t} [list en $c0 $tA rst $c2 $tA ctrim0 $c5 $tA ctrim1 $d0 $tB ctrim2 $d3 $tB] {
+    pin $n metal3 [expr {$c + 0.405}] [lindex $t 2]
+}
 pin enb metal3 $xenb [lindex $tA 0]
 pin ena metal2 $oE2 [expr {$yA + 3.0}]
 # vdd: row B's rail out to the left, up on Metal2 to row A's
@@ -417,17 +402,9 @@ via 1 $xvdd [expr {$yB + 10.7}]
 R metal1 [expr {$xvdd - 0.2}] [expr {$yA + 10.5}] [expr {$xA - 0.6}] [expr {$yA + 10.9}]
 via 1 $xvdd [expr {$yA + 10.7}]
 lane $xvdd [expr {$yB + 10.7}] [expr {$yA + 10.7}]
-pin vdd metal1 0 [expr {$yA + 10.7}]
-pin vdd metal1 0 [expr {$yB + 10.7}]
+foreach y [list $yA $yB] { pin vdd metal1 0 [expr {$y + 10.7}] }
 pin vss metal1 0 [expr {$yA + 0.3}]
-
-select top cell
-drc check
-drc catchup
-set nerr [drc listall count total]
-puts "int1_part: Magic DRC errors: $nerr"
-foreach {why boxes} [drc listall why] { puts "  DRC: $why: [llength $boxes] e.g. [lindex $boxes 0]" }
-save int1_part
+finish int1_part
 
 # ================================================================ cell int1_oa (op-amp 1)
 # Sizes the common-mode loop may still change: one line each.
@@ -438,51 +415,57 @@ set CR_W 10.0    ;# XCR: CM reference filter cap, cap_cmim w = l (um)
 set CC_W 38.0    ;# XCCP/XCCN: Miller caps, cap_cmim w = l (um)
 set RZ_L 4.0     ;# XRZP/XRZN: nulling resistors, rppd w = 1 um, l (um)
 #
-# Floorplan (x = 0 the axis: P half at x < 0, the N half its mirror image, wires included; devices
-# with m as fingers of one generator device, gates joined by the generator, each with a tap column of
-# its own). Four rows, top (under int1_part) to bottom, with a routing channel above each row:
-#   row 1  input quad XM1PA XM1NA | XM1NB XM1PB (common centroid, one tail), then outwards the tail
-#          halves XM0 (7 + 7 fingers) and the loads XM7 (4 + 3 fingers: each n-well tap within 20 um,
-#          LU.a), stage 2 XM2; header XMH and the loads' diode XMBL/XMBK (P half), the fixed sinks'
-#          diode XMF3/XMF5 (N half)
-#   row 2  NMOS: fold cascodes XM5, fixed sinks XM8, CMFB sinks XM3, stage-2 sinks XM4; then the PMOS
-#          cascodes XM6 (moved from row 1 when the loads grew)
-#   row 3  CMFB pair XMC1 | XMC2, its diodes and cascodes XMC3/XMC5 | XMC4/XMC6, safe-state pull-downs
-#          XMOP/XMON (beside XMC3/XMC4's substrate taps, LU.b), tail halves XMC0; bias (NMOS side P
-#          half, PMOS side N half), clamps
-#   row 4  passives: Cc, Rz, the CMFB's sense caps and rhigh sense resistors; XCR, XRR1, XRR2 (N half)
+# Floorplan (x = 0 the axis; a P/N pair of devices is either a mirrored pair, P half at x < 0, wires and
+# all, or interleaved units in a centred row; devices with m as fingers of one generator device, each with
+# a tap column of its own). Six rows, top (under int1_part) to bottom, a routing channel above each:
+#   1  input quad XM1PA XM1NA | XM1NB XM1PB (common centroid, one tail), then outwards the tail halves
+#      XM0 and stage 2 XM2; header XMH and the loads' diode cascode XMBK (P half), XMF3/XMF5 (N half)
+#   2  loads XM7 and their diode XMBL, interleaved with dummies; the PMOS cascodes XM6
+#   3  fold cascodes XM5, interleaved with dummies; stage-2 sinks XM4
+#   4  fold sinks XM8 round the CMFB sinks XM3, interleaved with dummies
+#   5  CMFB pair XMC1 | XMC2, its diodes and cascodes XMC3/XMC5 | XMC4/XMC6, safe-state pull-downs
+#      XMOP/XMON (beside XMC3/XMC4's substrate taps, LU.b), tail halves XMC0; bias, clamps
+#   6  passives: Cc, Rz, the CMFB's sense caps and rhigh sense resistors; XCR, XRR1, XRR2 (N half)
 # Wiring: a device's drain and gate go up on Metal3 to the channel above its row, its source and tap
-# (bulk) down on Metal2 to the channel below; each net a Metal4 track in a channel (a P/N pair of side
-# nets shares one), tracks of one net joined by a Metal5 spine. The passives' row wires all its ends up
-# (MIM plates through TopMetal1 and Metal5 tabs).
+# (bulk) down on Metal2 to the channel below; each net a Metal4 track in a channel (a mirrored pair's
+# side nets share one), tracks of one net joined by a Metal5 spine. The passives' row wires all its
+# ends up (MIM plates through TopMetal1 and Metal5 tabs).
 load int1_oa -silent
 box values 0um 0um 0um 0um
-
-# rows: entries {P type w l nf nameL netsL nameR netsR} (a mirrored pair, innermost first) or
-# {L|R type w l nf name nets} (one half only, after the pairs). MOS nets {S D G B}; resistor {A B sub}
-# (a chain of nf series units); cap {top bottom}.
+# rows: entries {P type w l nf nameL netsL nameR netsR} (a mirrored pair, innermost first), {L|R type w l nf
+# name nets} (one half only, after the pairs) or, first in its row, {C PATTERN {letter {type w l name nets} ...}}:
+# a row of one-finger units centred on the axis, one letter a unit. A palindrome puts every letter's centroid
+# on the axis (each unit and its mirror average to the same x); D: dummies, every terminal on the rail.
+# MOS nets {S D G B}; resistor {A B sub} (a chain of nf series units); cap {top bottom}.
 set ROWS(1) {
     {P p 13.5 0.75 9 xm1na {tail x3n vgn tail} xm1nb {tail x3n vgn tail}}
     {P p 13.5 0.75 9 xm1pa {tail x3p vgp tail} xm1pb {tail x3p vgp tail}}
     {P p 4 1 7 xm0a {vdda tail vbp vdda} xm0b {vdda tail vbp vdda}}
     {P p 4 1 7 xm0c {vdda tail vbp vdda} xm0d {vdda tail vbp vdda}}
-    {P p 16 4 4 xm7p {vdda yp vbl vdda} xm7n {vdda yn vbl vdda}}
-    {P p 16 4 3 xm7pb {vdda yp vbl vdda} xm7nb {vdda yn vbl vdda}}
     {P p 16 0.5 16 xm2p {vdda outp xp vdda} xm2n {vdda outn xn vdda}}
     {L p 30 0.13 4 xmh {vdd vdda enb vdd}}
-    {L p 16 4 2 xmbl {vdda bl1 vbl vdda}}
     {L p 4 0.5 2 xmbk {bl1 vbl vcp bl1}}
     {R n 10 5 2 xmf3 {vss fs vbf vss}}
     {R n 2 1 8 xmf5 {fs vbf vcn vss}}
 }
+# loads XM7 (7 + 7 units of 16u/4u) with their diode XMBL (C, 2 units): 7 is odd, so no palindrome; this
+# order has equal first and second moments for A and B (uniform units), the diode near the centre
 set ROWS(2) {
-    {P n 2 0.5 14 xm5p {x3p xp vcn vss} xm5n {x3n xn vcn vss}}
-    {P n 10 5 6 xm8p {vss x3p vbf vss} xm8n {vss x3n vbf vss}}
-    {P n 6 3 4 xm3p {vss x3p vcmfb vss} xm3n {vss x3n vcmfb vss}}
-    {P n 2 1 28 xm4p {vss outp vbn vss} xm4n {vss outn vbn vss}}
+    {C DABBACBAABBAACBBAD {A {p 16 4 xm7p {vdda yp vbl vdda}} B {p 16 4 xm7n {vdda yn vbl vdda}}
+        C {p 16 4 xmbl {vdda bl1 vbl vdda}} D {p 16 4 xm7d {vdda vdda vdda vdda}}}}
     {P p 4 0.5 7 xm6p {yp xp vcp yp} xm6n {yn xn vcp yn}}
 }
 set ROWS(3) {
+    {C DABBAABBAABBAABBAABBAABBAABBAD {A {n 2 0.5 xm5p {x3p xp vcn vss}} B {n 2 0.5 xm5n {x3n xn vcn vss}}
+        D {n 2 0.5 xm5d {vss vss vss vss}}}}
+    {P n 2 1 28 xm4p {vss outp vbn vss} xm4n {vss outn vbn vss}}
+}
+# fold sinks XM8 (A, B: 6 + 6 of 10u/5u) round the CMFB sinks XM3 (E, F: 4 + 4 of 6u/3u)
+set ROWS(4) {
+    {C DABBAABEFFEEFFEBAABBAD {A {n 10 5 xm8p {vss x3p vbf vss}} B {n 10 5 xm8n {vss x3n vbf vss}}
+        E {n 6 3 xm3p {vss x3p vcmfb vss}} F {n 6 3 xm3n {vss x3n vcmfb vss}} D {n 10 5 xm8d {vss vss vss vss}}}}
+}
+set ROWS(5) {
     {P p 4 1 8 xmc1 {ctail vcmfb vcms ctail} xmc2 {ctail dc2 vref ctail}}
     {P n 2 1 18 xmc5 {c3s vcmfb vcn vss} xmc6 {c4s dc2 vcn vss}}
     {P n 6 3 4 xmc3 {vss c3s vcmfb vss} xmc4 {vss c4s dc2 vss}}
@@ -506,7 +489,7 @@ set ROWS(3) {
     {R ps 0.3 0.13 1 xmcp {vdda vbp ena vdda}}
     {R ps 0.3 0.13 1 xmcl {vdda vbl ena vdda}}
 }
-set ROWS(4) [list \
+set ROWS(6) [list \
     [list P c $CC_W 0 1 xccp {outp ccp} xccn {outn ccn}] \
     [list P rp 1 $RZ_L 1 xrzp {ccp xp vss} xrzn {ccn xn vss}] \
     [list P c $CS_W 0 1 xcsn {fbn vcms} xcsp {fbp vcms}] \
@@ -514,20 +497,16 @@ set ROWS(4) [list \
     [list R c $CR_W 0 1 xcr {vref vss}] \
     [list R rh 0.5 [expr {58.36 / 2}] 2 xrr1 {vdda vref vss}] \
     [list R rh 0.5 24.24 1 xrr2 {vref vss vss}]]
-set NROW 4
+set NROW 6
 # side nets of the two halves that share a track (each confined to its half)
-array set PAIRKEY {xn xp yn yp outn outp ccn ccp fbp fbn}
+array set PAIRKEY {outn outp ccn ccp fbp fbn}
+foreach {a b} [array get PAIRKEY] { set TWIN($a) $b ; set TWIN($b) $a }
 proc tkey {net} { global PAIRKEY; if {[info exists PAIRKEY($net)]} { return $PAIRKEY($net) }; return $net }
 # nets that leave the op-amp to int1_part, with their spines' x (int1_part's wires there)
 array set SPX [list vgp $xvg vgn [expr {-$xvg}] fbn $xfb fbp [expr {-$xfb}] enb $xenb ena $oE2 vdd -9.5 vss -61.5]
-
 # a terminal's direction: MOS drain and gate up, source and tap down; passives all up
 proc terms {type nets} {
-    if {$type in {c rh rp}} {
-        set t {}
-        foreach n [lrange $nets 0 2] { if {$n ne ""} { lappend t [list $n up] } }
-        return $t
-    }
+    if {$type in {c rh rp}} { return [lmap n [lrange $nets 0 2] { if {$n eq ""} continue ; list $n up }] }
     lassign $nets s d g b
     set t [list [list $s down] [list $d up] [list $g up]]
     if {$b ne $s && $type ni {ns}} { lappend t [list $b down] }
@@ -553,17 +532,25 @@ proc height {type w l} {
         c       { return [expr {$w + 1.2}] }
     }
 }
-
+# a row entry's devices {type w l nf name nets} (a C row's units, left to right)
+proc devs {e} {
+    if {[lindex $e 0] eq "C"} {
+        array set U [lindex $e 2]
+        set k 0
+        foreach c [split [lindex $e 1] ""] { lassign $U($c) t w l n nets; lappend out [list $t $w $l 1 ${n}_[incr k] $nets] }
+        return $out
+    }
+    set out [list [concat [lrange $e 1 4] [lrange $e 5 6]]]
+    if {[lindex $e 0] eq "P"} { lappend out [concat [lrange $e 1 4] [lrange $e 7 8]] }
+    return $out
+}
 # pass 1: tracks per channel half (channel r-1 "lo" takes row r's up-goers, channel r "hi" its down-goers)
 for {set r 1} {$r <= $NROW} {incr r} {
     set H($r) 0.0
     foreach e $ROWS($r) {
-        set kind [lindex $e 0]
-        lassign [lrange $e 1 4] type w l nf
-        set H($r) [expr {max($H($r), [height $type $w $l])}]
-        set sets [list [lindex $e 6]]
-        if {$kind eq "P"} { lappend sets [lindex $e 8] }
-        foreach nets $sets {
+        foreach u [devs $e] {
+            lassign $u type w l nf name nets
+            set H($r) [expr {max($H($r), [height $type $w $l])}]
             foreach t [terms $type $nets] {
                 lassign $t net dir
                 if {$dir eq "up"} { set ch [list [expr {$r - 1}] lo] } else { set ch [list $r hi] }
@@ -575,9 +562,7 @@ for {set r 1} {$r <= $NROW} {incr r} {
     }
 }
 # pass 2: heights. Channel tracks at a 0.8 um pitch, hi half above lo half.
-set TP 0.8
-set ytop 0.0
-set y $ytop
+set TP 0.8 ; set ytop 0.0 ; set y $ytop
 for {set r 1} {$r <= $NROW} {incr r} {
     foreach half {hi lo} {
         set ch [list [expr {$r - 1}] $half]
@@ -601,7 +586,6 @@ proc term {net r dir x y kind} {
 }
 # place a generated cell whose Magic box reaches off left of its x centre cx (mirrored with MIR)
 proc placec {cx off y} { place [expr {($::MIR ? -$cx : $cx) - $off}] $y }
-
 # MOS, gate contacts on top joined by the generator on Metal1 (its guard ring and its Metal2 gate bar
 # break the deck: pSD.i/j, M2.b), with its own tap column on the left (n-well tap for a PMOS, inside an
 # n-well of its own); footprint's lower-left (xl, yb)
@@ -773,22 +757,24 @@ set GAP 2.0
 for {set r 1} {$r <= $NROW} {incr r} {
     set xL -1.0 ; set xR 1.0
     foreach e $ROWS($r) {
-        set kind [lindex $e 0]
-        lassign [lrange $e 1 4] type w l nf
-        set f [foot $type $w $l $nf]
-        if {$kind eq "P"} {
-            # the N twin is the mirror image of the P device, wires and all
-            item $r $type $w $l $nf [lindex $e 5] [lindex $e 6] [expr {$xL - $f}]
-            set MIR 1
-            item $r $type $w $l $nf [lindex $e 7] [lindex $e 8] [expr {$xL - $f}]
-            set MIR 0
-            set xL [expr {$xL - $f - $GAP}] ; set xR [expr {$xR + $f + $GAP}]
-        } elseif {$kind eq "L"} {
-            item $r $type $w $l $nf [lindex $e 5] [lindex $e 6] [expr {$xL - $f}]
-            set xL [expr {$xL - $f - $GAP}]
-        } else {
-            item $r $type $w $l $nf [lindex $e 5] [lindex $e 6] $xR
-            set xR [expr {$xR + $f + $GAP}]
+        set us [devs $e]
+        set f [foot {*}[lrange [lindex $us 0] 0 3]]
+        switch [lindex $e 0] {
+            C {
+                set xc [expr {-$GAP * ([llength $us] - 1) / 2.0}]
+                foreach u $us { set xc [expr {$xc - [foot {*}[lrange $u 0 3]] / 2.0}] }
+                set xL [expr {$xc - $GAP}]
+                foreach u $us { item $r {*}$u $xc ; set xc [expr {$xc + [foot {*}[lrange $u 0 3]] + $GAP}] }
+                set xR $xc
+            }
+            R { item $r {*}[lindex $us 0] $xR ; set xR [expr {$xR + $f + $GAP}] }
+            default {
+                # L, or P: the N twin is the mirror image of the P device, wires and all
+                foreach u $us { item $r {*}$u [expr {$xL - $f}] ; set MIR 1 }
+                set MIR 0
+                set xL [expr {$xL - $f - $GAP}]
+                if {[lindex $e 0] eq "P"} { set xR [expr {$xR + $f + $GAP}] }
+            }
         }
     }
     puts "int1_oa: row $r from x = $xL to $xR, y = $YB($r) + $H($r)"
@@ -808,11 +794,7 @@ foreach t $TERMS {
     if {![info exists FIRST($net)] && $kind eq "u3"} { set FIRST($net) [list $x $ty] }
 }
 # ---- spines (Metal5) for nets on more than one track, or leaving to int1_part
-set NETS {}
-foreach k [array names BX] {
-    lassign [split $k ,] net ch
-    if {$net ni $NETS} { lappend NETS $net }
-}
+set NETS [lsort -unique [lmap k [array names BX] { lindex [split $k ,] 0 }]]
 set USED {}
 foreach n [array names SPX] { lappend USED $SPX($n) }
 # a spine keeps 3 um from the others (long parallel Metal5) and from the MIM tabs
@@ -821,15 +803,11 @@ proc free {x} {
     foreach u $::RESERVE { if {abs($u - $x) < 2.0} { return 0 } }
     return 1
 }
-foreach net [lsort $NETS] {
-    set chs {}
-    set xs {}
+foreach net $NETS {
+    set chs {} ; set xs {}
     foreach k [array names BX $net,*] { lappend chs [lindex [split $k ,] 1]; set xs [concat $xs $BX($k)] }
     if {[llength $chs] < 2 && ![info exists SPX($net)]} { continue }
-    set twin ""
-    foreach {a b} [array get PAIRKEY] {
-        if {$net eq $a} { set twin $b } elseif {$net eq $b} { set twin $a }
-    }
+    set twin [expr {[info exists TWIN($net)] ? $TWIN($net) : ""}]
     if {[info exists SPX($net)]} {
         set sx $SPX($net)
     } elseif {$twin ne "" && [info exists SPINE($twin)] && [free [expr {-$SPINE($twin)}]]} {
@@ -874,13 +852,7 @@ foreach k [array names SEG] {
         if {!($a0 > $b1 + 0.6 || $b0 > $a1 + 0.6)} { puts "int1_oa: ERROR: $net meets $key on track $ch" }
     }
 }
-select top cell
-drc check
-drc catchup
-set nerr [drc listall count total]
-puts "int1_oa: Magic DRC errors: $nerr"
-foreach {why boxes} [drc listall why] { puts "  DRC: $why: [llength $boxes] e.g. [lindex $boxes 0]" }
-save int1_oa
+finish int1_oa
 
 # ================================================================ top cell int1
 load int1 -silent
@@ -896,9 +868,11 @@ up5 $oE2 [expr {$yA + 5.0}] 2
 up5 -9.5 [expr {$yA + 10.7}] 1
 up5 -61.5 2.2 1
 # vss of int1_part's three pieces (switch tap and gate row B, gate row A, R_in's rings), which meet
-# only through the substrate inside it, joined by a Metal5 line between R_in's units 6 and 7 (LVS wants metal)
+# only through the substrate inside it, joined on Metal5 between R_in's units 6 and 7 (LVS wants metal): the
+# tap to row A, R_in's rings to the dummies' ring (which reaches the tap)
 set xvs [expr {($RX(6) + $RX(7)) / 2.0}]
-R metal5 [expr {$xvs - 0.3}] 2.2 [expr {$xvs + 0.3}] [expr {$cy + 17.3}]
+R metal5 [expr {$xvs - 0.3}] 2.2 [expr {$xvs + 0.3}] [expr {$yA + 0.3}]
+R metal5 [expr {$xvs - 0.3}] $dy1 [expr {$xvs + 0.3}] [expr {$cy + 17.3}]
 foreach y [list 2.2 [expr {$yA + 0.3}] [expr {$cy + 17.3}]] { stack $xvs $y 1 5 }
 # fb: up to the reset switches' Metal5 landing under B2
 foreach x [list $xfb [expr {-$xfb}]] { R metal5 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$yb2 - 2.0}] }

@@ -14,7 +14,8 @@ XB1P c1 ckn vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.456p ad=0.456p ps=3.16u pd=
 XB1N c1 ckn vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.228p ad=0.228p ps=1.96u pd=1.96u        ; 2x unit
 XB2P c2 c1 vdd vdd sg13_lv_pmos w=3.6u l=0.13u as=1.368p ad=1.368p ps=7.96u pd=7.96u         ; 6x unit
 XB2N c2 c1 vss vss sg13_lv_nmos w=1.8u l=0.13u as=0.684p ad=0.684p ps=4.36u pd=4.36u         ; 6x unit
-XB3P clk c2 vdd vdd sg13_lv_pmos w=10.8u l=0.13u as=4.104p ad=4.104p ps=23.36u pd=23.36u     ; 18x unit: ~0.3 pF of comparators, latches, wire
+XB3P clk c2 vddc vdd sg13_lv_pmos w=10.8u l=0.13u as=4.104p ad=4.104p ps=23.36u pd=23.36u     ; 18x unit: ~0.3 pF of comparators, latches, wire
+XHC vddc enb vdd vdd sg13_lv_pmos w=32.4u l=0.13u as=12.3p ad=12.3p ps=65.56u pd=65.56u    ; header of the last pull-up (off with en low, when clk rests low): 3x XB3P, one finger (narrow fingers leak more per um: 0.22 uA with 3); clk rises 0.11 ns later at slow/-40 C (scratch run), as the comparators take it; in power-down the stack cuts XB3P's leak: clkbuf 0.25 -> 0.18 uA at fast/105 C (6x: 0.23 uA)
 XB3N clk c2 vss vss sg13_lv_nmos w=5.4u l=0.13u as=2.052p ad=2.052p ps=11.56u pd=11.56u      ; 18x unit
 XCPK clk vss cparasitic c=60f                                                                  ; clock route to quant, dac, sar (~300 um)
 * local phases for the window latches (from c2, so both edges follow the same chain)

@@ -146,7 +146,8 @@ XRN7 rnb2 rnb3 vss rppd w=1u l=32.07u b=0 ; as XRP1
 XRN8 rnb3 vgn vss rppd w=1u l=32.07u b=0 ; as XRP1
 * --- V0: a matched rppd divider (the references' midpoint, unloaded) and a buffer that holds V0
 * there while the two R_dac draw common-mode current from it (virtual grounds away from 0.3 V)
-XRV1 vrefp v1a vss rppd w=1u l=32.16u b=0 ; V0 divider unit (the 8.333 kOhm unit), matched 2 + 2
+XMVP vrefp enb v0t vrefp sg13_lv_pmos w=240u l=0.13u ng=24 as=91.2p ad=91.2p ps=504u pd=504u ; cuts the divider at VREFP too with en low (gate 0.72 V above its source: no leak; XMV0 alone leaked 85 nA at fast/105 C, counted at VREFP and VREFN); 240 um: ~40 ohm at tt, ~100 at slow, about XMV0's, so V0 stays within 0.3 mV of the midpoint
+XRV1 v0t v1a vss rppd w=1u l=32.16u b=0 ; V0 divider unit (the 8.333 kOhm unit), matched 2 + 2
 XRV2 v1a v0r vss rppd w=1u l=32.16u b=0 ; as XRV1
 XRV3 v0r v1b vss rppd w=1u l=32.16u b=0 ; as XRV1
 XRV4 v1b v0s vss rppd w=1u l=32.16u b=0 ; as XRV1

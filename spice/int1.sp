@@ -2,11 +2,13 @@
 .subckt int1 vinp vinn vgp vgn outp outn fbp fbn rst ctrim2 ctrim1 ctrim0 en ibias vdd vss
 
 * ---------------- input gates (vdd, always on; minimum-length, leak little when static). With en = 0
-* they force rst on and the trim switches on, and draw no current whatever a floating driver leaves.
+* they force the reset switches OPEN (R_in's path to the outputs, pulled to vss, is cut at the virtual
+* ground: only the off switch's leak flows from the input) and the trim switches on, and draw no
+* current whatever a floating driver leaves.
 XGE1 en enb vdd vss int1_inv                     ; enb = NOT en
 XGE2 enb ena vdd vss int1_inv                    ; ena = en
-XGR1 rst enb rstb vdd vss int1_nor2              ; rstb = NOT rst AND en
-XGR2 rstb rstg vdd vss int1_invx                 ; rstg = rst OR NOT en: drives ~70 um of switch gate
+XGR1 rst ena rstb vdd vss int1_nand2             ; rstb = NOT (rst AND en)
+XGR2 rstb rstg vdd vss int1_invx                 ; rstg = rst AND en: drives ~140 um of switch gate
 XGT0 ctrim0 enb ct0b vdd vss int1_nor2
 XGT0B ct0b ct0 vdd vss int1_inv                  ; ct0 = ctrim0 OR NOT en (switch on with en low)
 XGT1 ctrim1 enb ct1b vdd vss int1_nor2
@@ -47,9 +49,14 @@ XS0N vgn ct0 b0n vss sg13_lv_nmos w=10u l=0.13u as=3.8p ad=3.8p ps=20.76u pd=20.
 XS1N vgn ct1 b1n vss sg13_lv_nmos w=20u l=0.13u as=7.6p ad=7.6p ps=40.76u pd=40.76u ; as XS1P
 XS2N vgn ct2 b2n vss sg13_lv_nmos w=40u l=0.13u as=15.2p ad=15.2p ps=80.76u pd=80.76u ; as XS2P
 
-* ---------------- reset switches across C1: NMOS at the virtual-ground level (budget R_on*C1 <= 2 ns)
-XRSP vgp rstg fbn vss sg13_lv_nmos w=36u l=0.13u as=13.68p ad=13.68p ps=72.76u pd=72.76u  ; ~60-90 ohm: R_on*C1 ~1-1.6 ns over the trim range (budget <= 2 ns)
-XRSN vgn rstg fbp vss sg13_lv_nmos w=36u l=0.13u as=13.68p ad=13.68p ps=72.76u pd=72.76u ; as XRSP
+* ---------------- reset switches across C1: NMOS at the virtual-ground level (budget R_on*C1 <= 2 ns), two in
+* series a side. With en low a switch is off with the input's full-scale 0.6 V across it: one 36u device leaked
+* 0.26 uA from VINP at fast/105 C (7.2 nA/um); in the stack the middle node rises (~40 mV) until the upper
+* device's Vgs is negative: ~0.1 uA (int1's power-down share 0.25 uA, schematic)
+XRSPA vgp rstg rsp vss sg13_lv_nmos w=36u l=0.13u as=13.68p ad=13.68p ps=72.76u pd=72.76u  ; vg side; the pair 93 ohm at slow (-40 and 105 C, 0.3 V; one 36u: 46): R_on*C1 <= 1.7 ns at the largest trim (17.6 pF)
+XRSPB rsp rstg fbn vss sg13_lv_nmos w=36u l=0.13u as=13.68p ad=13.68p ps=72.76u pd=72.76u  ; fb side, as XRSPA
+XRSNA vgn rstg rsn vss sg13_lv_nmos w=36u l=0.13u as=13.68p ad=13.68p ps=72.76u pd=72.76u ; as XRSPA
+XRSNB rsn rstg fbp vss sg13_lv_nmos w=36u l=0.13u as=13.68p ad=13.68p ps=72.76u pd=72.76u ; as XRSPB
 
 * ---------------- op-amp 1
 XOA vgp vgn outp outn fbp fbn ibias ena enb vdd vss int1_oa
@@ -155,6 +162,12 @@ XMN y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36
 XMP y a vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.52p ad=1.52p ps=8.76u pd=8.76u        ; drives the reset switches' gates
 XMN y a vss vss sg13_lv_nmos w=2u l=0.13u as=0.76p ad=0.76p ps=4.76u pd=4.76u ; NMOS half of the wide inverter (1:2 N:P as the unit inverter)
 .ends int1_invx
+.subckt int1_nand2 a b y vdd vss
+XMPA y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.456p ad=0.456p ps=3.16u pd=3.16u   ; parallel PMOS (the NOR's devices, roles swapped)
+XMPB y b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.456p ad=0.456p ps=3.16u pd=3.16u   ; as XMPA
+XMNA n1 a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u  ; series NMOS, unit: drives only XGR2's input
+XMNB y b n1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.114p ad=0.114p ps=1.36u pd=1.36u    ; b = ena: cuts the stack with en low
+.ends int1_nand2
 .subckt int1_nor2 a b y vdd vss
 XMPA n1 a vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.456p ad=0.456p ps=3.16u pd=3.16u  ; series PMOS
 XMPB y b n1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.456p ad=0.456p ps=3.16u pd=3.16u    ; b = enb: cuts the stack with en low

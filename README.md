@@ -127,6 +127,54 @@ The crossings of process, passives, supply and temperature are in `doc/crossings
 every row met at every crossing, op-amp 1's CM loop PM 52.2 deg at worst, ff MOS, bcs R and C,
 1.08 V, 105 C; the header drops 13 mV at ss, 1.08 V, -40 C and 20 mV at 105 C).
 
+### The DAC issue: power-down, int1 redrawn, the DAC's transitions (review items T2 to T8)
+
+Scratch runs of this issue (`signoff sim` at one corner, int1 extracted, the other blocks schematic),
+not the CI table above:
+
+- Power-down at fast/105 C (`pd`, inputs at +full scale): 31.8 uA before (VINP 27.2) and 2.19 uA
+  after, against 2 uA: VDD 1.760, VINP 0.191, VREFN 0.124, VINN 0.057, VREFP 0.056 uA. Missed
+  (`signoff/pending`). With EN low int1's reset switches open (two 36 um in series a side) and the
+  quantizer's sums open at every driving node; the V0 divider is cut at VREFP too; clkbuf's last
+  pull-up has a header. By block (VDD, a 0 V source in
+  each block's supply): DAC 0.744, clkbuf 0.191, quantizer 0.194, SAR 0.147, int1 0.133, output
+  clamps 0.103, the logic's footer 0.084, wake 0.076, int2 0.058, bias 0.029 uA. The DAC's share is
+  its gate-load dummies' gate leakage (0.12 uA) and its driver chains, whose sizes set T2's timing
+  (`doc/failures.md`). The planted fault `pd` (one input switch left closed) adds 1.36 uA from VINP.
+- int1 redrawn (T5): interleaved rows with end dummies for the fold sinks, CMFB sinks, loads and
+  fold cascodes, C1 a common-centroid 2 x 4 array; `signoff run signoff/int1.toml`: SIGNOFF PASS
+  (DRC, LVS, extraction, `int1_loop_pm`). `int1_stb` (extracted, -40 / 105 C): A0 87.2 / 80.9 dB,
+  UGF 58.9 / 51.3 MHz, PM 68.6 / 69.1 deg at tt; 85.2 / 80.1 dB, 43.7 / 39.1 MHz, 73.8 / 73.6 deg at
+  slow; 88.6 / 78.3 dB, 76.6 / 65.6 MHz, 62.0 / 63.2 deg at fast; CM PM 54.0 deg at worst. The
+  interleaved wiring costs 4.0 to 4.4 deg of PM against the mirror-pair drawing. `int1_loop_pm`
+  with the real bias cell (T7): 70.6 / 71.1 deg at tt, 75.6 / 75.5 at slow, 64.2 / 65.3 at fast (65.0
+  and 61.6 deg had differed before). `int1_stb`'s fixture had held int2 latched (review item 2e):
+  fixed, every operating point converges without source stepping; on the landed int1 the fix moved
+  A0 by at most +0.54 dB, UGF +1.4 MHz, PM +1.0 deg.
+- Untrimmed converter offset (`opamp_os`, 30 samples, tt, schematic): 3 sigma 44.4 LSB before the
+  redraw and 40.0 LSB after (standard deviation 14.8 and 13.3 LSB): the mismatch run has no gradient
+  term, so it cannot show what the common-centroid rows gain.
+- The DAC's transition charge (T2), with `dac_step` counting each transition over its whole hold,
+  V0's recovery included (T8): 7.3e-5 level*T at tt (met), 8.0e-4 at slow, 2.9e-4 at fast (missed,
+  `signoff/pending`); at tt by type: 0->+1 -1.7e-5, 0->-1 2.2e-5, +1->0 -6.2e-5, -1->0 6.5e-5,
+  +1->-1 8.6e-6, -1->+1 -3.6e-5; V0's kick 121 mV. Nine recorded attempts; the best worst corner
+  (1.41e-4 / 3.91e-4 / 1.59e-4) misses tt and was not adopted (`doc/failures.md`). The DAC's switching
+  is unchanged, so `make linearity CORNER=slow` was not run again: its figure is that of 571d53a
+  (0.953 LSB rms, `doc/linearity.md`). `dac_lin` (30 samples, tt): zero 3 sigma 36.0 ppm.
+- The model (`model` at each corner, scratch runs before the last power-down changes of the V0 path):
+  SNDR 74.69 dB at tt (met), 72.19 at slow, 73.86 at fast (missed). Budget (SNDR gained with the
+  mechanism ideal): slow, DAC transitions 1.75 dB, input noise 0.89, op-amp 1's bandwidth 0.53; fast,
+  noise 1.50, op-amp 1's bandwidth 0.39, the gain word's drift 0.25, DAC transitions 0.22. Op-amp 2 at
+  the residue's swing (T6) costs under 0.06 dB at every corner: no repair.
+- `quant_dec` with the real DAC as its fixture (T8), tt: decision 0.86 ns, kickback 10.7 uV, offsets
+  3 sigma about 15 mV with the landed pair, once 20.2 (limit 20; about 6 mV with the stale fixture);
+  with the StrongARM pair at 12u/0.5u, 11.6 / 16.5 mV, kickback 25.7 uV, decision 0.87 ns.
+- `adc_wake05` at fast with trtol 1 for that deck alone (the issue's trial): it ran through, codes
+  4095 x 3 for an ideal 4096, wake error 0 LSB, 1237 CPU-seconds of conversion transient (0.78 us a
+  CPU-minute); the decks keep trtol 7, which ran through at fast in the CI run of the last landing.
+- `adc` at tt with int1 redrawn and the quantizer's and clkbuf's power-down changes: 4096 x 3, wake
+  error 0 LSB, reset after 2 edges, 0.873 mA.
+
 ## Speed and CI time
 
 The conversion decks (`adc`, `adc_wake05`, `adc_trans`) run with gear integration, trtol kept at
@@ -140,7 +188,8 @@ every deck and in `adc_trans` at fast; `adc` at fast read 4098, 4100, 4098, wher
 header change it read 4098 x 3 both with the landed setting (CI of d8e00ea) and with this one
 (scratch run). reltol 2e-3 on top ran 2.77x but moved codes at fast by up to 4 LSB (CI run of 06c5121);
 trapezoidal integration and KLU stopped (every run in `doc/failures.md`). `adc_wake05`'s stop at
-fast in that run is fixed in the decks (review item 2d; scratch run, not yet in CI).
+fast in that run is fixed in the decks (review item 2d); it ran through at fast in the CI run of
+6878ae9, the last landing.
 
 `.ci/run` prints CI's wall and CPU minutes as its last line (`CI time: ...`). The clean-clone
 run of 4f6c50b that made the table above took 55.5 minutes of wall time and 346.1 CPU-minutes

@@ -187,6 +187,38 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   of switch at equal overdrive is the likely fix (open, on signoff/pending).
   With the V0 boosters the V0 chain's pull-down was retuned (14 um): 8.5e-5 at tt (met), 9.1e-4
   at slow and 2.9e-4 at fast (dac_step, schematic, scratch runs of this issue).
+- **dac_step counted each transition only within +-T/2 of its edge, against levels read 42.5 ns after
+  it (T8).** V0's kick (121 mV at tt) recovers over about 250-500 ns, outside that window, and the zero
+  level was read mid-recovery. Fix: every zero is held four periods, each transition owns all the
+  charge up to the next one, the steady levels are read at the ends of holds (one a level), and the
+  error of each transition type and V0's kick are printed. On the landed DAC: 6.8e-5 / 8.1e-4 / 2.9e-4
+  level*T at tt / slow / fast (the old windows gave 4.9e-5 / 7.9e-4 / 2.6e-4; scratch runs of the DAC
+  issue).
+- **quant_dec drove a stale copy of an older V0 path (T8)** (4 um cut, 1 pF, no buffer, boosters or
+  R_dac). Fix: the real DAC held at v = 0 through dac_zero. The offset rows' 3 sigma rose from about
+  6 to about 15 mV (within 20; cause not found: V0's spread moving the sums' common mode, or the real
+  switches' mismatch, are guesses).
+- **The DAC's transition charge at slow and fast (T2), attempts 5 to 9** (the DAC issue; scratch decks of
+  the DAC alone with ideal virtual grounds, which reproduce dac_step within 2 %). The runs found a second
+  cause besides the switches' thresholds: while a switch node floats (break before make), the 480 um
+  VREFP PMOS's gate edge couples through its overlap into it (the node at 0 V kicked to -0.37 V, the
+  node at 0.6 V to +0.77 V, ~1.3e-3 level*T an event); these cancel between transition types only
+  where the drivers were tuned. (5) 60 um V0 switches, no boosters: +-1 -> 0 came 150-250 ps early, the
+  V0 switch closing while the VREFP PMOS still conducted: 1.2e-3 / 1.7e-3 at tt / slow. (6) V0's closing
+  retimed by the sizes of weak driver devices: 3 um gave +100 ps, 5 um -95 ps, no usable knob. (7) V0's
+  closing delayed by a gate delay: +-1 -> 0 tracked the corners within 30 ps but 0 -> +-1 moved 70 ps
+  early at slow: 3.2e-4 / 4.7e-4 / 3.6e-4. (8) 0.15 pF from each node to its PMOS driver's input: the
+  kicks halved, 5.5e-4 at slow, 1.05e-4 at tt. (9) a PMOS of the switch's kind with source and drain on
+  the node, well on VREFP, gated by the other side's VREFN gate (the opposite edge from the same
+  flip-flop), which returns the overlap charge: with 240 um it took +-1 <-> -+1 at slow from 8.1e-4 to
+  4e-6, but 0 -> +-1 then arrived early and +-1 -> 0 late; with 180 um dummies, V0's opening pull-down
+  7 um and the g_z dummy load 120 um (a steeper g_z: +-1 -> 0 within 10-20 ps of the reference switches
+  at every corner): 1.41e-4 / 3.91e-4 / 1.59e-4 at tt / slow / fast (dac_step, scratch runs). Not
+  adopted: it halves the worst corner but misses tt, which the landed DAC meets, and the zero level
+  was not re-verified with the new devices on the switch nodes. What is left is 0 -> +-1 against
+  +-1 <-> -+1: ~50 ps at slow, 15-25 ps at tt and fast, not traced (a guess: the VREFP PMOS's
+  swing-dependent on-resistance at slow). Open (signoff/pending): the next step is steeper closing
+  edges of the reference switches, then V0's opening retimed by a gate delay.
 - **The new DAC's drivers raised power-down to 2.02 uA at fast** (limit 2): 72 um of off NMOS
   leaked into a 480 um driver footer that stayed near 0 V. Fix: a 96 um footer, so the leakage
   lifts its drain and the stack cuts it: 1.80 uA (the transition error at tt rose from 6.4e-5 to
@@ -202,6 +234,11 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   outputs biased each decision toward the held state by ~3 mV at the sum, because the latch
   gates' input capacitance depends on the held state. Fix: an inverter on each StrongARM
   output, NAND latch behind them: threshold within 0.02 mV (tt, slow).
+- **quant_offset_lo read 20.2 mV 3 sigma against 20** (quant_dec at tt, 30 samples, with the real DAC
+  as its fixture (T8) and the power-down switches of T3; scratch run of the DAC issue). The stale
+  fixture had given about 6 mV, the real DAC 15.5 before the switches were added: the rise came with
+  the fixture, not traced. Fix: the StrongARM pair from 8u/0.35u to 12u/0.5u (2.1x the area): 11.6 /
+  16.5 mV at tt, kickback 9 -> 25.7 uV (38.2 at slow, limit 100), decision 0.87 ns (1.62 at slow).
 - **The SAR's comparator decided the wrong way at -9 mV** (tt, no mismatch). Same cause: its
   two outputs drove a NOR2 and a NOR3 of the SR latch, unequal loads. Fix: equal inverters
   on both outputs, NAND latch behind them; +-9 mV now decide right (tt scratch run).
@@ -220,6 +257,52 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
 - **The comparator benches ran all their mismatch samples under `signoff sim`** by default (30
   samples at each crossing). Fix: `--samples 0` for nominal runs; 7 bisection steps (0.55 and
   0.63 mV) instead of 10 for rows of 20 and 9.4 mV.
+
+## Power-down (review of the drawn core, T3)
+
+- **31.8 uA in power-down at fast/105 C once the row counted every pin** (pd, scratch run of the
+  DAC issue on 6878ae9, inputs at +full scale; limit 2 uA): VINP 27.2 uA, VREFP 2.1, VDD 1.85,
+  VREFN 0.34, VINN 0.38. Read by block with a 0 V source in each block's supply and reference
+  pins (a scratch copy of the pd deck): 24.6 uA went from VINP through R_in, the virtual ground and
+  int1's reset switches, forced on with EN low, into op-amp 1's outputs, pulled to vss; 2.6 uA from
+  VINP through the quantizer's R_u and 2.0 uA from VREFP through its R_t, both into the sums' R_w1
+  and w1 at vss. Fix: the paths are opened, not clamped: int1's reset switches open with EN low
+  (C1 keeps what the input leaves on it; the reset from EN's rise clears it), and the quantizer's
+  sums open at every node that can drive them: a transmission gate at the driving end of each R_u
+  and R_d (the DAC nodes reach the input through R_dac and R_in once int1's reset is open: with only
+  the inputs and VREFP opened, 49 nA still flowed to VREFN that way) and a PMOS on VREFP at each
+  R_t. Scratch run with both (int1's reset switches' gates tied off in the extracted netlist):
+  2.47 uA, VINP 0.27, VREFP 0.14, VREFN 0.20, VDD 1.80 uA, the DAC 0.74 uA of VDD.
+- **int1's reset switches leaked in power-down once opened** (rstg = rst AND en): one 36 um switch
+  still leaked 0.26 uA from VINP at fast/105 C (7.2 nA/um at 0.6 V across it, where an estimate from a
+  10 um device had given 4.3), so int1's share was 0.42 uA against the plan's 0.35. Two 72 um
+  switches in series a side reached only 0.38 uA: the middle node rose just 42 mV. Fix: two 36 um
+  switches in series a side, 0.25 uA (schematic) and 0.19 uA (extracted), scratch runs of int1 alone;
+  the pair is 93 ohm at slow, so R_on*C1 <= 1.7 ns at the largest trim (budget 2 ns).
+- **clkbuf leaked 0.25 uA in power-down** (plan: 0.2 a block): 68 nA of it in the clock driver's
+  last PMOS, 1.32 V across it with clk resting low. Fix: a one-finger 32.4 um header on that PMOS,
+  off with EN low: 0.18 uA (scratch op at fast/105 C); clk rises 0.11 ns later at slow/-40 C. With
+  the header in three fingers it was 0.22 uA: narrow fingers leak more per um, as int1's header
+  showed.
+
+- **Power-down still over 2 uA at fast/105 C after the paths were opened** (pd, scratch run of the DAC
+  issue, int1 extracted; limit 2 uA): VDD 1.76 uA, VINP 0.19, VREFN 0.12, VINN 0.06, VREFP 0.06: 2.19 uA. Two
+  more rounds: (a) clkbuf's header (above), the V0 divider cut at VREFP by a 240 um PMOS as well as at
+  VREFN (85 nA had leaked through the off XMV0 into both references): 2.35 -> 2.19 uA. Two more took
+  60 nA off but were put back: the StrongARM tails of the quantizer and the SAR as two devices in
+  series (38 nA), and a 2 um footer under the V0 buffer's long output sink (22 nA; it leaked from V0,
+  fed from the input through R_dac and the V0 switches): with both the `adc` deck at tt stopped on
+  "timestep too small" at 14.1875 us, with the footer alone at 12.9375 us, both rising clock edges
+  where the quantizer evaluates (scratch runs; the same deck had run through before these two
+  changes). Not traced further;
+  (b) a footer under the DAC's clock inverters, decode, flip-flops and the boosters' delay chain: the
+  DAC's VDD rose from 0.777 to 0.785 uA (DAC alone, scratch deck), since their floating outputs raised
+  the leak of the NAND and NOR gates they drive; not kept. What is left is mostly the DAC's 0.74 uA of
+  VDD: 0.12 uA of gate leakage in the three 360 um dummy gate loads (on vdd, gates low in power-down;
+  0.65 uA without them), ~0.45 uA in the switch-driver chains (their footer XFT alone 79 nA) and ~0.16
+  in its logic. Those sizes set the transition timing of T2, so the remedy goes with the DAC rebuild
+  (open, signoff/pending). Not tried: int1's trim switches off with EN low (0.05 uA less when their
+  gates are tied off in the extracted netlist; a change of int1's drawn gate rows).
 
 ## Layout (int1)
 
@@ -261,6 +344,13 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   do (bias 0.029 uA). pd at fast: 1.839 uA (int1 extracted, scratch run). Per block: DAC 0.744 uA and
   clkbuf 0.248 uA are over the plan's 0.2 uA each, spread over many small gates (narrower NMOS
   footer fingers gained only 70 nA in the DAC and were not taken).
+
+- **The redraw for matching (T5) cost 4 deg of op-amp 1's phase margin**: each interleaved unit of
+  XM8, XM3, XM7 and XM5 has its own tap column and the tracks span the row, so the fold nodes x3p/x3n
+  went from 82 to 156/142 fF, xp/xn from 73 to 110/97 fF and yp from 42 to 72 fF (extracted);
+  int1_stb's PM fell 4.0-4.4 deg and its UGF 0.8-2.8 MHz at every corner, A0 unchanged. Kept: the
+  worst PM is 61.98 deg (fast/105 C) against 55. P and N are no longer equal within 5 fF (vgp 215
+  against vgn 194 fF). Not fixed in this issue.
 
 ## The residue's weight (review of the drawn core, T1)
 
@@ -514,6 +604,18 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   0.01 deg against 1e12 ohm at tt/-40 C (scratch runs of this issue). The NaN itself was not
   traced to a device: it appears with the DAC, the quantizer or the SAR alone beside the bias
   cell, and not with the bias cell alone.
+
+- **int1_stb held int2 latched** (found by reading the operating point of the DAC issue's redraw
+  runs): the bench's two 1 H inductors from w2 to vg2 closed int2's common mode on itself and their
+  offset sources' sign put vg2 above w2, so at every corner w2 sat at 0.88-1.30 V and int2's R2 fed
+  about 9 uA into each of int1's outputs; at slow/105 C the operating point needed source stepping
+  (the 'transient fallback' that the sign-off noted). Fix: a differential-only 1 H servo, vg2's
+  common mode set by R2 from w1 and int2's CMFB: every corner converges by Newton or dynamic gmin,
+  w2 at 0.38-0.49 V; on the landed int1, A0 moved by at most +0.54 dB, UGF +1.4 MHz, PM +1.0 deg
+  (scratch runs, int1 extracted).
+- **int1_loop_pm with the bias cell as a schematic [[cell]] beside the drawn int1** was judged 'met on
+  the schematic', which a kind-analog configuration does not accept. Fix: int1_alone includes the
+  bias cell's schematic as a fixture part (the real cell in the deck, T7).
 
 - **The logic's leakage stand-in was part of the IP's netlist** (a 500 kOhm rppd in
   `spice/loisa.sp`). Fix: the top level instantiates `loisa_logic_cells` between vdd and the
