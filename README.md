@@ -130,7 +130,11 @@ every row met at every crossing, op-amp 1's CM loop PM 52.2 deg at worst, ff MOS
 ### The DAC issue: power-down, int1 redrawn, the DAC's transitions (review items T2 to T8)
 
 Scratch runs of this issue (`signoff sim` at one corner, int1 extracted, the other blocks schematic),
-not the CI table above:
+not the CI table above, unless a bullet names the clean-clone CI run of b18e994. In that CI run:
+`pd` 2.188 uA at fast; `dac_step` 7.2e-5 / 8.0e-4 / 2.9e-4 level*T at tt / slow / fast; `model`
+74.73 / 72.11 / 73.75 dB; untrimmed converter offset 3 sigma 41.4 LSB; `quant_offset_hi/lo` 10.1 /
+11.5 mV; `dac_zero_mismatch` 36.4 ppm; op-amp 1's PM 61.98 deg at worst (extracted); codes 4096 x 3
+(tt, slow) and 4097 x 3 (fast) in `adc`; `adc_wake05` ran through at slow and fast and stopped at tt.
 
 - Power-down at fast/105 C (`pd`, inputs at +full scale): 31.8 uA before (VINP 27.2) and 2.19 uA
   after, against 2 uA: VDD 1.760, VINP 0.191, VREFN 0.124, VINN 0.057, VREFP 0.056 uA. Missed
@@ -204,6 +208,13 @@ agree 98.4, adc_wake05 56.0, adc 55.8, model under its fault 43.1, model 42.0, a
 dac_lin 21.4, int1_stb under its fault 18.8, int1_stb 15.5, sar_cmp 13.0, quant_dec 9.7, dac_step
 7.0, startup 3.5, sleep 3.0, int1_alone 2.1, int2_stb 1.8, opamp_os 1.4, pd 1.2, drc 0.2.
 
+The clean-clone CI run of b18e994 (green, SIGNOFF OPEN) took 60.8 minutes of wall time and 407.9
+CPU-minutes on 8 cores; by bench: agree 90.3, adc_wake05 45.8 (stopped at tt), adc 45.5, model
+42.3, model under its fault 42.1, quant_dec 31.7 (the real DAC in its fixture), adc_trans 23.3,
+dac_lin 19.0, int1_stb under its fault 12.6, dac_step 11.9 (each transition's whole hold), sar_cmp
+11.6, int1_stb 11.5, startup 3.2, sleep 2.6, int1_alone 2.5, opamp_os 1.6, int2_stb 1.5, pd under
+its fault 1.1, pd 1.0, drc 0.2.
+
 ## Set-up
 
     make tt      # the main job: trim search, EN, 1 us, three conversions of 0.3 V at typical; prints the codes (~45 min)
@@ -214,12 +225,12 @@ machine. Both need the EDA tools of this machine kind (ngspice 45 with OSDI and 
 Icarus Verilog 13) and the sign-off command `signoff`, a tool the project needs: `make tt` runs
 the adc bench through `signoff sim`, and CI runs `signoff run` on `signoff/int1.toml` and
 `signoff/loisa.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Today's verdicts:
-SIGNOFF PASS for int1 alone; for the converter SIGNOFF FAIL in the clean-clone CI run of 0bb7d65
-(`adc` and `adc_wake05` read one of their three conversions: a readout fault in the benches, fixed
-in 571d53a, `doc/failures.md`), and SIGNOFF OPEN expected once that lands, with `sndr` at slow and
-fast, power-down, the DAC's transition row and the logic's flow on `signoff/pending`: the
-converter is not signed off. The table below is still that of the CI run of 4f6c50b; no full CI run
-of this issue's last commit was made here.
+SIGNOFF PASS for int1 alone and SIGNOFF OPEN for the converter in the clean-clone CI run of
+b18e994 (60.8 minutes of wall time, 407.9 CPU-minutes on 8 cores): `sndr` at slow and fast,
+`powerdown_current`, the DAC's transition row, the logic's rows and the faults `model` and `pd`
+are on `signoff/pending`, and `adc_wake05` at tt stopped on "timestep too small" (the stretch row
+`wake_fast_stretch` has no figure there; `signoff/pending`, `adc_wake05_tt`): the converter is not
+signed off. The results table above is still that of the CI run of 4f6c50b.
 
 Other targets: `make model CORNER=tt|ss|ff|slow|fast` (the model bench at one corner: block
 simulations, trim, the model on the -4 dBFS tone; prints the SNDR, the budget list and the

@@ -294,7 +294,10 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   fed from the input through R_dac and the V0 switches): with both the `adc` deck at tt stopped on
   "timestep too small" at 14.1875 us, with the footer alone at 12.9375 us, both rising clock edges
   where the quantizer evaluates (scratch runs; the same deck had run through before these two
-  changes). Not traced further;
+  changes). Not traced further; without them the three `adc` decks ran through, but in the
+  clean-clone CI run of b18e994 `adc_wake05` stopped the same way at tt (15.5625 us). The deck that
+  had stopped at 12.94 us ran through with a 2 ns largest step in place of 5 ns (and with trtol 1 it
+  passed the stop point); neither is in the decks yet (`signoff/pending`, `adc_wake05_tt`);
   (b) a footer under the DAC's clock inverters, decode, flip-flops and the boosters' delay chain: the
   DAC's VDD rose from 0.777 to 0.785 uA (DAC alone, scratch deck), since their floating outputs raised
   the leak of the NAND and NOR gates they drive; not kept. What is left is mostly the DAC's 0.74 uA of
