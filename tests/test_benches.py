@@ -99,3 +99,8 @@ def test_frames_read_counts_back_to_back_frames(gap, t_end, want):
     assert len(frames) == want
     e0 = [f["e0_us"] for f in frames]
     assert np.allclose(np.diff(e0), (40 + gap) * conv.T * 1e6, atol=2e-3)
+
+
+def test_dac_step_deck_is_its_generators_output():
+    import mk_dac_step
+    assert (ROOT / "benches" / "dac_step.sp").read_text() == mk_dac_step.DECK
