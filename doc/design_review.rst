@@ -201,7 +201,7 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
      - XM8, XM3, XM7 and XM5 in interdigitated rows written as pattern strings, the A and B
        centroids of each pair on one point, dummies (every terminal on the rail) at the row ends; the
        input quad stays ABBA; C1 a common-centroid 2 × 4 array (P N N P / N P P N). The wiring of the
-       interleaved rows costs 4.0 to 4.4 deg of op-amp 1's PM (worst 61.98 deg at fast/105 C); the
+       interleaved rows costs 4.0 to 4.4 deg of op-amp 1's PM (worst 61.98 deg at fast/-40 C); the
        mismatch run has no gradient term, so it shows no change of the untrimmed offset
      - ``signoff/int1.toml`` (DRC, LVS, extraction, ``int1_loop_pm``); ``int1_stb`` at every corner;
        ``opamp_os``

@@ -133,7 +133,7 @@ Scratch runs of this issue (`signoff sim` at one corner, int1 extracted, the oth
 not the CI table above, unless a bullet names the clean-clone CI run of b18e994. In that CI run:
 `pd` 2.188 uA at fast; `dac_step` 7.2e-5 / 8.0e-4 / 2.9e-4 level*T at tt / slow / fast; `model`
 74.73 / 72.11 / 73.75 dB; untrimmed converter offset 3 sigma 41.4 LSB; `quant_offset_hi/lo` 10.1 /
-11.5 mV; `dac_zero_mismatch` 36.4 ppm; op-amp 1's PM 61.98 deg at worst (extracted); codes 4096 x 3
+11.5 mV; `dac_zero_mismatch` 36.4 ppm; op-amp 1's PM 61.98 deg at worst (fast/-40 C, extracted); codes 4096 x 3
 (tt, slow) and 4097 x 3 (fast) in `adc`; `adc_wake05` ran through at slow and fast and stopped at tt.
 
 - Power-down at fast/105 C (`pd`, inputs at +full scale): 31.8 uA before (VINP 27.2) and 2.19 uA

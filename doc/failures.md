@@ -238,7 +238,8 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   as its fixture (T8) and the power-down switches of T3; scratch run of the DAC issue). The stale
   fixture had given about 6 mV, the real DAC 15.5 before the switches were added: the rise came with
   the fixture, not traced. Fix: the StrongARM pair from 8u/0.35u to 12u/0.5u (2.1x the area): 11.6 /
-  16.5 mV at tt, kickback 9 -> 25.7 uV (38.2 at slow, limit 100), decision 0.87 ns (1.62 at slow).
+  16.5 mV at tt (scratch run; 10.1 / 11.5 mV in the CI run of b18e994), kickback 9 -> 25.7 uV (38.3
+  at slow, limit 100), decision 0.87 ns (1.62 at slow).
 - **The SAR's comparator decided the wrong way at -9 mV** (tt, no mismatch). Same cause: its
   two outputs drove a NOR2 and a NOR3 of the SR latch, unequal loads. Fix: equal inverters
   on both outputs, NAND latch behind them; +-9 mV now decide right (tt scratch run).
@@ -352,7 +353,7 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   XM8, XM3, XM7 and XM5 has its own tap column and the tracks span the row, so the fold nodes x3p/x3n
   went from 82 to 156/142 fF, xp/xn from 73 to 110/97 fF and yp from 42 to 72 fF (extracted);
   int1_stb's PM fell 4.0-4.4 deg and its UGF 0.8-2.8 MHz at every corner, A0 unchanged. Kept: the
-  worst PM is 61.98 deg (fast/105 C) against 55. P and N are no longer equal within 5 fF (vgp 215
+  worst PM is 61.98 deg (fast/-40 C; int1_stb, scratch run and the CI run of b18e994) against 55. P and N are no longer equal within 5 fF (vgp 215
   against vgn 194 fF). Not fixed in this issue.
 
 ## The residue's weight (review of the drawn core, T1)
