@@ -3,7 +3,7 @@ LOISA design review
 
 One line per finding of the plan's reviews (F1 to F11, R1 to R3), per repair from the
 review of the first cut (1a to 1h), per finding of the review of the drawn core (T1 to T9) and per
-finding of this project's own runs while repairing them (2a to 2e). Severity: *high* breaks a locked row or the main
+finding of this project's own runs while repairing them (2a to 2f). Severity: *high* breaks a locked row or the main
 function, *medium* breaks a budget or hides a fault, *low* costs time or clarity. "Covered
 by" names the test or run that shows the fix; the state of each row is the one of the last
 sign-off run named in README.md. Figures are from the schematic unless said otherwise.
@@ -273,3 +273,9 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
        every corner converges by Newton or dynamic gmin; A0, UGF and PM moved by at most +0.54 dB,
        +1.4 MHz, +1.0 deg on the landed int1
      - ``int1_stb``
+   * - 2f
+     - the README showed power-down met (1.839 µA, VDD alone) and omitted the input's 25 kΩ and
+       the trim codes' being per part
+     - medium
+     - the row takes every pin's 2.19 µA (CI run of b18e994), missed; both facts stated
+     - README; ``doc/interfaces.md``

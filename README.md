@@ -50,7 +50,7 @@ and sample statistic, in the row's unit (and in % of the limit where it is not z
 | wake_first_code | <= 4 LSB | 0 | 0 | 0 | 4 LSB (100 %) at tt | schematic | met |
 | sndr | >= 74 dB | | | | | | pending |
 | active_current | <= 1.6 mA | 0.8181 |  |  | 0.7819 mA (49 %) at tt | schematic | met |
-| powerdown_current | <= 2 uA |  |  | 1.839 | 0.1613 uA (8 %) at fast | schematic | met |
+| powerdown_current | <= 2 uA |  |  | 2.188 | -0.188 uA (-9 %) at fast | schematic, CI run of b18e994 | missed, pending |
 | sndr_stretch | >= 80 dB | | | | | | no figure |
 | wake_fast_stretch | <= 4 LSB | | | | | | no figure |
 | model_agreement | <= 12 LSB | | | | | | pending |
@@ -88,8 +88,9 @@ run at fast, not yet in CI). Codes for an ideal 4096: 4098 x 3 at tt (ctrim 3),
 4099 x 3 at slow (ctrim 0), 4098, 4100, 4098 at fast (ctrim 6) in `adc`; 4098 x 3 (tt) and
 4099 x 3 (slow) in `adc_wake05`; reset after 2 edges everywhere; 0.818 mA at tt, 0.538 mA at
 slow, 1.251 mA at fast. `adc_trans` converted ~0.05 V to 685, 686, 686 at tt, slow, fast (ideal
-683). Power-down at fast: 1.839 uA, met, after int1's header was redrawn in wide fingers and the
-bias cell's clamp moved (`doc/failures.md`). The planted faults were caught: `compensation`
+683). Power-down at fast: 1.839 uA, VDD's alone, in that run; the row counts every pin, and its
+figure is from the clean-clone CI run of b18e994 (VDD 1.76, VINP 0.19, VREFN 0.12, VINN 0.06,
+VREFP 0.06 uA at fast/105 C; missed, `signoff/pending`). The planted faults were caught: `compensation`
 (op-amp 1's Cc at a tenth in the schematic and the layout, redrawn: PM -12.5 to -5.9 deg at the
 corners) and `layout_gate` (a cascode gate on the wrong bias in the script: LVS of
 `signoff/int1.toml`). The sign-off noted that one operating point of `int1_stb` at slow/105 C
@@ -270,7 +271,12 @@ and `signoff run signoff/int1.toml`: DRC, LVS, extraction and int1's row; `doc/l
   for the 0.3-0.45 V common modes.
 
 Using it: read `dout` when `drdy` rises and before EN falls; while EN is low, and for two CLK
-edges after it rises, every output pin is held low by the always-on output clamps.
+edges after it rises, every output pin is held low by the always-on output clamps. The input is
+resistive, R_in = 25 kOhm a side (tt, 27 C) to a 0.3 V virtual ground. A source resistance Rs adds
+a gain error of about -Rs/R_in, and the figures are for a 10 ohm source. ctrim and gain are set
+for each part. The figures here hold with the codes that the trim search found for the corner;
+that search reads internal nodes, and no procedure that finds a part's codes from its pins is
+given yet.
 
 Offset is reported untrimmed (row `converter_offset_untrimmed`: op-amp 1's input offset times
 2.68 at the input, op-amp 2's times 0.18). Noise is an estimate from `.noise` (ngspice has no

@@ -308,6 +308,15 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   (open, signoff/pending). Not tried: int1's trim switches off with EN low (0.05 uA less when their
   gates are tied off in the extracted netlist; a change of int1's drawn gate rows).
 
+- **The README showed the power-down row as met** (1.839 uA at fast, "met", in the results table
+  and under it) after the row had come to count every pin: that figure was VDD's alone, on the
+  design before the input and reference paths were opened. Fix: the row gives the every-pin figure
+  of the clean-clone CI run of b18e994 (2.19 uA at fast/105 C, missed, `signoff/pending`), and the
+  sentence under the table calls 1.839 uA VDD's figure. In the same change the README's "Using it"
+  paragraph and `doc/interfaces.md` now say that the input is resistive (R_in 25 kOhm a side, a
+  gain error of about -Rs/R_in from a source resistance Rs) and that ctrim and gain are set for each
+  part, with no procedure yet that finds them from the pins.
+
 ## Layout (int1)
 
 - **LVS lacked 3 NMOS and 3 PMOS:** a NOR's second column and the next inverter got the same

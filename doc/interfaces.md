@@ -10,7 +10,7 @@ its inside freely but not what is written here without changing this page.
 |---|---|---|
 | vdd / vss | 1.2 V (1.08 to 1.32 V) / 0 | `{vdd}` in decks |
 | vrefp / vrefn | 0.6 V / 0 V, each from the bench through 10 ohm | vrefn is the reference's own return |
-| input | vinp, vinn, CM 0.3 V, +-0.6 V differential full scale | from the bench through 10 ohm |
+| input | vinp, vinn, CM 0.3 V, +-0.6 V differential full scale | from the bench through 10 ohm. The input is resistive, R_in = 25 kOhm a side (tt, 27 C) to a 0.3 V virtual ground. A source resistance Rs adds a gain error of about -Rs/R_in, and the figures are for a 10 ohm source |
 | CLK | 8 MHz, T = 125 ns, 50 % duty, 0.5 ns edges | from the bench through 50 ohm |
 | en | 1 = on | every block cuts its bias paths and forces safe states when en = 0 |
 
@@ -80,7 +80,10 @@ dout = round(8192 U/VREF) saturated to -8192..8191 with `ovr`.
 
 - int1: C1 from vgp to fbn and from vgn to fbp (fbp/fbn joined to outp/outn at the top);
   the op-amp gives outp - outn = +A (vgp - vgn). Reset switches across C1. C1 = C1nom *
-  (0.8 + 0.065 * ctrim), ctrim nominal 3. Output CM 0.35 V. `ibias` takes 10 uA sourced
+  (0.8 + 0.065 * ctrim), ctrim nominal 3 (and the gain word's nominal 256, above). ctrim and gain
+  are set for each part. The figures here hold with the codes that the trim search found for the
+  corner; that search reads internal nodes, and no procedure that finds a part's codes from its
+  pins is given yet. Output CM 0.35 V. `ibias` takes 10 uA sourced
   by `bias` into an NMOS diode.
 - int2: same polarity, R2 and C2 with the same trim law; `hold` opens R2's path; `rst`
   shorts C2. Input CM 0.35 V (int1's output CM), output CM 0.45 V.
