@@ -3,7 +3,7 @@ LOISA design review
 
 One line per finding of the plan's reviews (F1 to F11, R1 to R3), per repair from the
 review of the first cut (1a to 1h), per finding of the review of the drawn core (T1 to T9) and per
-finding of this project's own runs while repairing them (2a to 2f). Severity: *high* breaks a locked row or the main
+finding of this project's own runs while repairing them (2a to 2e) and of its documents (2f). Severity: *high* breaks a locked row or the main
 function, *medium* breaks a budget or hides a fault, *low* costs time or clarity. "Covered
 by" names the test or run that shows the fix; the state of each row is the one of the last
 sign-off run named in README.md. Figures are from the schematic unless said otherwise.
