@@ -32,7 +32,7 @@ tt: tools deps rtl gds
 
 # The converter, stability, start-up, DAC and comparator benches at every corner (nominal).
 corners: tools deps rtl gds
-	@for c in $(CORNERS); do for b in adc adc_wake05 adc_trans int1_stb int2_stb startup sleep dac_lin dac_step quant_dec sar_cmp; do \
+	@for c in $(CORNERS); do for b in adc adc_wake05 int1_stb int2_stb startup sleep dac_lin dac_step quant_dec sar_cmp; do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --samples 0 || exit 1; done; done
 	$(SIGNOFF) sim $(CONFIG) pd --corner fast
 

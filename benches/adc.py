@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """LOISA adc bench (run through signoff): the trim search, then the whole converter from
 all-zero: EN, START `--wake` us later, conversions of a DC input; prints the codes, the code and
-wake-up errors, the supply current and the reset's clock edges. The decks and the readout are
-benches/conv.py's."""
+wake-up errors, the supply current and the reset's clock edges. With --trans-code, a one-conversion
+deck of that input runs beside the main deck (the same trim, its own folder `trans`) and prints
+trans_code and trans_err_lsb. The decks and the readout are benches/conv.py's."""
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -53,6 +55,9 @@ def main():
                     help="conversions: 3 for the wake and code rows, 1 for a single code")
     ap.add_argument("--code", type=int, default=IDEAL,
                     help="the input as its ideal code (VREF/8192 a step); 683 (~0.05 V) is a loop pattern of 19 DAC transitions, 13 of them +1 <-> -1")
+    ap.add_argument("--trans-code", type=int, default=None,
+                    help="also one conversion of this input (as its ideal code) in a deck beside the main one, with the same trim: "
+                         "683 (~0.05 V) for the row code_transitions")
     args = ap.parse_args()
     hdr = Path(conv.env("SIGNOFF_HEADER")).read_text()
     netlist = conv.env("SIGNOFF_NETLIST")
@@ -70,8 +75,14 @@ def main():
     vin = args.code * VREF / 8192
     deck = work / "adc_run.sp"
     deck.write_text(conv.conv_deck(hdr, netlist, ctrim, gain, vin, wake=args.wake, frames=args.frames))
-    _, cpu = conv.ngspice(deck, work / "adc_run.log")
-    t, s = conv.load_frame(work / "frame.txt")
+    trans = None
+    with ThreadPoolExecutor(2) as ex:
+        if args.trans_code is not None:
+            trans = ex.submit(one_conversion, hdr, netlist, work / "trans", ctrim, gain, args.trans_code, args.wake, vdd)
+        _, cpu = conv.ngspice(deck, work / "adc_run.log")
+        t, s = conv.load_frame(work / "frame.txt")
+        if trans is not None:
+            tcode, tframe, tcpu = trans.result()
     frames = conv.frames_read(t, s, vdd, gain)
     print(f"wake_reset_edges = {reset_edges(t, s, vdd)}")
     if len(frames) < args.frames:
@@ -102,6 +113,27 @@ def main():
         print(f"{k} = {v:.4f}")
     print(f"sim_us_per_cpu_min = {t[-1] * 1e6 / (cpu / 60):.4g}")
     print(f"sim_cpu_s = {cpu:.1f}")
+    if trans is not None:
+        print(f"trans_code = {tframe['code']}")
+        print(f"trans_err_lsb = {abs(tframe['code'] - tcode)}")
+        print(f"trans_d = {tframe['d']}")
+        print(f"trans_w2_hold_mv = {tframe['w2_hold_mv']:.2f}")
+        print(f"trans_sim_cpu_s = {tcpu:.1f}")
+
+
+def one_conversion(hdr, netlist, work: Path, ctrim, gain, code, wake, vdd):
+    """One conversion of the input whose ideal code is `code`, in its own folder: (code, frame, CPU s)."""
+    work.mkdir(parents=True, exist_ok=True)
+    deck = work / "conv.sp"
+    deck.write_text(conv.conv_deck(hdr, netlist, ctrim, gain, code * VREF / 8192, wake=wake, frames=1))
+    _, cpu = conv.ngspice(deck, work / "conv.log")
+    t, s = conv.load_frame(work / "frame.txt")
+    frames = conv.frames_read(t, s, vdd, gain)
+    if not frames:
+        raise conv.BenchError(f"the conversion of code {code} did not finish by {t[-1] * 1e6:.2f} us")
+    if not frames[0]["readout_ok"]:
+        raise conv.BenchError(f"code {code}: dout {frames[0]['dout']} differs from the code rebuilt from the loop's count and the SAR's bits ({frames[0]['code']})")
+    return code, frames[0], cpu
 
 
 if __name__ == "__main__":

@@ -121,14 +121,21 @@ def with_delay(e, d):
     return {f"dac_q_{k}": e[k] + (LEVELS[k[0]] - LEVELS[k[1]]) * d for k in ("0p", "0n", "p0", "n0", "pn", "np")}
 
 
-def params(header, netlist, work: Path, ctrim, gain, trim27=None, jobs=6):
+def start_decks(ex, header, netlist, work: Path):
+    """Submit the block bench decks to the executor `ex`: they don't depend on the trim's codes, so
+    a bench may start them before its trim search and hand them to params()."""
+    return {name: ex.submit(run_deck, name, header, netlist, work / name) for name in DECKS}
+
+
+def params(header, netlist, work: Path, ctrim, gain, trim27=None, jobs=6, decks=None):
     """Run the block simulations at the corner `header` describes; returns (model parameters,
     figures). `trim27` is the trim's own figures at 27 C and 1.2 V, reused where the corner is
-    those conditions (tt); elsewhere the trim's measurements run again at the corner."""
+    those conditions (tt); elsewhere the trim's measurements run again at the corner. `decks` are
+    the block decks already started by start_decks() with the same header, netlist and folder."""
     work.mkdir(parents=True, exist_ok=True)
     same = conv.corner_vdd(header) == 1.2 and "\n.temp 27\n" in f"\n{header}\n"
     with ThreadPoolExecutor(jobs) as ex:
-        futs = {name: ex.submit(run_deck, name, header, netlist, work / name) for name in DECKS}
+        futs = decks if decks is not None else start_decks(ex, header, netlist, work)
         read = None if (same and trim27) else ex.submit(conv.trim_read, header, netlist, work / "read", ctrim)
         tim = ex.submit(conv.dac_timing, header, netlist, work / "timing", ctrim)
         figs = {name: f.result()[0] for name, f in futs.items()}

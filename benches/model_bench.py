@@ -3,7 +3,8 @@
 
 1. The trim search at 27 C and 1.2 V on the corner's models (benches/conv.py): ctrim and the gain
    word from the residue's weight as the SAR reads it, frozen (R3).
-2. The block simulations that set the real-number model's parameters, at the corner's own supply
+2. The block simulations that set the real-number model's parameters (their decks started beside the
+   trim search, which they don't depend on), at the corner's own supply
    and temperature (benches/blocks.py); the parameter file is written into the run's folder.
 3. The model (model/loisa_model.sv around the real rtl/loisa_ctrl.sv, in Icarus) on the -4 dBFS
    coherent tone, 257 cycles in 1024 conversions (50.2 kHz): prints sndr_db with every parameter
@@ -17,6 +18,7 @@ of frozen at 27 C, i.e. the residue weight's drift with temperature.
 """
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -57,12 +59,16 @@ def setup(work: Path):
     """The corner's header, the cells, the trim and the model's parameters (shared with agree)."""
     hdr = Path(conv.env("SIGNOFF_HEADER")).read_text()
     netlist = conv.env("SIGNOFF_NETLIST")
-    ctrim, gain, tfig = conv.trim(conv.header_at(hdr, temp=27, vdd=1.2), netlist, work / "trim")
-    print(f"ctrim = {ctrim}")
-    print(f"gain = {gain}")
-    for k, v in tfig.items():
-        print(f"trim_{k} = {v:.6g}")
-    p, raw = blocks.params(hdr, netlist, work / "blocks", ctrim, gain, trim27=tfig)
+    # the block decks need no trim code: they run beside the trim search (the same runs, started
+    # earlier; dac_step is the longest of them)
+    with ThreadPoolExecutor(len(blocks.DECKS)) as ex:
+        decks = blocks.start_decks(ex, hdr, netlist, work / "blocks")
+        ctrim, gain, tfig = conv.trim(conv.header_at(hdr, temp=27, vdd=1.2), netlist, work / "trim")
+        print(f"ctrim = {ctrim}")
+        print(f"gain = {gain}")
+        for k, v in tfig.items():
+            print(f"trim_{k} = {v:.6g}")
+        p, raw = blocks.params(hdr, netlist, work / "blocks", ctrim, gain, trim27=tfig, decks=decks)
     for k, v in raw.items():
         print(f"{k} = {v:.6g}")
     model.BUILD = work / "model_build"          # the model compiled into this run's own folder

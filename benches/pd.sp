@@ -28,6 +28,7 @@ Xadc vinp vinn vrefp vrefn clkin en start 0 hi hi
 + d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy busy ovr vdd 0 loisa
 .tran 1n 2u
 .control
+set num_threads=1
 run
 meas tran ivdd avg i(vdd) from=1u to=2u
 meas tran irp avg i(vrp) from=1u to=2u

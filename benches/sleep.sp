@@ -37,6 +37,7 @@ Xoc rdy l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 ldrdy lbusy lovr
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 drdy busy ovr vdd 0 oclamp
 .tran 0.1n 1.5u
 .control
+set num_threads=1
 run
 meas tran trdy when v(rdy)=0.6 rise=1
 let rdy_ns = (trdy - 1e-6)*1e9

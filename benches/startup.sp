@@ -16,6 +16,7 @@ Xi1 vinp vinn vg1p vg1n w1p w1n w1p w1n vdd 0 vdd vdd en ib1 vdd 0 int1
 Xi2 w1p w1n vg2p vg2n w2p w2n w2p w2n vdd vdd 0 vdd vdd en ib2 vdd 0 int2
 .tran 0.2n 2u uic
 .control
+set num_threads=1
 run
 let i1 = i(vi1)
 meas tran ifin avg i1 from=1.9u to=2u
