@@ -167,7 +167,8 @@ Xadc vinp vinn vrefp vrefn clkin en start ct2 ct1 ct0 g9 g8 g7 g6 g5 g4 g3 g2 g1
 .options reltol={reltol} method={method}{' xmu=0.4' if method == 'trap' else ''} cshunt={cshunt} rshunt={rshunt}
 .tran {maxstep} {t_end} 0 {maxstep} uic
 .control
-* one thread a run: ngspice's OpenMP default of 2 spends a quarter more CPU for the same result
+* one thread a run (ngspice's OpenMP default is 2): the same output, and no second thread to
+* schedule beside the other runs of the sign-off
 set num_threads=1
 {xset}
 run

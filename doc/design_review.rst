@@ -127,7 +127,10 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
        ``adc_trans`` (CI of 4f6c50b), codes as before at tt and slow;
        reltol 2e-3 on top ran 2.77x but moved codes by up to 4 LSB at fast and was dropped;
        trapezoidal integration and KLU stopped. ``adc_wake05`` still stops at fast; CI over its
-       30- and 100-minute aims. Open (``conv_speed`` in ``signoff/pending``); the stop is 2d, fixed
+       30- and 100-minute aims. On a host 2.2x slower CI ran out of 120 minutes (98abdf1); with
+       ``adc_trans``'s deck inside ``adc`` and the model's block decks beside its trim, 113.2
+       minutes (CI run of 348ec13, figures unchanged), over the aim of 90.
+       Open (``conv_speed`` in ``signoff/pending``); the stop is 2d, fixed
      - ``adc`` figures ``sim_us_per_cpu_min``, ``sim_cpu_s``; CI's minutes (README)
    * - 1e
      - ``int1_stb`` and ``int2_stb`` repeated an 80-line loop-gain block

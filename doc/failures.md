@@ -634,3 +634,19 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   `spice/loisa.sp`). Fix: the top level instantiates `loisa_logic_cells` between vdd and the
   footer's drain; `benches/logic_standin.sp` defines it for `pd` and `adc` until the flow's
   netlist does.
+
+- **CI ran out of its 120 minutes** (the submission of 98abdf1; a clean-clone `.ci/run` here took
+  130.4 minutes, where the same benches on b18e994 had taken 60.8: every bench's CPU time grew
+  about 2.2x, and so did `make test`, 80 -> 181 s, on an otherwise idle host). Cause: the host's
+  speed, with every bench run as before. Fix, with every figure of the spec check unchanged (the
+  clean-clone CI run of 348ec13 against that of 98abdf1, row by row): the ~0.05 V conversion of
+  `code_transitions` runs inside `adc`, beside its three-conversion deck and with its trim codes,
+  so its own trim search is gone (adc and adc_trans 151 -> 127 CPU-minutes); the model bench starts
+  its block decks, which need no trim code, beside the trim search (model at tt alone: 9.1 minutes);
+  `dac_step`'s row stands before the project's other rows, so its bench no longer starts last. The
+  run took 113.2 minutes and 820.0 CPU-minutes: under 120, not under the aim of 90 (`conv_speed`).
+  One ngspice thread a conversion deck (`set num_threads=1`, the project's rule, which the
+  conversion, `pd`, `sleep` and `startup` decks had missed) gave the same output bit for bit and
+  cut 25 % of CPU in a scratch run on an idle machine (1.6 us of agree's tt deck: 153.6 against
+  203.6 CPU-s), but nothing measurable under the sign-off's full load (`adc` at tt: 1541 CPU-s
+  against 1550).
