@@ -2,7 +2,7 @@
 """LOISA adc bench (run through signoff): the trim search, then the whole converter from
 all-zero: EN, START `--wake` us later, conversions of a DC input; prints the codes, the code and
 wake-up errors, the supply current and the reset's clock edges. With --trans-code, a one-conversion
-deck of that input runs beside the main deck (the same trim, its own folder `trans`) and prints
+deck of that input runs beside the main deck (the same trim, conv.run_conversions in `trans`) and prints
 trans_code and trans_err_lsb. The decks and the readout are benches/conv.py's."""
 import argparse
 import sys
@@ -78,11 +78,12 @@ def main():
     trans = None
     with ThreadPoolExecutor(2) as ex:
         if args.trans_code is not None:
-            trans = ex.submit(one_conversion, hdr, netlist, work / "trans", ctrim, gain, args.trans_code, args.wake, vdd)
+            trans = ex.submit(conv.run_conversions, hdr, netlist, work / "trans", ctrim, gain,
+                              [args.trans_code * VREF / 8192], 1, wake=args.wake, frames=1)
         _, cpu = conv.ngspice(deck, work / "adc_run.log")
         t, s = conv.load_frame(work / "frame.txt")
         if trans is not None:
-            tcode, tframe, tcpu = trans.result()
+            ((_, tframes, tcpu, terr),) = trans.result()
     frames = conv.frames_read(t, s, vdd, gain)
     print(f"wake_reset_edges = {reset_edges(t, s, vdd)}")
     if len(frames) < args.frames:
@@ -114,26 +115,16 @@ def main():
     print(f"sim_us_per_cpu_min = {t[-1] * 1e6 / (cpu / 60):.4g}")
     print(f"sim_cpu_s = {cpu:.1f}")
     if trans is not None:
+        if not tframes:
+            raise conv.BenchError(f"the conversion of code {args.trans_code} stopped: {terr or 'no finished frame'}")
+        tframe = tframes[0]
+        if not tframe["readout_ok"]:
+            raise conv.BenchError(f"code {args.trans_code}: dout {tframe['dout']} differs from the code rebuilt from the loop's count and the SAR's bits ({tframe['code']})")
         print(f"trans_code = {tframe['code']}")
-        print(f"trans_err_lsb = {abs(tframe['code'] - tcode)}")
+        print(f"trans_err_lsb = {abs(tframe['code'] - args.trans_code)}")
         print(f"trans_d = {tframe['d']}")
         print(f"trans_w2_hold_mv = {tframe['w2_hold_mv']:.2f}")
         print(f"trans_sim_cpu_s = {tcpu:.1f}")
-
-
-def one_conversion(hdr, netlist, work: Path, ctrim, gain, code, wake, vdd):
-    """One conversion of the input whose ideal code is `code`, in its own folder: (code, frame, CPU s)."""
-    work.mkdir(parents=True, exist_ok=True)
-    deck = work / "conv.sp"
-    deck.write_text(conv.conv_deck(hdr, netlist, ctrim, gain, code * VREF / 8192, wake=wake, frames=1))
-    _, cpu = conv.ngspice(deck, work / "conv.log")
-    t, s = conv.load_frame(work / "frame.txt")
-    frames = conv.frames_read(t, s, vdd, gain)
-    if not frames:
-        raise conv.BenchError(f"the conversion of code {code} did not finish by {t[-1] * 1e6:.2f} us")
-    if not frames[0]["readout_ok"]:
-        raise conv.BenchError(f"code {code}: dout {frames[0]['dout']} differs from the code rebuilt from the loop's count and the SAR's bits ({frames[0]['code']})")
-    return code, frames[0], cpu
 
 
 if __name__ == "__main__":
