@@ -3,7 +3,8 @@ LOISA design review
 
 One line per finding of the plan's reviews (F1 to F11, R1 to R3), per repair from the
 review of the first cut (1a to 1h), per finding of the review of the drawn core (T1 to T9) and per
-finding of this project's own runs while repairing them (2a to 2e) and of its documents (2f). Severity: *high* breaks a locked row or the main
+finding of this project's own runs while repairing them (2a to 2e), of its documents (2f) and of a
+latch-up check of the drawn int1 (2g). Severity: *high* breaks a locked row or the main
 function, *medium* breaks a budget or hides a fault, *low* costs time or clarity. "Covered
 by" names the test or run that shows the fix; the state of each row is the one of the last
 sign-off run named in README.md. Figures are from the schematic unless said otherwise.
@@ -282,3 +283,12 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
      - medium
      - the row takes every pin's 2.19 µA (CI run of b18e994), missed; both facts stated
      - README; ``doc/interfaces.md``
+   * - 2g
+     - LU.b, each part of N+ active within 20 µm of a substrate tie: the inner 5.8 µm of op-amp 1's
+       XMC5/XMC6 lay up to 23.7 µm from one; the kit's deck, which the sign-off runs, passes a shape
+       that meets a grown tap anywhere
+     - medium
+     - an NMOS whose active reaches more than 16 µm from its tap column gets a second column on its
+       right (XMC5/XMC6, XM4): farthest N+ active 17.81 µm from a tap (layout)
+     - ``signoff/int1.toml`` (DRC, LVS); the 17.81 µm is from a scratch KLayout script of this issue,
+       not a gate

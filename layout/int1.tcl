@@ -417,7 +417,7 @@ set RZ_L 4.0     ;# XRZP/XRZN: nulling resistors, rppd w = 1 um, l (um)
 #
 # Floorplan (x = 0 the axis; a P/N pair of devices is either a mirrored pair, P half at x < 0, wires and
 # all, or interleaved units in a centred row; devices with m as fingers of one generator device, each with
-# a tap column of its own). Six rows, top (under int1_part) to bottom, a routing channel above each:
+# a tap column of its own, and a wide NMOS (XM4, XMC5/XMC6) with one at each end). Six rows, top (under int1_part) to bottom, a routing channel above each:
 #   1  input quad XM1PA XM1NA | XM1NB XM1PB (common centroid, one tail), then outwards the tail halves
 #      XM0 and stage 2 XM2; header XMH and the loads' diode cascode XMBK (P half), XMF3/XMF5 (N half)
 #   2  loads XM7 and their diode XMBL, interleaved with dummies; the PMOS cascodes XM6
@@ -513,9 +513,14 @@ proc terms {type nets} {
     return $t
 }
 proc pitch {l} { return [expr {$l + 0.38}] }
+# LU.b: every part of an NMOS's N+ active within 20 um of a substrate tap. The left tap column's
+# inner edge is nf * pitch + 1.0 um from the active's far end; past LUTAP (4 um inside the rule) the
+# device gets a second tap column on its right, beyond its gate via (1.2 um more footprint).
+set LUTAP 16.0
+proc twotap {type l nf} { expr {$type eq "n" && $nf * [pitch $l] + 1.0 > $::LUTAP} }
 proc foot {type w l nf} {
     switch $type {
-        n - p   { return [expr {$nf * [pitch $l] + 2.65}] }
+        n - p   { return [expr {$nf * [pitch $l] + 2.65 + ([twotap $type $l $nf] ? 1.2 : 0.0)}] }
         ns      { return 2.6 }
         ps      { return 4.4 }
         rh      { return [expr {($nf - 1) * 3.6 + 2.6}] }
@@ -588,7 +593,7 @@ proc term {net r dir x y kind} {
 proc placec {cx off y} { place [expr {($::MIR ? -$cx : $cx) - $off}] $y }
 # MOS, gate contacts on top joined by the generator on Metal1 (its guard ring and its Metal2 gate bar
 # break the deck: pSD.i/j, M2.b), with its own tap column on the left (n-well tap for a PMOS, inside an
-# n-well of its own); footprint's lower-left (xl, yb)
+# n-well of its own) and, for a wide NMOS (twotap), a second on the right; footprint's lower-left (xl, yb)
 proc mos {r type name w l nf nets xl yb} {
     lassign $nets s d g b
     set p [pitch $l]
@@ -650,6 +655,21 @@ proc mos {r type name w l nf nets xl yb} {
     } else {
         R metal2 [expr {$xs1 - 0.1}] [expr {$ysb - 0.15}] [expr {$xsl + 0.1}] [expr {$ysb + 0.15}]
         term $b $r down $xt $yb1 d2
+    }
+    if {[twotap $type $l $nf]} {
+        # second substrate tap column, 0.25 um clear of the gate via's Metal1 and Metal2 pads
+        set xt2 [expr {$x0 + $nf * $p + 1.25}]
+        R psubdiff [expr {$xt2 - 0.25}] $yt0 [expr {$xt2 + 0.25}] $yt1
+        R psubdiffcont [expr {$xt2 - 0.08}] [expr {$yt0 + 0.17}] [expr {$xt2 + 0.08}] [expr {$yt1 - 0.17}]
+        R metal1 [expr {$xt2 - 0.15}] $yt0 [expr {$xt2 + 0.15}] $yt1
+        via 1 $xt2 $yb1
+        if {$b eq $s} {
+            # the source bar runs on under the last (drain) strip, as on the left under strip 0
+            R metal2 [expr {$xt2 - 0.15}] [expr {$ysb - 0.15}] [expr {$xt2 + 0.15}] $yb1
+            R metal2 [expr {$xsl - 0.1}] [expr {$ysb - 0.15}] [expr {$xt2 + 0.15}] [expr {$ysb + 0.15}]
+        } else {
+            term $b $r down $xt2 $yb1 d2
+        }
     }
     term $s $r down $xs1 $ysb d2
 }

@@ -149,7 +149,10 @@ not the CI table above, unless a bullet names the clean-clone CI run of b18e994.
   (`doc/failures.md`). The planted fault `pd` (one input switch left closed) adds 1.36 uA from VINP.
 - int1 redrawn (T5): interleaved rows with end dummies for the fold sinks, CMFB sinks, loads and
   fold cascodes, C1 a common-centroid 2 x 4 array; `signoff run signoff/int1.toml`: SIGNOFF PASS
-  (DRC, LVS, extraction, `int1_loop_pm`). `int1_stb` (extracted, -40 / 105 C): A0 87.2 / 80.9 dB,
+  (DRC, LVS, extraction, `int1_loop_pm`). The kit's LU.b in that DRC passes an active shape that
+  meets a grown tap anywhere; read per part, as the rule is written, the farthest N+ active lies
+  17.81 um from a substrate tap, against 20 (a wide NMOS has a tap column at each end; scratch
+  KLayout script, not a gate: `doc/layout_flow.md`). `int1_stb` (extracted, -40 / 105 C): A0 87.2 / 80.9 dB,
   UGF 58.9 / 51.3 MHz, PM 68.6 / 69.1 deg at tt; 85.2 / 80.1 dB, 43.7 / 39.1 MHz, 73.8 / 73.6 deg at
   slow; 88.6 / 78.3 dB, 76.6 / 65.6 MHz, 62.0 / 63.2 deg at fast; CM PM 54.0 deg at worst. The
   interleaved wiring costs 4.0 to 4.4 deg of PM against the mirror-pair drawing. `int1_loop_pm`

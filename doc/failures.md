@@ -365,6 +365,13 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   worst PM is 61.98 deg (fast/-40 C; int1_stb, scratch run and the CI run of b18e994) against 55. P and N are no longer equal within 5 fF (vgp 215
   against vgn 194 fF). Not fixed in this issue.
 
+- **LU.b: the inner ends of XMC5/XMC6 up to 23.7 um from a substrate tap** (rule: each part of N+
+  active within 20 um). Cause: an 18-finger NMOS with its one tap column on its outer end; the
+  kit's deck, run by the sign-off, passes an active shape that meets a grown tap anywhere, so
+  int1 passed DRC. Fix: an NMOS whose active reaches more than 16 um from its tap column gets a
+  second column on its right (XMC5/XMC6 and XM4); farthest N+ active now 17.81 um from a tap
+  (scratch KLayout script of this issue); `signoff run signoff/int1.toml` passes.
+
 ## The residue's weight (review of the drawn core, T1)
 
 - **The trim weighted the residue about 14 % heavy** (tt, 16 DC inputs across +-0.58 V, one

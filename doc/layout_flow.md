@@ -140,6 +140,15 @@ beside vss's for 100 um, xp had 8 fF more than xn (68 against 60 fF).
   (the gates joined on Metal1, 0.21 um from the strips), the gate led out to the right on Metal1 to
   a via stack, and a tap column of the script's own left of each device (for a PMOS an n-well tap in
   an n-well painted over the device's and the tap).
+- LU.b reads "each part" of N+ active within 20 um of a substrate tie; the kit's deck, which the
+  sign-off's DRC runs, passes an active shape as a whole once any part of it meets a grown tap. The
+  inner 5.8 um of XMC5/XMC6 (18 fingers of 1.38 um pitch, tap on the outer end) lay up to 23.7 um
+  from a tap and passed the deck. Now an NMOS whose active reaches more than 16 um (`LUTAP`) from
+  its left tap column gets a second one on its right, past its gate via (XM4, XMC5/XMC6; 1.2 um
+  more footprint each, int1 2.4 um wider). The farthest N+ active from a tap is now 17.81 um, at
+  the small clamps XMCN, XMCC, XMCB, XMCF, which have no tap of their own, at the outer end of the
+  CMFB row's NMOS bias devices (scratch KLayout script of the LU.b issue, not committed: N+ active in PWell less the taps grown by d, d bisected). P+ active in NWell: 13.42 um
+  at most from an n-well tie (LU.a, 20 um; same script).
 - With `guard 0` the Magic bounding box's lower-left lands at the box: the device's origin (its
   labels' frame) is nf (l + 0.38) / 2 + 0.15 (NMOS) or + 0.46 (PMOS) right of it and w/2 + 0.275
   (NMOS) or w/2 + 0.405 (PMOS, its n-well) above it; the strips' Metal2 ends 0.1 to 0.25 um inside
