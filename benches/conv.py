@@ -105,13 +105,21 @@ def ramp(level, t_ramp=20e-9, n=20):
     return " ".join(f"{t_ramp * k / n:.6g} {fmt(k / n)}" for k in range(n + 1))
 
 
-def clock_pwl(edge=0.5e-9, n=5):
-    """The 8 MHz clock (rising at T/2 + k T), 0.5 ns edges, as a PWL with a corner every edge/n, one
-    period from T/2 (the deck repeats it with r = T/2)."""
-    pts = [(0, 0.0), (T / 2, 0.0)]
-    pts += [(T / 2 + edge * k / n, k / n) for k in range(1, n + 1)]
-    pts += [(T, 1.0)] + [(T + edge * k / n, 1 - k / n) for k in range(1, n + 1)] + [(1.5 * T, 0.0)]
-    return " ".join(f"{t:.7g} {{{v:.4g}*vdd}}" for t, v in pts)
+def clock_pwl(t_end, edge=0.5e-9, n=5):
+    """The 8 MHz clock (rising at T/2 + k T), 0.5 ns edges, as a PWL with a corner every edge/n,
+    written out period by period up to t_end. Not repeated with r=: ngspice then left the first
+    corner after a period's start out of its breakpoints at some periods, so one step could span
+    more of the rising edge (doc/failures.md)."""
+    fmt = lambda pts: " ".join(f"{t:.9g} {{{v:.4g}*vdd}}" for t, v in pts)   # noqa: E731
+    lines = [fmt([(0, 0.0)])]
+    k = 0
+    while T / 2 + k * T < t_end:                 # a continuation line a period
+        t0 = T / 2 + k * T
+        pts = [(t0, 0.0)] + [(t0 + edge * j / n, j / n) for j in range(1, n + 1)]
+        pts += [(t0 + T / 2, 1.0)] + [(t0 + T / 2 + edge * j / n, 1 - j / n) for j in range(1, n + 1)]
+        lines.append(fmt(pts))
+        k += 1
+    return "\n+ ".join(lines)
 
 
 def conv_deck(hdr, netlist, ctrim, gain, vin, wake=1.0, frames=1, method="gear", xtrtol=7, maxstep=5e-9,
@@ -148,7 +156,7 @@ Vip vipx 0 {vcm + vin / 2}
 Rip vipx vinp 10
 Vin vinx 0 {vcm - vin / 2}
 Rin vinx vinn 10
-Vck ckx 0 pwl({clock_pwl()}) r={T / 2}
+Vck ckx 0 pwl({clock_pwl(t_end)})
 Rck ckx clkin 50
 Ven enx 0 pwl(0 0 {T_EN} 0 {T_EN + 0.5e-9} {hi})
 Ren enx en 50

@@ -267,7 +267,8 @@ sign-off run named in README.md. Figures are from the schematic unless said othe
      - medium
      - the cause traced to the device: one Newton solve across a whole clock edge ran PSP103 to 1e5 V
        and NaN in the quantizer's q_lo latch, and ngspice retried from the NaN; the decks' clock and
-       supply ramps now have a corner every 0.1 ns and 1 ns (``doc/failures.md``)
+       supply ramps now have a corner every 0.1 ns and 1 ns, the clock written out period by period
+       (repeated with ``r=``, ngspice left some corners out) (``doc/failures.md``)
      - every conversion deck (``adc``, ``adc_wake05``, ``adc_trans``, ``agree``, ``make linearity``)
    * - 2e
      - ``int1_stb`` held int2 latched (w2 at 0.88-1.30 V, 9 µA of R2 into each of int1's outputs); its

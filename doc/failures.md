@@ -595,6 +595,17 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   circuits at fast: `adc_wake05` ran through (4098 x 3, 841 CPU-s against a stop), `adc` read 4098 x 3
   (4098, 4100, 4098 before; ngspice's trtol of 1 gives 4098 x 3) in 762 CPU-s against 899.
 
+- **The repeated clock PWL lost corners** (clean-clone CI run of bec0d38, int1 with the LU.b taps:
+  `adc` stopped at tt at 8.4375 us, `adc_wake05` at tt at 14.6875 us, `agree` at slow on one input
+  at 0.1875 us, each at the start of a rising clock edge, "cause unrecorded"). Cause: the clock was
+  one period of PWL repeated with `r=`, and at some periods' starts ngspice left the next corner
+  (0.1 ns on) out of its breakpoints, so a step could again span more of the edge; with a 2 ns
+  largest step, 3 of 685 such corners went unvisited (scratch run of this issue, tt, to 8.6 us).
+  Fix: the clock written out period by period over the whole run (`conv.clock_pwl`). The same
+  three decks, cut short after their stop times, then ran through, every corner visited (scratch
+  runs of this issue: `adc` tt to 8.6 us, `adc_wake05` tt to 14.8 us, `agree` slow in01 to 6.6 us);
+  the unchanged `adc` deck stopped again at 8.4375 us.
+
 - **CI read one conversion where there were three** (clean-clone CI run of 0bb7d65: `adc` and
   `adc_wake05` failed at every corner with "only 1 conversions finished by 16.62 us"). The shared
   readout written for `agree` and `make linearity` (one frame a deck) found frames by busy's rising
