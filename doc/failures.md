@@ -298,7 +298,8 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   changes). Not traced further; without them the three `adc` decks ran through, but in the
   clean-clone CI run of b18e994 `adc_wake05` stopped the same way at tt (15.5625 us). The deck that
   had stopped at 12.94 us ran through with a 2 ns largest step in place of 5 ns (and with trtol 1 it
-  passed the stop point); neither is in the decks yet (`signoff/pending`, `adc_wake05_tt`);
+  passed the stop point); neither is in the decks: these stops were the repeated clock's lost
+  corners ("The repeated clock PWL lost corners", below);
   (b) a footer under the DAC's clock inverters, decode, flip-flops and the boosters' delay chain: the
   DAC's VDD rose from 0.777 to 0.785 uA (DAC alone, scratch deck), since their floating outputs raised
   the leak of the NAND and NOR gates they drive; not kept. What is left is mostly the DAC's 0.74 uA of
@@ -604,7 +605,9 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
   Fix: the clock written out period by period over the whole run (`conv.clock_pwl`). The same
   three decks, cut short after their stop times, then ran through, every corner visited (scratch
   runs of this issue: `adc` tt to 8.6 us, `adc_wake05` tt to 14.8 us, `agree` slow in01 to 6.6 us);
-  the unchanged `adc` deck stopped again at 8.4375 us.
+  the unchanged `adc` deck stopped again at 8.4375 us. In the clean-clone CI run of fe14109 every
+  conversion deck ran through, `adc_wake05` at tt too (4096 x 3, wake error 0), with every code as
+  in the run of 348ec13.
 
 - **CI read one conversion where there were three** (clean-clone CI run of 0bb7d65: `adc` and
   `adc_wake05` failed at every corner with "only 1 conversions finished by 16.62 us"). The shared
