@@ -417,7 +417,8 @@ set RZ_L 4.0     ;# XRZP/XRZN: nulling resistors, rppd w = 1 um, l (um)
 #
 # Floorplan (x = 0 the axis; a P/N pair of devices is either a mirrored pair, P half at x < 0, wires and
 # all, or interleaved units in a centred row; devices with m as fingers of one generator device, each with
-# a tap column of its own, and a wide NMOS (XM4, XMC5/XMC6) with one at each end). Six rows, top (under int1_part) to bottom, a routing channel above each:
+# a tap column of its own, a wide NMOS (XM4, XMC5/XMC6) with one at each end). Six rows, top (under
+# int1_part) to bottom, a routing channel above each:
 #   1  input quad XM1PA XM1NA | XM1NB XM1PB (common centroid, one tail), then outwards the tail halves
 #      XM0 and stage 2 XM2; header XMH and the loads' diode cascode XMBK (P half), XMF3/XMF5 (N half)
 #   2  loads XM7 and their diode XMBL, interleaved with dummies; the PMOS cascodes XM6
