@@ -107,9 +107,9 @@ def ramp(level, t_ramp=20e-9, n=20):
 
 def clock_pwl(t_end, edge=0.5e-9, n=5):
     """The 8 MHz clock (rising at T/2 + k T), 0.5 ns edges, as a PWL with a corner every edge/n,
-    written out period by period up to t_end. Not repeated with r=: ngspice then left the first
-    corner after a period's start out of its breakpoints at some periods, so one step could span
-    more of the rising edge (doc/failures.md)."""
+    written out period by period up to t_end. Not repeated with r=: ngspice then did not always
+    step onto the first corner after a period's start, and three decks stopped at such starts
+    (doc/failures.md)."""
     fmt = lambda pts: " ".join(f"{t:.9g} {{{v:.4g}*vdd}}" for t, v in pts)   # noqa: E731
     lines = [fmt([(0, 0.0)])]
     k = 0

@@ -598,10 +598,12 @@ Each failure met while designing, with its cause and fix. Runs are schematic sim
 
 - **The repeated clock PWL lost corners** (clean-clone CI run of bec0d38, int1 with the LU.b taps:
   `adc` stopped at tt at 8.4375 us, `adc_wake05` at tt at 14.6875 us, `agree` at slow on one input
-  at 0.1875 us, each at the start of a rising clock edge, "cause unrecorded"). Cause: the clock was
-  one period of PWL repeated with `r=`, and at some periods' starts ngspice left the next corner
-  (0.1 ns on) out of its breakpoints, so a step could again span more of the edge; with a 2 ns
-  largest step, 3 of 685 such corners went unvisited (scratch run of this issue, tt, to 8.6 us).
+  at 0.1875 us, each at the start of a rising clock edge, "cause unrecorded"). Cause, as far as
+  found: the clock was one period of PWL repeated with `r=`, and ngspice did not always step onto
+  the corner 0.1 ns after a period's start: with a 2 ns largest step 3 of 685 such corners went
+  unvisited, and after the first period's start it took a 62.5 ps first step where the written-out
+  clock takes 10 ps (scratch runs of this issue). That the stopping steps themselves spanned a
+  corner was not shown (the 5 ns `adc` deck had visited every corner up to its stop).
   Fix: the clock written out period by period over the whole run (`conv.clock_pwl`). The same
   three decks, cut short after their stop times, then ran through, every corner visited (scratch
   runs of this issue: `adc` tt to 8.6 us, `adc_wake05` tt to 14.8 us, `agree` slow in01 to 6.6 us);
